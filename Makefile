@@ -5,7 +5,7 @@ BENCHES := sparam noise stability dac function headroom
 CORNERS := tt ss_hot ss_cold ff_cold
 CIRCUITS := $(wildcard circuit/*.spice)
 
-.PHONY: all build typical headroom test check signoff plots clean
+.PHONY: all build typical headroom linearity test check signoff plots clean
 
 all: typical
 
@@ -28,6 +28,12 @@ typical: build
 headroom:
 	@for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) headroom --corner $$corner --out build/headroom/$$corner || exit 1; \
+	done
+
+# Two-tone linearity at the trim pick at every corner; no row reads it, so signoff run leaves it out
+linearity:
+	@for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) linearity --corner $$corner --out build/linearity/$$corner || exit 1; \
 	done
 
 # The project's own tests

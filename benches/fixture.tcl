@@ -144,3 +144,25 @@ proc fixture::printed {text name} {
 proc fixture::figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
 }
+
+# Trim pick: a 16-code S-parameter run, then the trim procedure on its files
+# The codes are stepped with alter in one run, because the mismatch draw of a
+# sample holds across the run; the grid is coarse, the figures come later at the pick.
+proc fixture::trim_pick {} {
+    variable root
+    variable dir
+    source [file join $root scripts trim.tcl]
+    set lines [list [dut 0] \
+        "Vport1 rf_inp rf_inn dc 0 ac 1 portnum 1 z0 100" \
+        "Vport2 rf_outp rf_outn dc 0 ac 0 portnum 2 z0 100" \
+        ".control" "let Rbase = 100"]
+    for {set code 0} {$code < 16} {incr code} {
+        lappend lines {*}[code_alters $code] \
+            "sp lin 18 3.1e9 4.8e9" [format "wrs2p code%02d.s2p" $code] "destroy all"
+    }
+    lappend lines ".endc"
+    simulate pick [join $lines \n]
+    set pick [trim::pick $dir]
+    puts "trim pick: code [dict get $pick code], worst S11 [format %.2f [dict get $pick s11_worst_db]] dB, range end [dict get $pick range_end]"
+    return [dict get $pick code]
+}

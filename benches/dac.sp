@@ -2,10 +2,13 @@
 
 * DAC loaded by the bias network, currents read through 0 V sources
 Xdac iref trim3 trim2 trim1 trim0 itrim_pin ifix_pin vdd 0 initra_trim_dac
-Xbias itrim ifix gp gn g2p g2n vb3 vdd 0 initra_bias
+Xbias itrim ifix gp gn g2p g2n vb3 s2 s2 vdd 0 initra_bias
 Vitrim itrim itrim_pin dc 0
 Vifix ifix ifix_pin dc 0
 Vdd vdd 0 dc {vdd}
+
+* the bleed sinks' drains held where the core holds s2
+Vs2 s2 0 dc 0.6
 
 * reference current with its source's leakage beside the pin
 Iref 0 iref_source 50u

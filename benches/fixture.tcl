@@ -71,37 +71,43 @@ proc fixture::dut {code {supply "dc {vdd}"} {reference "dc 50u"}} {
         "Cmixn rf_outn 0 150f"] \n]
 }
 
-# Headroom probes: Vds and Vdsat of M1a, M2a and the M2 gate feed
-proc fixture::headroom_devices {} {
-    return {
-        m1 xdut.xcore.xcg.xm1a sky130_fd_pr__nfet_01v8
-        m2 xdut.xcore.xcs.xm2a sky130_fd_pr__nfet_01v8_lvt
-        m2_feed xdut.xbias.xmp4 sky130_fd_pr__pfet_01v8_lvt
-    }
+# Headroom probes
+# Vds comes from nets of initra_lna and Vdsat from the replicas in initra_bias, which
+# stays schematic, because an extracted core is flattened and its devices renumbered.
+# The M1 replica runs at M1's current density. The M2 replica runs below M2's density,
+# which the bleed sink raises, and M2's Vds includes its 15 ohm degeneration, so the M2
+# figure reads a little high.
+proc fixture::headroom_terms {} {
+    set m1 "@m.xdut.xbias.xmr1_0.msky130_fd_pr__nfet_01v8"
+    set m2 "@m.xdut.xbias.xmr2_0.msky130_fd_pr__nfet_01v8_lvt"
+    return [list \
+        m1 "v(xdut.d1p) - v(rf_inp)" "${m1}\[vdsat\]" \
+        m2 "v(xdut.d2p) - v(xdut.s2p)" "${m2}\[vdsat\]"]
 }
 
-# Drain current of M1a, for the transients that save and print it
+# M1's current, from the Ls branch outside the core
 proc fixture::m1_current {} {
-    return "@m.xdut.xcore.xcg.xm1a.msky130_fd_pr__nfet_01v8\[id\]"
+    return "i(l.xdut.xlsa.l1)"
 }
 
 # Vectors that a transient must save for the headroom probes
 proc fixture::headroom_saves {} {
     set vectors {}
-    foreach {name instance model} [headroom_devices] {
-        lappend vectors "@m.$instance.m$model\[vds\]" "@m.$instance.m$model\[vdsat\]"
+    foreach {name vds vdsat} [headroom_terms] {
+        lappend vectors {*}[regexp -all -inline {v\([^)]+\)|@[^\]]+\]} "$vds $vdsat"]
     }
-    return [join $vectors]
+    return [join [lsort -unique $vectors]]
 }
 
 # Control lines that print Vds - Vdsat of each probe, after an op or at a transient's index
 proc fixture::headroom_lines {{index ""}} {
-    set at [expr {$index eq "" ? "" : "\[$index\]"}]
     set lines {}
-    foreach {name instance model} [headroom_devices] {
-        set device "@m.$instance.m$model"
-        lappend lines "let headroom_$name = abs(${device}\[vds\]$at) - abs(${device}\[vdsat\]$at)" \
-            "print headroom_$name"
+    foreach {name vds vdsat} [headroom_terms] {
+        if {$index ne ""} {
+            set vds "($vds)\[$index\]"
+            set vdsat "($vdsat)\[$index\]"
+        }
+        lappend lines "let headroom_$name = $vds - ($vdsat)" "print headroom_$name"
     }
     return [join $lines \n]
 }

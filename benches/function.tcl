@@ -4,8 +4,7 @@ source [file join [file dirname [info script]] fixture.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 fixture::setup
-set code 8
-puts "trim code $code: the trim procedure is not built yet, so the nominal code is used"
+set code [fixture::trim_pick]
 
 # Power-up and tone timing
 # The DAC comes up late in the ramp at ss_hot and the 52 kohm gate feeds follow it,
@@ -21,7 +20,7 @@ set emf [expr {2 * sqrt(2 * 100 * 1e-7)}]
 set waves [file join $fixture::dir waves.txt]
 set supply [file join $fixture::dir supply.txt]
 set m1 [fixture::m1_current]
-set replica "@m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8\[id\]"
+set replica "@m.xdut.xbias.xmr1_0.msky130_fd_pr__nfet_01v8\[id\]"
 
 # The reference current ramps with the supply, as its source would, because a
 # current forced into the iref pin before the DAC's cascodes are biased charges it far above vdd
@@ -61,10 +60,10 @@ fixture::figure power_mw $power
 fixture::figure idd_ma [measure::mean_power [dict get $rails scale] [dict get $rails idd] 1.0 0.0 0.0 $window_start $stop]
 fixture::figure code $code %d
 
-# M1 against 10 times its five-finger replica
+# M1 against its replica: 50 fingers against one of the replica's five
 set m1_current [fixture::printed $log m1_id]
 fixture::figure m1_ma [expr {1e3 * $m1_current}]
-fixture::figure m1_replica_ratio [expr {$m1_current / (10 * [fixture::printed $log replica_id])}]
-foreach name {m1 m2 m2_feed} {
+fixture::figure m1_replica_ratio [expr {$m1_current / (50 * [fixture::printed $log replica_id])}]
+foreach name {m1 m2} {
     fixture::figure headroom_${name}_v [fixture::printed $log headroom_$name]
 }

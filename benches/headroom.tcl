@@ -21,7 +21,7 @@ foreach code {0 15} {
         [fixture::headroom_lines last] \
         ".endc"] \n]]
     fixture::figure m1_ma_code$code [expr {1e3 * [fixture::printed $log m1_id]}]
-    foreach name {m1 m2 m2_feed} {
+    foreach name {m1 m2} {
         fixture::figure headroom_${name}_code${code}_v [fixture::printed $log headroom_$name]
     }
 }

@@ -4,8 +4,7 @@ source [file join [file dirname [info script]] fixture.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 fixture::setup
-set code 8
-puts "trim code $code: the trim procedure is not built yet, so the nominal code is used"
+set code [fixture::trim_pick]
 
 # Source resistors make their noise at 290 K whatever the corner's temperature
 set source_offset [expr {16.85 - $::env(SIGNOFF_TEMP)}]
@@ -39,7 +38,7 @@ fixture::figure code $code %d
 foreach frequency {3.1 3.5 3.95 4.4 4.8} {
     fixture::figure nf_[string map {. g} $frequency]_db [measure::value_at [dict get $table scale] $figures [expr {$frequency * 1e9}]]
 }
-foreach name {m1 m2 m2_feed} {
+foreach name {m1 m2} {
     fixture::figure headroom_${name}_v [fixture::printed $log headroom_$name]
 }
 

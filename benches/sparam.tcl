@@ -4,11 +4,10 @@ source [file join [file dirname [info script]] fixture.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 fixture::setup
-set code 8
-puts "trim code $code: the trim procedure is not built yet, so the nominal code is used"
+set code [fixture::trim_pick]
 
 # Two-port from 3.1 to 4.8 GHz, then the realised boost at 4 GHz
-set touchstone [file join $fixture::dir code08.s2p]
+set touchstone [file join $fixture::dir pick.s2p]
 set boost [file join $fixture::dir boost.txt]
 set stages [file join $fixture::dir stages.txt]
 set log [fixture::simulate sparam [join [list \
@@ -51,6 +50,6 @@ foreach name {stage1 stage2} figure {f_l_ghz f_h_ghz} {
     set peak [measure::extremes [dict get $tanks scale] [dict get $tanks $name] 1e9 8e9]
     fixture::figure $figure [expr {[dict get $peak fmax_at] / 1e9}]
 }
-foreach name {m1 m2 m2_feed} {
+foreach name {m1 m2} {
     fixture::figure headroom_${name}_v [fixture::printed $log headroom_$name]
 }

@@ -12,22 +12,17 @@ XRGb1 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRGb2 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * Followers
-* 16 x 5 um at minimum length for gm near 23 mS at 2.2 mA (-6.4 dB into
-* 50 ohm and 170 fF) with Cin near 70 fF. Junctions follow 0.29 um strips,
-* and the drain takes the outer ones to keep the output junction small.
-XM3a vdd ga outp vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16
-+ ad=13.05 as=11.6 pd=95.22 ps=84.64
-XM3b vdd gb outn vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16
-+ ad=13.05 as=11.6 pd=95.22 ps=84.64
+* nine 2.5 um fingers at minimum length: at 3 mA the high overdrive keeps gm flat over the
+* output swing, which puts the follower's IIP3 share above -5 dBm, for a loss near 9 dB
+* into 50 ohm and 170 fF
+XM3a vdd ga outp vss sky130_fd_pr__nfet_01v8 l=0.15 w=22.5 nf=9 ad=3.7 as=3.26 pd=29.4 ps=26.2
+XM3b vdd gb outn vss sky130_fd_pr__nfet_01v8 l=0.15 w=22.5 nf=9 ad=3.7 as=3.26 pd=29.4 ps=26.2
 
 * Current sinks
-* 44 fingers of the 2 x 1 um vb3 reference for 2.2 mA from 50 uA. The 1 um
-* length keeps gm4 near 8.5 mS for noise and still leaves 0.18 V above
-* Vdsat at ss_hot.
-XM4a outp vb3 vss vss sky130_fd_pr__nfet_01v8 l=1 w=88 nf=44
-+ ad=12.76 as=13.34 pd=100.76 ps=105.34
-XM4b outn vb3 vss vss sky130_fd_pr__nfet_01v8 l=1 w=88 nf=44
-+ ad=12.76 as=13.34 pd=100.76 ps=105.34
+* 60 fingers of the 2 x 1 um vb3 reference for 3 mA from 50 uA. The 1 um length keeps
+* gm4 low for noise and still leaves 0.15 V above Vdsat at ss_hot
+XM4a outp vb3 vss vss sky130_fd_pr__nfet_01v8 l=1 w=120 nf=60 ad=17.4 as=17.69 pd=137.4 ps=138.3
+XM4b outn vb3 vss vss sky130_fd_pr__nfet_01v8 l=1 w=120 nf=60 ad=17.4 as=17.69 pd=137.4 ps=138.3
 
 * wire loads
 cw_ga ga vss 20f

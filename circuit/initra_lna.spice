@@ -3,16 +3,16 @@
 .subckt initra_lna rf_inp rf_inn rf_outp rf_outn trim3 trim2 trim1 trim0 iref vdd vss
 Xcore rf_inp rf_inn d1p d1n s2p s2n d2p d2n gp gn g2p g2n
 + iref trim3 trim2 trim1 trim0 itrim ifix vdd vss initra_core
-Xbias itrim ifix gp gn g2p g2n vb3 vdd vss initra_bias
+Xbias itrim ifix gp gn g2p g2n vb3 s2p s2n vdd vss initra_bias
 Xbuf d2p d2n rf_outp rf_outn vb3 vdd vss initra_buffer
 
-* input match, resonates the input capacitance at 3.9 GHz
-XLsa rf_inp vss initra_inductor l=5n
-XLsb rf_inn vss initra_inductor l=5n
+* input match, resonates the input capacitance near 3.9 GHz
+XLsa rf_inp vss initra_inductor l=4n
+XLsb rf_inn vss initra_inductor l=4n
 
 * first tank, f_L
-XL1a d1p s2p initra_inductor l=12n
-XL1b d1n s2n initra_inductor l=12n
+XL1a d1p s2p initra_inductor l=13n
+XL1b d1n s2n initra_inductor l=13n
 
 * second tank, f_H
 XL2a d2p vcm initra_inductor l=5n

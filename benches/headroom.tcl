@@ -1,6 +1,7 @@
 # Initra headroom bench
 
 source [file join [file dirname [info script]] fixture.tcl]
+source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 fixture::setup
 
@@ -25,3 +26,24 @@ foreach code {0 15} {
         fixture::figure headroom_${name}_code${code}_v [fixture::printed $log headroom_$name]
     }
 }
+
+# Step iref by 10% after settling and watch the M1 gate reference
+# The replica stack and the cascoded iref input are local loops, so vg1 must settle
+# without ringing at every corner.
+set step_at 1e-6
+set log [fixture::simulate iref_step [join [list \
+    [fixture::dut 8 "pwl(0 0 $ramp {vdd})" "pwl(0 0 $ramp 50u $step_at 50u [expr {$step_at + 1e-9}] 55u)"] \
+    "Rsource rf_inp rf_inn 100" \
+    "Rload rf_outp rf_outn 100" \
+    ".save v(xdut.xbias.vg1)" \
+    ".control" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "tran 0.5n 2u 0 0.5n" \
+    "wrdata vg1.txt v(xdut.xbias.vg1)" \
+    ".endc"] \n]]
+set table [measure::wrdata [file join $fixture::dir vg1.txt] vg1]
+set response [measure::step_response [dict get $table scale] [dict get $table vg1] $step_at 100e-9]
+fixture::figure vg1_step_mv [expr {1e3 * [dict get $response step]}]
+fixture::figure vg1_overshoot_pct [dict get $response overshoot_pct]
+fixture::figure vg1_settling_ns [expr {1e9 * [dict get $response settling]}]

@@ -9,29 +9,40 @@
 XMP1 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=80 nf=16 ad=23.2 as=23.2 pd=178.6 ps=178.6
 XMP3 ifix ifix vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=160 nf=32 ad=46.4 as=46.4 pd=357 ps=357
 
-* replica current, 2.375 times itrim
+* replica current, 4.75 times itrim
 * sets M1 near 1.2 mA at code 8, so the match's best current falls at codes 6 to 8 at tt
-XMP2 vg1 itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=190 nf=38 ad=55.1 as=55.1 pd=424.2 ps=424.2
+XMP2 vg1 itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=380 nf=76 ad=110.2 as=110.2 pd=848.4 ps=848.4
 
-* replica of the half's DC path, 1/10
-* five M2 fingers over ten times Rdeg hold the five M1 fingers' drain where the core holds d1
+* replica of the half's DC path, 1/5
+* Ten fingers rather than five halve the spread that mismatch gives the trim pick.
+* ten M2 fingers over five times Rdeg hold the ten M1 fingers' drain where the core holds d1
 XMR2_0 vg1 vg2 rm2 rm2 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMR2_1 vg1 vg2 rm2 rm2 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMR2_2 vg1 vg2 rm2 rm2 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMR2_3 vg1 vg2 rm2 rm2 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMR2_4 vg1 vg2 rm2 rm2 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* 10 times Rdeg, 200 ohm
-XRdeg rm2 rs2 sky130_fd_pr__res_generic_po w=1 l=4.08
-* 10 times the L1 series loss, 408 ohm
-XRL1 rs2 rd1 vss sky130_fd_pr__res_high_po w=5.73 l=5.95
-* five M1 fingers, gate on its cascoded drain
+XMR2_5 vg1 vg2 rm2 rm2 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMR2_6 vg1 vg2 rm2 rm2 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMR2_7 vg1 vg2 rm2 rm2 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMR2_8 vg1 vg2 rm2 rm2 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMR2_9 vg1 vg2 rm2 rm2 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* 5 times Rdeg, 100 ohm
+XRdeg rm2 rs2 sky130_fd_pr__res_generic_po w=1 l=2.04
+* 5 times the L1 series loss, 204 ohm
+XRL1 rs2 rd1 vss sky130_fd_pr__res_high_po w=5.73 l=2.33
+* ten M1 fingers, gate on its cascoded drain
 XMR1_0 rd1 vg1 rs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR1_1 rd1 vg1 rs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR1_2 rd1 vg1 rs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR1_3 rd1 vg1 rs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR1_4 rd1 vg1 rs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 10 times the Ls series loss, 126 ohm
-XRLs rs1 vss vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+XMR1_5 rd1 vg1 rs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR1_6 rd1 vg1 rs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR1_7 rd1 vg1 rs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR1_8 rd1 vg1 rs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR1_9 rd1 vg1 rs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 5 times the Ls series loss, 63 ohm
+XRLs rs1 vss vss sky130_fd_pr__res_high_po w=11.46 l=0.95
 
 * M2 gate reference, 6/7 of vdd from seven equal res_high_po units
 * M2 keeps 0.9 V above Vdsat at every corner, so its gate follows the supply and leaves no

@@ -953,3 +953,80 @@ proc measure::stage_iip3_dbm {pin_dbm im3_out_dbc {im3_in_dbc {}}} {
     }
     return [expr {$pin - 10.0 * log10($rise)}]
 }
+
+# Step response
+
+# Overshoot and settling of a waveform after a step at TSTEP. The level before the
+# step is the mean of the samples in the PRE seconds before it, the final level the mean
+# of the last tenth of the data. Overshoot is the peak beyond the final level, in the
+# direction of the step, in percent of the step. Settling is the time after TSTEP of the
+# first sample that stays within BAND (a fraction of the step) around the final level.
+proc measure::step_response {times values tstep pre {band 0.02}} {
+    set caller step_response
+    set count [SameLength $caller TIMES $times VALUES $values]
+    if {$count < 10} {
+        Fail $caller "$count time point(s), at least 10 are needed"
+    }
+    set times [Numbers $caller TIMES $times]
+    set values [Numbers $caller VALUES $values]
+    Increasing $caller TIMES $times
+    set tstep [Number $caller TSTEP $tstep]
+    set pre [Positive $caller PRE $pre]
+    set band [Positive $caller BAND $band]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$tstep - $pre < $first || $tstep >= $last} {
+        Fail $caller "TSTEP $tstep s with PRE $pre s does not fit the data, $first to $last s"
+    }
+
+    # Average the levels before the step and at the end
+    set tail_start [expr {$last - 0.1 * ($last - $tstep)}]
+    set before {}
+    set after {}
+    foreach t $times v $values {
+        if {$t >= $tstep - $pre && $t < $tstep} {
+            lappend before $v
+        }
+        if {$t >= $tail_start} {
+            lappend after $v
+        }
+    }
+    if {[llength $before] == 0 || [llength $after] < 2} {
+        Fail $caller "too few samples before the step or at the end"
+    }
+    set initial [expr {[tcl::mathop::+ {*}$before] / double([llength $before])}]
+    set final [expr {[tcl::mathop::+ {*}$after] / double([llength $after])}]
+    set step [expr {$final - $initial}]
+    if {abs($step) <= 1e-6 * max(abs($initial), abs($final))} {
+        Fail $caller "the level moves by $step from $initial, so there is no step"
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$after] - [tcl::mathfunc::min {*}$after]}]
+    if {$spread > $band * abs($step)} {
+        Fail $caller "the last tenth of the data moves by $spread against a step of $step, so it has not settled"
+    }
+
+    # Find the peak beyond the final level and the last sample outside the band
+    set sign [expr {$step > 0 ? 1.0 : -1.0}]
+    set peak 0.0
+    set inside {}
+    foreach t $times v $values {
+        if {$t <= $tstep} {
+            continue
+        }
+        set beyond [expr {$sign * ($v - $final)}]
+        if {$beyond > $peak} {
+            set peak $beyond
+        }
+        if {abs($v - $final) > $band * abs($step)} {
+            set inside {}
+        } elseif {$inside eq {}} {
+            set inside $t
+        }
+    }
+    if {$inside eq {}} {
+        Fail $caller "the last sample lies outside the band"
+    }
+    set settle [expr {$inside - $tstep}]
+    return [dict create initial $initial final $final step $step \
+        overshoot_pct [expr {100.0 * $peak / abs($step)}] settling $settle]
+}

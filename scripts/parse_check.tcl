@@ -39,7 +39,12 @@ print i(Vdd)
 .end}
 close $handle
 set log [file join $folder parse.log]
-set status [catch {exec ngspice -b $deck >& $log} message]
+
+# Run in the build folder, because ngspice leaves model-check logs where it runs
+set here [pwd]
+cd $folder
+set status [catch {exec ngspice -b [file tail $deck] >& [file tail $log]} message]
+cd $here
 set handle [open $log]
 set text [read $handle]
 close $handle

@@ -29,7 +29,13 @@ proc Thresholds {seed} {
     set handle [open $deck w]
     puts $handle [join $lines \n]
     close $handle
-    set text [exec ngspice -b $deck 2>@1]
+    set start [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b [file tail $deck] 2>@1} text]
+    cd $start
+    if {$status} {
+        error "ngspice failed: $text"
+    }
     set values [regexp -all -inline -line {^threshold \d+ (\S+)$} $text]
     if {[llength $values] != 32} {
         error "expected 16 thresholds, the log has [expr {[llength $values] / 2}]"

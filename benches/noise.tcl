@@ -10,7 +10,6 @@ set code [fixture::trim_pick]
 set source_offset [expr {16.85 - $::env(SIGNOFF_TEMP)}]
 set spectrum [file join $fixture::dir noise.txt]
 set terms [file join $fixture::dir terms.txt]
-set feeds {xrf1a xrf1b xrf2a xrf2b}
 set log [fixture::simulate noise [join [list \
     [fixture::dut $code] \
     "Vsource source_p source_n dc 0 ac 1" \
@@ -25,7 +24,9 @@ set log [fixture::simulate noise [join [list \
     "noise v(rf_outp,rf_outn) Vsource lin 69 3.1e9 4.8e9 1" \
     "setplot noise1" \
     "wrdata [file tail $spectrum] inoise_spectrum" \
-    "wrdata [file tail $terms] onoise_rsource_p onoise_rsource_n [join [lmap feed $feeds {string cat onoise_r.xdut.xbias.$feed.rbody " " onoise_r.xdut.xbias.$feed.rhead}]]" \
+    "noise v(rf_outp,rf_outn) Vsource lin 1 4.8e9 4.8e9 1" \
+    "setplot noise3" \
+    "print all > [file tail $terms]" \
     ".endc"] \n]]
 
 # Figures
@@ -42,15 +43,26 @@ foreach name {m1 m2} {
     fixture::figure headroom_${name}_v [fixture::printed $log headroom_$name]
 }
 
-# Gate-feed contributions as noise-factor terms at the top of the band
-set labels {source_p source_n}
-foreach feed $feeds {
-    lappend labels $feed.body $feed.head
+# Noise-factor terms at the top of the band, where the later stages count most
+set groups {
+    source {onoise_rsource_p onoise_rsource_n}
+    "M1 pair" {onoise.m.xdut.xcore.xcg.xm1*.msky130_fd_pr__nfet_01v8}
+    "M2 pair" {onoise.m.xdut.xcore.xcs.xm2*.msky130_fd_pr__nfet_01v8_lvt}
+    "M2 degeneration" {onoise_r.xdut.xcore.xcs.xrdeg?.rsky130_fd_pr__res_generic_po}
+    "first-tank de-Q" {onoise_r.xdut.xcore.xcs.xrq1?.r*}
+    "d2 de-Q" {onoise_r.xdut.xcore.xcs.xrq2.r*}
+    "inductor loss" {onoise_r.xdut.xl*.r1}
+    follower {onoise.m.xdut.xbuf.xm3?.msky130_fd_pr__nfet_01v8}
+    "follower sinks" {onoise.m.xdut.xbuf.xm4?.msky130_fd_pr__nfet_01v8}
+    "follower gate resistors" {onoise_r.xdut.xbuf.xrg*.r*}
+    "bleed sinks" {onoise.m.xdut.xbias.xmx?.msky130_fd_pr__nfet_01v8}
+    "gate feeds" {onoise_r.xdut.xbias.xrf*.r*}
 }
-set table [measure::wrdata $terms $labels]
-set sources [list [lindex [dict get $table source_p] end] [lindex [dict get $table source_n] end]]
-puts "noise-factor terms at [format %.2f [expr {[lindex [dict get $table scale] end] / 1e9}]] GHz:"
-foreach feed $feeds {
-    set term [measure::noise_factor_term [list [lindex [dict get $table $feed.body] end] [lindex [dict get $table $feed.head] end]] $sources]
-    puts [format "  gate feed %-5s %.4f" [string range $feed 1 end] $term]
+set totals [measure::noise_groups $terms $groups]
+set source [dict get $totals source]
+puts "noise-factor terms at 4.8 GHz:"
+dict for {group total} $totals {
+    if {$group ne "source"} {
+        puts [format "  %-24s %.4f" $group [expr {$total / $source}]]
+    }
 }

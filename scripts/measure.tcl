@@ -1030,3 +1030,57 @@ proc measure::step_response {times values tstep pre {band 0.02}} {
     return [dict create initial $initial final $final step $step \
         overshoot_pct [expr {100.0 * $peak / abs($step)}] settling $settle]
 }
+
+# Noise listing
+
+# Sum the squared output-noise densities of a "print all" listing of ngspice's noise1
+# plot by group. GROUPS maps each group to glob patterns of vector names, which must
+# match device totals and not their parts (.id, _thermal). A group that matches nothing,
+# a line that is not "name = number", or a listing without frequency fails.
+proc measure::noise_groups {path groups} {
+    set caller noise_groups
+    if {![file isfile $path]} {
+        Fail $caller "$path: no such file"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # Read every vector
+    set vectors [dict create]
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name text]} {
+            Fail $caller "$path:$line_number: cannot parse \"$line\""
+        }
+        dict set vectors $name [Number $caller "$path:$line_number: $name" $text]
+    }
+    if {![dict exists $vectors frequency]} {
+        Fail $caller "$path: no frequency in the listing"
+    }
+
+    # Add up each group
+    set result [dict create]
+    dict for {group patterns} $groups {
+        set total 0.0
+        set matched 0
+        dict for {name value} $vectors {
+            foreach pattern $patterns {
+                if {[string match $pattern $name]} {
+                    set total [expr {$total + $value * $value}]
+                    incr matched
+                    break
+                }
+            }
+        }
+        if {$matched == 0} {
+            Fail $caller "$path: no vector of group $group matches \"$patterns\""
+        }
+        dict set result $group $total
+    }
+    return $result
+}

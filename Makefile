@@ -4,8 +4,10 @@ CONFIG := signoff/initra.toml
 BENCHES := sparam noise stability dac function headroom
 CORNERS := tt ss_hot ss_cold ff_cold
 CIRCUITS := $(wildcard circuit/*.spice)
+# initra_core.spice includes its children itself
+CHILDREN := circuit/initra_cg_pair.spice circuit/initra_cs_pair.spice circuit/initra_trim_dac.spice
 
-.PHONY: all build typical headroom linearity test check signoff plots clean
+.PHONY: all build typical headroom linearity crossings pairs layout layout-plot test check signoff plots clean
 
 all: typical
 
@@ -14,7 +16,7 @@ build: build/parse.log
 
 build/parse.log: $(CIRCUITS) scripts/parse_check.tcl
 	@mkdir -p build
-	tclsh scripts/parse_check.tcl $(CIRCUITS) > $@.tmp && mv $@.tmp $@
+	tclsh scripts/parse_check.tcl $(filter-out $(CHILDREN),$(CIRCUITS)) > $@.tmp && mv $@.tmp $@
 	@tail -n 1 $@
 
 # Every bench at the typical corner, figures printed
@@ -36,6 +38,37 @@ linearity:
 		signoff sim $(CONFIG) linearity --corner $$corner --out build/linearity/$$corner || exit 1; \
 	done
 
+# Each block's benches at the crossings of the ranges, outside the sign-off; every
+# result is printed and recorded in doc/crossings.rst, failures too
+CROSSINGS := ss_cold_slow ff_hot_low ss_hot_rc_low ff_cold_rc_high
+CROSSING_BENCHES := sparam noise function linearity dac
+crossings:
+	@status=0; for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim crossings/initra_crossings.toml $$bench --corner $$corner --samples 0 \
+				--out build/crossings/$$bench/$$corner || status=1; \
+		done; \
+	done; exit $$status
+
+# Type out the pair netlists from their size table
+pairs:
+	tclsh scripts/write_pairs.tcl
+
+# Drawn core from the kit's device generators; Magic's log goes beside the GDS
+layout: build/layout/initra_core.gds
+
+build/layout/initra_core.gds: layout/initra_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/initra_core.tcl < /dev/null > build/layout/initra_core.log 2>&1 \
+		|| { tail -n 20 build/layout/initra_core.log; exit 1; }
+	@test -s $@
+
+# Picture of the drawn core for the documents
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/initra_core.gds doc/plots/initra_core_layout.png
+
 # The project's own tests
 check:
 	tclsh tests/all.tcl
@@ -47,7 +80,7 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-test: build check signoff
+test: build layout check signoff
 
 # Datasheet curves from the tt runs of the last sign-off (needs matplotlib)
 plots:

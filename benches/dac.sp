@@ -1,7 +1,8 @@
 * Initra trim DAC ratio
 
-* DAC loaded by the bias network, currents read through 0 V sources
-Xdac iref trim3 trim2 trim1 trim0 itrim_pin ifix_pin vdd 0 initra_trim_dac
+* DAC of the core loaded by the bias network, the pair ports grounded, currents read
+* through 0 V sources
+Xcore 0 0 0 0 0 0 0 0 0 0 0 0 iref trim3 trim2 trim1 trim0 itrim_pin ifix_pin vdd 0 initra_core
 Xbias itrim ifix gp gn g2p g2n vb3 s2 s2 vdd 0 initra_bias
 Vitrim itrim itrim_pin dc 0
 Vifix ifix ifix_pin dc 0

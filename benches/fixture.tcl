@@ -27,14 +27,13 @@ proc fixture::seed {} {
     return nominal
 }
 
-# Models, the listed blocks and the levels above them
+# Models, the listed blocks (the core extracted from its layout) and the top level
 proc fixture::includes {} {
     variable root
-    set lines [list ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
-    foreach level {initra_core initra_lna} {
-        lappend lines ".include \"[file join $root circuit $level.spice]\""
-    }
-    return [join $lines \n]
+    return [join [list \
+        ".include \"$::env(SIGNOFF_HEADER)\"" \
+        ".include \"$::env(SIGNOFF_NETLIST)\"" \
+        ".include \"[file join $root circuit initra_lna.spice]\""] \n]
 }
 
 # Trim pins of one code, each driven through 1 kohm

@@ -147,8 +147,4 @@ XC2b0 s2n vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XC2b1 s2n vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XC2b2 s2n vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XC2b3 s2n vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-
-* wire load of the M2 source
-cw_m2p m2p vss 20f
-cw_m2n m2n vss 20f
 .ends initra_cs_pair

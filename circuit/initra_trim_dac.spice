@@ -165,23 +165,4 @@ Xpass3_n bank3_gate trim3 vcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad
 Xpass3_p bank3_gate trim3_n vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2
 Xoff3 bank3_gate trim3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2
 
-* wire loads
-cw_ref_mid ref_mid vss 5f
-cw_vcas vcas vss 5f
-cw_base_mid base_mid vss 5f
-cw_bank0_mid bank0_mid vss 5f
-cw_bank0_gate bank0_gate vss 5f
-cw_bank1_mid bank1_mid vss 5f
-cw_bank1_gate bank1_gate vss 5f
-cw_bank2_mid bank2_mid vss 5f
-cw_bank2_gate bank2_gate vss 5f
-cw_bank3_mid bank3_mid vss 5f
-cw_bank3_gate bank3_gate vss 5f
-cw_fix_mid fix_mid vss 5f
-cw_bias_p bias_p vss 5f
-cw_bias_res bias_res vss 5f
-cw_trim0_n trim0_n vss 5f
-cw_trim1_n trim1_n vss 5f
-cw_trim2_n trim2_n vss 5f
-cw_trim3_n trim3_n vss 5f
 .ends initra_trim_dac

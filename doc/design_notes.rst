@@ -98,14 +98,11 @@ reason.
 Headroom at ss_hot and code 15
 ------------------------------
 
-The headroom bench powers the amplifier up at codes 0 and 15 at every corner.
-At ss_hot and code 15, M1 keeps 0.107 V above Vdsat and the PMOS feed of the M2
-gate reference 0.091 V, against the plan's 0.15 V (``make headroom``). At 85 C Vdsat1 is 0.25 V at
-3.6 mA, and 1.62 V does not hold the whole stack with that margin. Doubling the
-feed's W/L raised its margin from 0.06 V. At ss_cold and code 15, the case that
-the plan worked, M1 keeps 0.152 V and the feed 0.157 V. Every row is met at
-code 8 at every corner. The trim procedure of release two must show which codes
-it picks at ss_hot before this case can be closed.
+In release one, M1 kept 0.107 V above Vdsat and the PMOS feed of the M2 gate
+reference 0.091 V at ss_hot and code 15, against the plan's 0.15 V. Release two
+takes the M2 gate from a 6/7 divider of vdd, so the feed is gone, and runs M1 at
+about 1.2 mA at code 8. ``make headroom`` now gives M1 0.185 V at ss_hot and code
+15, and M2 at least 0.87 V at every corner and code.
 
 Function bench measured before the bias settled
 -----------------------------------------------
@@ -125,3 +122,108 @@ benches failed with no Touchstone file. ngspice lowercases the path that
 ``wrs2p`` is given, so the file went to a folder that does not exist. The benches
 now run ngspice in their own folder and name every file that it writes by its
 bare name.
+
+Release two
+-----------
+
+The notes below were met while the linearity and the match were reworked on the
+schematic. Unless a bench is named, the figures come from plain ngspice runs of the
+whole amplifier at the trim pick, with the sparam, noise and two-tone methods of the
+benches.
+
+Follower sized for gm rather than for overdrive
+-----------------------------------------------
+
+The release-one follower (80 um at 2.2 mA) gave -52.8 dBc of IM3 at the output at
+tt, about -17.6 dBm referred to the input. Tying its body to its source made no
+difference (-52.3 dBc), so body effect was not the cause, and 1.5 times the current
+gained 6 dB. The follower swings a sixth of its current into 50 ohm, and at 27 uA/um
+its gm moves with that current. A follower of 20 to 30 um at 3 mA runs at a high
+overdrive where gm barely changes, and gave 8 to 10 dB more IIP3 for about 3 dB less
+gain. The follower is now nine 2.5 um fingers at 3 mA.
+
+CS stage nonlinearity at the gate, not at the drain
+---------------------------------------------------
+
+Taking gain out at d2 with a smaller Rq2 (400 ohm instead of 1.1 kohm) left IM3 at
+d2 at -68 dBc, so the CS stage's distortion comes from M2's gm over the gate swing,
+not from its drain. Degeneration did help: 30 ohm moved IM3 at d2 from -68 to
+-75 dBc at tt. At the current that the match allows, M2 ran near 19 uA/um, below
+the point where its gm3 changes sign, and its noise term rose to 0.77 at ss_hot
+and 4.8 GHz.
+
+M2 noise and linearity with the match's current
+------------------------------------------------
+
+Once the core current was cut to centre the match (below), NF at ss_hot and
+4.8 GHz reached 5.04 dB, with M2 contributing 0.77 of the noise factor, because
+M2 carries the M1 current. A bleed sink of 2 mA from each s2 to vss, mirrored from
+the buffer reference, raises M2's current without touching M1's. Its noise current
+goes mostly into C2, and the noise bench lists it at 0.003. A smaller C1 with a
+larger L1 (41 fF and 13 nH instead of 63 fF and 12 nH) keeps f_L and raises Z1 at
+4.8 GHz, where the M2 term peaks. Together they brought NF at ss_hot to 4.59 dB
+(noise bench).
+
+Degeneration against ripple and noise
+-------------------------------------
+
+30 ohm of M2 degeneration raised the S21 ripple at ff_cold to 3.0 dB and added
+0.09 to the noise factor at ss_hot. 20 ohm keeps the ripple at 2.79 dB and the
+term at 0.06, and the bleed sink provides the rest of the CS stage's linearity.
+
+Longer input devices
+--------------------
+
+A longer M1 was tried for more output resistance and a flatter Re(Zin). At
+0.25 um and 0.35 um, NF at ss_hot rose to 6.2 and 7.2 dB, because the larger gate
+capacitance lowers the boost and moves the match. M1 stays at 0.15 um.
+
+Trim pinned at code 0
+---------------------
+
+In release one the worst-case S11 fell monotonically as the core current fell,
+because the match wanted about half of the current that code 8 gave. The replica
+ratio now sets M1 at about 1.2 mA at code 8, and Ls of 4 nH puts the input
+resonance near the centre of the band. The sparam bench picks code 8 at tt,
+13 at ss_hot, 6 at ss_cold and 3 at ff_cold.
+
+A mismatch sample at the end of the trim range
+----------------------------------------------
+
+With a five-finger replica, the sparam bench's five mismatch samples at ff_cold
+picked codes 0 to 4, and the picks had a spread near 1.7 codes at every corner.
+The replica's mismatch moves the core current by about 8%, more than one code,
+and the flat bottom of the S11 curve turns that into a shift of the pick. A
+ten-finger replica (1/5) halves the spread, and the samples now pick 3 to 5 at
+ff_cold and 13 to 14 at ss_hot.
+
+M2 gate feed out of saturation
+------------------------------
+
+With the bleed sink, M2's Vgs rose, and the PMOS feed of the M2 gate reference kept
+only 0.017 V above Vdsat at ss_hot (sparam bench). M2 itself kept 0.8 V. The gate
+now comes from a divider of seven equal res_high_po units, 6/7 of vdd, which needs
+no saturation margin and tracks the supply, so s2 rises where vdd does.
+
+Two-tone start-up tail
+----------------------
+
+Switched on at full amplitude, the two tones left a slow differential tail at d1
+(38 uV at 10 ns, halving every 5 ns) that leaked into the IM3 bins and moved IM3 at
+d1 by 0.4 dB between a 10 ns and a 20 ns settle. The linearity bench ramps the tones
+in over 5 ns.
+
+Runs outside signoff without its start-up file
+----------------------------------------------
+
+A linearity deck run by hand without signoff's start-up file (``set
+ngbehavior=hsa``) gave node amplitudes 0.4 to 0.7 dB off and IM3 at d1 of -85.8
+instead of -78.9 dBc. Every deck run outside signoff writes that file first, as the
+netlist check and the tests do.
+
+Model-check log at the root
+---------------------------
+
+ngspice writes bsim4v5.out where it runs, and the netlist check ran it from the
+project root. The check and the mismatch test now run ngspice in their build
+folders (DR-16).

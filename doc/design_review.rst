@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan was reviewed before any circuit work by reviewers who had only the
-specification and the plan. A second reading of the plan added two more cases
-(R2-1 and R2-2). Each row gives the failing case, its severity, the fix, and
-the run or test that covers it. Runs are named as you would start them from the
-project root, for example ``signoff sim signoff/initra.toml sparam --corner tt``.
-Rows covered only in a later release say so.
+specification and the plan (DR-1 to DR-11). A second reading of the plan added
+R2-1 and R2-2. Release one was then reviewed from its netlists, benches and
+sign-off run, with a two-tone run added on its schematic (DR-12 to DR-16), and the
+changed plan was read once more (DR-17 to DR-21). Each row gives the failing case,
+its severity, the fix, and the run or test that covers it. Runs are named as you
+would start them from the project root, for example
+``signoff sim signoff/initra.toml sparam --corner tt``. Figures are from the
+schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +25,10 @@ Rows covered only in a later release say so.
        gives a boost of about 1.0 instead of 1.75.
      - Blocks nf_max and s11_max
      - Neutralising Cn from each d1 to the opposite gate, Cc sized from the full
-       gate equation. The 50 um M1 has about 40 fF of gate load, so Cc is 400 fF.
-     - ``boost_4g`` of the sparam bench (1.71 at tt), and nf_max
+       gate equation. The 50 um M1 has about 40 fF of gate load, so Cc is 650 fF
+       (18 um square) in release two.
+     - ``boost_4g`` of the sparam bench (1.82 at tt, 1.77 to 1.85 over the
+       corners), and nf_max
    * - DR-2
      - A coupling C1 in series with the M2 gate holds d1 near 85 fF and puts
        f_L at 7.6 GHz.
@@ -41,33 +46,34 @@ Rows covered only in a later release say so.
      - The match and headroom tables implied different Ls, so S11 reached
        -5 dB at 4.8 GHz or NF reached 5 dB.
      - Blocks s11_max or nf_max
-     - Ls of 5 nH with its series loss in the replica (50 times R_Ls) and in
-       the noise run.
-     - s11_max at tt; at every corner in the full run
+     - Ls of 4 nH in release two, with its series loss in the replica (five
+       times R_Ls) and in the noise run.
+     - s11_max at every corner and with mismatch (at most -15.2 dB)
    * - DR-5
      - A 5 kohm gate feed adds 0.26 to the noise factor.
      - Blocks nf_max at ss_hot
      - Gate feeds of 52 kohm on res_high_po.
-     - The noise bench's log lists each feed's noise-factor term at 4.8 GHz
-       (each below 0.002 at tt)
+     - The noise bench's log lists the noise-factor terms by group at 4.8 GHz.
+       The four feeds together give 0.011 at ss_hot
    * - DR-6
      - A diode replica with its source on vss sets M1 12 to 19% low and leaves
        M1 0.09 V above Vdsat.
      - Blocks s11_max and nf_max at ss_hot once the trim range is used up
-     - A 1/10 replica of the half's DC path: five M1 fingers on 10 times R_Ls
-       under five M2 fingers, with 10 times R_L1 between them. The plan's 1/50
-       replica of one finger ran 10% off M1 at ss and ff (design notes).
-     - ``m1_ma`` and ``m1_replica_ratio`` of the function bench (2.58 mA and
-       1.016 at tt), and ``headroom_m1_v`` of every bench
+     - A replica of the half's DC path, 1/5 in release two: ten M1 fingers on
+       five times R_Ls under ten M2 fingers, with five times R_L1 and Rdeg
+       between them.
+     - ``m1_replica_ratio`` of the function bench (0.95 to 1.04 over the
+       corners), and ``headroom_m1_v`` of every bench (at least 0.19 V at the
+       picks)
    * - DR-7
      - Body effect on M2 leaves the PMOS feed of the M2 gate 0.11 V at ss_cold.
      - Blocks sparam, noise and function rows at ss_cold and ss_hot
-     - M2 is nfet_01v8_lvt with its body on s2 in deep n-well, and the feed is
-       a low-Vt PMOS.
-     - ``headroom_m2_v`` and ``headroom_m2_feed_v`` of every bench, and the
-       headroom bench, which powers up at codes 0 and 15 at every corner. At
-       ss_cold and code 15, M1 keeps 0.152 V and the feed 0.157 V (``make headroom``). At ss_hot
-       and code 15 they keep less than the plan's 0.15 V (design notes)
+     - M2 is nfet_01v8_lvt with its body on its source in deep n-well. In
+       release two its gate is 6/7 of vdd from a res_high_po divider, so no
+       saturated feed remains (DR-18).
+     - ``headroom_m1_v`` and ``headroom_m2_v`` of every bench, and ``make
+       headroom``, which powers up at codes 0 and 15 at every corner. At code 15
+       M1 keeps 0.185 V at ss_hot and 0.235 V at ss_cold, and M2 at least 0.87 V
    * - DR-8
      - A load resistor beside the port and gain read as vout/vemf misread S21
        by 3 and 6 dB.
@@ -76,8 +82,8 @@ Rows covered only in a later release say so.
        20 log10(2 vout/vemf), and the DAC ratio is taken against the current
        into the iref pin.
      - attenuator-4.1 in tests/figures.test (the function bench's method on
-       a matched 6.02 dB pad), and s21_4g_db against gain_db at tt (23.69 and
-       23.62 dB)
+       a matched 6.02 dB pad), and s21_4g_db against gain_db at tt (17.24 and
+       17.22 dB)
    * - DR-9
      - Without cascodes the DAC needs an Early voltage of 35 V at ss_cold, and
        6 um2 units give 3.9% at code 0.
@@ -88,15 +94,17 @@ Rows covered only in a later release say so.
    * - DR-10
      - The trim rule was ambiguous and written twice.
      - Degrades margin, makes after-trim rows untrue
-     - One procedure, lowest code within 0.1 dB of the least worst-case S11.
-     - Not built yet: the trim procedure and its tests belong to release two
-       and stand in signoff/pending
+     - One procedure, scripts/trim.tcl: the lowest code within 0.1 dB of the
+       least worst-case S11. Every after-trim bench calls it on its own 16
+       Touchstone files and prints ``code``.
+     - tests/trim.test: DR-10's case in both orders, a tie chain, both range
+       ends, the band edge, every Touchstone format, and each bad input
    * - DR-11
      - The common mode at d2 is nearly undamped.
      - Degrades cm_poles margin
      - Rcm of 5 ohm from vdd to both L2.
-     - ``cm_rhp_poles`` and ``cm_step_decay`` of the stability bench at codes
-       0 and 15
+     - ``cm_rhp_poles`` and ``cm_step_decay`` of the stability bench at all 16
+       codes
    * - R2-1
      - If reset drew the mismatch again, a 16-code search would pick the
        luckiest of 16 amplifiers.
@@ -111,3 +119,79 @@ Rows covered only in a later release say so.
      - Blocks s21_ripple
      - Cross-coupled Cn2 of 19 fF from each d2 to the opposite M2 gate.
      - s21_ripple at every corner; the failure is in the design notes
+   * - DR-12
+     - Two tones of -45 dBm at 3.98 and 4.02 GHz gave IIP3 of -18.5 dBm at tt
+       and -19.3 dBm at ff_cold on release one. The follower gave about
+       -17.6 dBm referred to the input and the CS stage -10 dBm.
+     - Blocks iip3
+     - S21 near 17 dB at tt, a follower of 22.5 um at 3 mA whose high overdrive
+       keeps gm flat, a 2 mA bleed sink under each M2 and 20 ohm of M2
+       degeneration (design notes).
+     - benches/linearity.tcl at every corner (``make linearity``): -8.1 to
+       -10.6 dBm at the picks
+   * - DR-13
+     - The worst-case S11 fell monotonically with the core current, so the
+       trim picked code 0 at every corner.
+     - Degrades margin
+     - M1 at about 1.2 mA at code 8, where the match wants it, through a
+       replica ratio of 4.75, with Ls of 4 nH. A ten-finger replica narrows the
+       spread of picks under mismatch.
+     - ``code`` of every after-trim bench: 8 at tt, 13 at ss_hot, 6 at ss_cold,
+       3 at ff_cold, and 3 to 14 over the mismatch samples of the sparam bench
+   * - DR-14
+     - M2a and M2b drawn in one well would short s2p to s2n through their
+       bodies.
+     - Blocks LVS
+     - Each M2 in its own isolated p-well, mirrored about the centre line.
+     - LVS of the drawn core (``signoff run signoff/initra_core.toml``)
+   * - DR-15
+     - The replica stack and the cascoded iref input are loops that only the
+       power-up showed settling.
+     - Degrades margin
+     - None needed: a 10% step of iref after settling moves vg1 with at most
+       3.2% overshoot.
+     - ``vg1_overshoot_pct`` and ``vg1_settling_ns`` of ``make headroom`` at
+       every corner (3.2% and 150 ns at ss_hot)
+   * - DR-16
+     - bsim4v5.out, a model-check log of ngspice, was committed at the root.
+     - Degrades the repository
+     - Removed. The netlist check and the mismatch test run ngspice in their
+       build folders.
+     - A clean ``git status`` after ``make test``
+   * - DR-17
+     - A follower that met its linearity share by current alone would take
+       3.9 mA a side and pass 24 mW.
+     - Blocks power
+     - The follower gets its linearity from overdrive, at 3 mA a side, and the
+       core runs at the match's current.
+     - ``power_mw`` of the function bench at the tt pick: 22.95 mW
+   * - DR-18
+     - More M2 overdrive needs more gate voltage, and the saturated PMOS feed
+       of the M2 gate had 0.09 V at ss_hot and code 15.
+     - Blocks the linearity budget
+     - M2's gate is 6/7 of vdd from a res_high_po divider. M2 gets its
+       linearity from the bleed current and degeneration, so the M2 margin of
+       0.9 V is spent on M1's headroom instead.
+     - ``make linearity`` and ``make headroom`` at every corner
+   * - DR-19
+     - The noise budget left out the follower, the lower impedance at d2 and
+       Cb's bottom plate on d1.
+     - Degrades nf_max margin
+     - Cb is drawn with its top plate on d1. The noise bench lists the
+       follower, its sinks and gate resistors, the d2 de-Q and the bleed sinks.
+     - nf_max at every corner (at most 4.59 dB, ss_hot) and the noise bench's
+       listing of terms
+   * - DR-20
+     - A 50 um M1 written as one instance and extracted as 50 fingers shifts
+       its threshold differently at ss and ff from its replica.
+     - Degrades margin
+     - M1, M2 and both replicas are single-finger instances
+       (scripts/write_pairs.tcl types out the pairs).
+     - ``m1_replica_ratio`` of the function bench at every corner
+   * - DR-21
+     - The benches read Vds and Vdsat of devices inside the core, which an
+       extracted core renames.
+     - Blocks every bench on the extracted core
+     - Vds from nets of initra_lna, Vdsat from the replicas in initra_bias, and
+       M1's current from the Ls inductor's branch.
+     - The benches running on the extracted core

@@ -105,8 +105,4 @@ write initra_cs_pair.spice [join [list \
     [mim C2b1 s2n vss 25] \
     [mim C2b2 s2n vss 25] \
     [mim C2b3 s2n vss 25] \
-    "" \
-    "* wire load of the M2 source" \
-    "cw_m2p m2p vss 20f" \
-    "cw_m2n m2n vss 20f" \
     ".ends initra_cs_pair" ""] \n]

@@ -22,7 +22,7 @@ def noise_table(path):
 
 
 def main():
-    touchstone = RUNS / "sparam/tt/code08.s2p"
+    touchstone = RUNS / "sparam/tt/pick.s2p"
     noise = RUNS / "noise/tt/noise.txt"
     for path in (touchstone, noise):
         if not path.exists():
@@ -39,7 +39,7 @@ def main():
     axis.axhline(-8, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("dB")
-    axis.set_title("S-parameters, tt, code 8, schematic")
+    axis.set_title("S-parameters, tt, trim pick, schematic core")
     axis.grid(True, linewidth=0.3)
     axis.legend()
     figure.tight_layout()
@@ -55,7 +55,7 @@ def main():
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("Noise figure (dB)")
     axis.set_ylim(0, 6)
-    axis.set_title("Noise figure, tt, code 8, schematic")
+    axis.set_title("Noise figure, tt, trim pick, schematic core")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "noise_figure.png")

@@ -2,22 +2,22 @@
 
 Initra is a fully differential low-noise amplifier for UWB band group 1 (3.1 to 4.8 GHz) on SKY130 transistors. It sits behind the differential antenna port of an impulse-radio ranging receiver and drives a 100-ohm differential load in parallel with the mixer input.
 
-Each half is a common-gate input stage whose gate is driven from the opposite input through a coupling capacitor Cc. The cross-coupling boosts the input transconductance by about 1.7, so the match needs less current and the channel noise of the input device falls by the same factor. A common-source stage is stacked on the input stage and reuses its current. The first stage resonates low in the band (f_L) and the second high (f_H), so the cascade is flat. A source follower drives the output. A 4-bit binary-weighted mirror DAC trims the core current, because the input match follows gm.
+Each half is a common-gate input stage whose gate is driven from the opposite input through a coupling capacitor Cc. The cross-coupling boosts the input transconductance by about 1.8, so the match needs less current and the channel noise of the input device falls by the same factor. A common-source stage is stacked on the input stage and reuses its current, and a bleed sink under each common-source device adds current that the match does not want in the input device. The first stage resonates low in the band (f_L) and the second high (f_H), so the cascade is flat. A source follower drives the output. A 4-bit binary-weighted mirror DAC trims the core current, because the input match follows gm, and a production procedure picks the code from the measured S11.
 
-This is release one: the whole amplifier as hand-written SPICE on sky130_fd_pr devices, simulated as schematic. Nothing is drawn yet, and every bench runs at the nominal trim code 8.
+This is release two. The circuit was reworked on the schematic for linearity and for a trim that is centred in its range, the trim procedure was built, and the core (both pairs, their capacitors and the trim DAC) was drawn in Magic. The drawn core is DRC and LVS clean and meets its own row, but the amplifier does not yet meet its rows with the core as extracted, so the amplifier's rows are judged on the schematic core (see "Sign-off and what is open").
 
 ## Block diagram
 
 ```
                   Ls to vss        L1: d1 to s2, C1: d1 to vss        L2: d2 to vcm
- rf_inp/rf_inn --> [cg_pair: M1, Cc, Cn] --d1--> [cs_pair: Cb, M2, Cn2, C2] --d2--> [buffer: M3, M4] --> rf_outp/rf_outn
-                        ^ gp/gn                       ^ g2p/g2n                     ^ vb3         100 ohm || Cmix
-                        |                             |                             |
- iref, trim[3:0] --> [trim_dac] --itrim, ifix--> [bias: PMOS flips, 1/10 replica, res_high_po feeds, decoupling]
+ rf_inp/rf_inn --> [cg_pair: M1, Cc, Cn] --d1--> [cs_pair: Cb, M2, Rdeg, Cn2, C2] --d2--> [buffer: M3, M4] --> rf_outp/rf_outn
+                        ^ gp/gn                       ^ g2p/g2n   | s2p/s2n             ^ vb3         100 ohm || Cmix
+                        |                             |           v                     |
+ iref, trim[3:0] --> [trim_dac] --itrim, ifix--> [bias: PMOS flips, 1/5 replica, 6/7 vdd divider, bleed sinks, feeds]
                                                    vdd --Rcm-- vcm (both L2)
 ```
 
-Each half carries one DC path, vdd to Rcm to L2 to M2 to L1 to M1 to Ls to vss.
+Each half carries one DC path, vdd to Rcm to L2 to M2 to L1 to M1 to Ls to vss, and the bleed sink draws a further 2 mA from s2 through M2 alone.
 
 ## Pins
 
@@ -25,9 +25,9 @@ The subcircuit `initra_lna` in circuit/initra_lna.spice takes its ports in this 
 
 | Pin | Direction | Level | Description |
 |---|---|---|---|
-| rf_inp, rf_inn | input | about 0.04 V DC through Ls | Differential RF input, 100 ohm |
-| rf_outp, rf_outn | output | 0.6 to 1.05 V DC over the corners | Source-follower outputs into 100 ohm differential and the mixer input |
-| trim3, trim2, trim1, trim0 | input | 1.8 V CMOS, static | Bias trim code, trim3 is the MSB, 8 is nominal |
+| rf_inp, rf_inn | input | about 0.02 V DC through Ls | Differential RF input, 100 ohm |
+| rf_outp, rf_outn | output | 0.5 to 1.1 V DC over the corners | Source-follower outputs into 100 ohm differential and the mixer input |
+| trim3, trim2, trim1, trim0 | input | 1.8 V CMOS, static | Bias trim code, trim3 is the MSB, picked in production |
 | iref | input | about 0.7 V | Reference current, 50 uA sourced into the pin |
 | vdd | supply | 1.62 to 1.98 V | Single supply |
 | vss | ground | 0 V | Ground and substrate |
@@ -40,83 +40,132 @@ Xlna rf_inp rf_inn rf_outp rf_outn trim3 trim2 trim1 trim0 iref vdd vss initra_l
 
 after including the files of circuit/ and the kit's models. The inductors are lumped models with a series loss that gives Q of 8 at 4 GHz (circuit/initra_inductor.spice). The reference current source must not force current into iref before vdd is up, because the DAC's cascode bias comes from vdd and the pin has no clamp. A source powered from the same supply, as in the benches, is fine.
 
+## Production trim
+
+The trim code sets the core current to iref·(8+code)/16 times a fixed ratio, from 0.5 to 1.44 times its value at code 8. You pick the code with the procedure in scripts/trim.tcl:
+
+```
+tclsh scripts/trim.tcl DIR
+```
+
+DIR holds code00.s2p to code15.s2p, one 2-port Touchstone file (RI, MA or DB, any frequency unit, 100-ohm reference) for each code. For each code the procedure takes the worst S11 from 3.1 to 4.8 GHz, finds the least of these 16 values, and picks the lowest code whose worst S11 lies within 0.1 dB of it. It prints `code = N`, `s11_worst_db = X` and `range_end`, which is 1 when the pick is code 0 or 15 because the trim range is then used up. A missing, garbled or short file, or a reference other than 100 ohm, stops it with a message that names the file and a non-zero exit status, and no code is picked. Every bench whose row is after trim writes the 16 files from one ngspice run, calls the same procedure and reports its figures at the pick.
+
 ## Results
 
-All figures are from the schematic (no layout is extracted yet) at trim code 8, from one whole run of `signoff run signoff/initra.toml` (the last step of `make test`). The typical column is the tt corner (1.8 V, 27 C). The worst column is the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with mismatch where the row asks for it. The rows are those of the specification; none is eased.
+All figures are from the schematic core (the pairs and the DAC as written in circuit/, with estimated wire loads between the blocks), at the code that the trim procedure picked at each corner, from one whole run of `signoff run signoff/initra.toml`. The typical column is the tt corner (1.8 V, 27 C). The worst column is the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with mismatch where the row asks for it. The rows are those of the specification, and none is eased.
 
 | Row | Limit | Typical | Worst, where | Source | Status |
 |---|---|---|---|---|---|
-| s21_min | at least 10 dB | 22.54 dB | 20.98 dB, ss_hot | schematic | met |
-| s21_ripple | at most 3 dB | 1.39 dB | 2.47 dB, ff_cold | schematic | met |
-| s11_max | at most -8 dB | -10.83 dB | -8.77 dB, ff_cold | schematic | met |
-| s21_mismatch (5 samples a corner) | at least 10 dB | 22.42 dB (worst tt sample) | 20.91 dB, ss_hot | schematic | met |
-| s11_mismatch (5 samples a corner) | at most -8 dB | -10.65 dB (worst tt sample) | -8.61 dB, ff_cold | schematic | met |
-| s11_trimmed (stretch) | at most -10 dB | -10.83 dB | -8.77 dB, ff_cold | schematic | missed, gates nothing |
-| nf_max | at most 5.0 dB | 3.02 dB | 4.17 dB, ss_hot | schematic | met |
-| nf_typical (stretch) | at most 4 dB | 3.02 dB | | schematic | met |
-| mu, 16 codes, 10 MHz to 20 GHz | above 1 | 1.64 | 1.53, ss_hot | schematic | met |
-| mu_prime, 16 codes, 10 MHz to 20 GHz | above 1 | 1.60 | 1.53, ss_hot | schematic | met |
+| s21_min | at least 10 dB | 15.95 dB | 12.86 dB, ss_hot | schematic | met |
+| s21_ripple | at most 3 dB | 1.81 dB | 2.78 dB, ff_cold | schematic | met |
+| s11_max | at most -8 dB | -15.82 dB | -15.21 dB, ff_cold | schematic | met |
+| s21_mismatch (5 samples a corner) | at least 10 dB | 15.63 dB (worst tt sample) | 12.44 dB, ss_hot | schematic | met |
+| s11_mismatch (5 samples a corner) | at most -8 dB | -15.62 dB (worst tt sample) | -15.22 dB, ff_cold | schematic | met |
+| s11_trimmed (stretch) | at most -10 dB | -15.82 dB | -15.21 dB, ff_cold | schematic | met |
+| nf_max | at most 5.0 dB | 3.64 dB | 4.59 dB, ss_hot | schematic | met |
+| nf_typical (stretch) | at most 4 dB | 3.64 dB | | schematic | met |
+| mu, 16 codes, 10 MHz to 20 GHz | above 1 | 1.38 | 1.24, ss_hot | schematic | met |
+| mu_prime, 16 codes, 10 MHz to 20 GHz | above 1 | 1.43 | 1.35, ss_hot | schematic | met |
 | cm_poles, 16 codes | 0 | 0 | 0 | schematic | met |
-| dac_ratio (20 samples a corner) | at most 4% | 0.83% (worst tt sample) | 0.98%, ff_cold | schematic | met |
-| function_tt | at least 10 dB | 23.62 dB | | schematic | met |
-| function | at least 10 dB | 23.62 dB | 21.75 dB, ss_hot | schematic | met |
-| power | at most 24 mW | 18.54 mW | | schematic | met |
+| dac_ratio (20 samples a corner) | at most 4% | | 1.31%, ss_cold | schematic | met |
+| function_tt | at least 10 dB | 17.19 dB | | schematic | met |
+| function | at least 10 dB | 17.19 dB | 13.34 dB, ss_hot | schematic | met |
+| power | at most 24 mW | 22.95 mW | | schematic | met |
 | iip3 | at least -12 dBm | | | model | not measured: no model yet |
 | model_agreement | at most 1 dB | | | model | not measured: no model yet |
 
-The after-trim rows are measured at code 8, because the trim procedure is not built yet.
+The drawn core's own row, from one whole run of `signoff run signoff/initra_core.toml`, is met on the extracted layout:
 
-At tt and code 8 the sparam, noise and function benches also give:
+| Row | Limit | Worst, where | Source | Status |
+|---|---|---|---|---|
+| dac_ratio of the core alone (20 samples at tt) | at most 4% | 1.14%, tt | extracted | met |
+
+### Trim picks
+
+The sparam, noise, function and linearity benches each run the procedure on their own 16 Touchstone files, and all four picked the same code at each corner of that run.
+
+| Corner | Pick | Picks of the 5 mismatch samples (sparam) | M1 current at the pick |
+|---|---|---|---|
+| tt | 8 | 8 to 10 | 1.18 mA |
+| ss_hot | 13 | 13 to 14 | 1.51 mA |
+| ss_cold | 6 | 6 to 7 | 0.95 mA |
+| ff_cold | 3 | 3 to 5 | 0.93 mA |
+
+No corner or sample picks code 0 or 15.
+
+### Linearity
+
+No row reads the transistors' IIP3 (the specification's row is on the model of release three), so the linearity bench runs outside the sign-off. These figures are from `make linearity`, transistors of the schematic core at each pick, two tones of -45 dBm at 3.98 and 4.02 GHz. The stage shares are referred to the input, from the rise of IM3 across each stage.
+
+| Corner | Pick | IIP3 | CG share | CS share | Follower share | Gain |
+|---|---|---|---|---|---|---|
+| tt | 8 | -9.57 dBm | -1.34 dBm | -6.50 dBm | -5.10 dBm | 17.21 dB |
+| ss_hot | 13 | -8.09 dBm | -1.43 dBm | -4.28 dBm | -3.74 dBm | 13.34 dB |
+| ss_cold | 6 | -10.46 dBm | -2.10 dBm | -5.84 dBm | -7.52 dBm | 16.79 dB |
+| ff_cold | 3 | -10.59 dBm | -1.81 dBm | -8.02 dBm | -5.56 dBm | 19.55 dB |
+
+### Across the band at tt
+
+At tt and code 8 the sparam and noise benches of that run give:
 
 | Frequency (GHz) | 3.1 | 3.5 | 3.95 | 4.4 | 4.8 |
 |---|---|---|---|---|---|
-| S21 (dB) | 22.75 | 23.89 | 23.74 | 23.22 | 22.54 |
-| NF (dB) | 2.82 | 2.68 | 2.70 | 2.83 | 3.02 |
+| S21 (dB) | 16.00 | 17.73 | 17.31 | 16.50 | 15.95 |
+| NF (dB) | 3.64 | 3.35 | 3.29 | 3.39 | 3.55 |
 
 | Figure | Value at tt | Bench |
 |---|---|---|
-| Realised boost \|vgs1/vin\| at 4 GHz | 1.71 | sparam |
-| f_L (peak of the first stage) | 3.3 GHz | sparam |
-| f_H (peak of the second stage) | 5.25 GHz | sparam |
-| Transient gain at 4 GHz against S21 at 4 GHz | 23.62 dB against 23.69 dB | function, sparam |
-| Supply current | 10.28 mA | function |
-| M1 current, and against 10 times its replica | 2.58 mA, 1.016 | function |
-| Common-mode step, late over early envelope | 0.0097 | stability |
-| Largest gate-feed noise-factor term at 4.8 GHz | 0.0015 | noise |
-
-Over the four corners, NF ranges from 1.85 dB (ff_cold) to 4.17 dB (ss_hot), M1 from 2.46 to 2.58 mA, and the power from 15.6 to 20.9 mW.
-
-`make headroom` powers the amplifier up at codes 0 and 15 at every corner and prints Vds - Vdsat of M1, M2 and the PMOS feed of the M2 gate reference. At ss_cold and code 15 they are 0.152, 0.879 and 0.157 V. At ss_hot and code 15, M1 keeps 0.107 V and the feed 0.091 V, below the plan's 0.15 V. This case is listed in signoff/pending.
+| Realised boost \|vgs1/vin\| at 4 GHz | 1.82 | sparam |
+| f_L (peak of the first stage) | 3.35 GHz | sparam |
+| f_H (peak of the second stage) | 6.4 GHz | sparam |
+| Transient gain at 4 GHz against S21 at 4 GHz | 17.19 dB against 17.21 dB | function, sparam |
+| Supply current | 12.73 mA | function |
+| M1 current, and against its replica | 1.18 mA, 0.959 | function |
 
 ![S21 and S11 at tt](doc/plots/s_parameters.png)
 
 ![Noise figure at tt](doc/plots/noise_figure.png)
 
-The plots are made by scripts/plot_curves.py from the tt runs of the sparam and noise benches (`make plots`, which needs matplotlib).
+The plots are made by scripts/plot_curves.py from the tt runs of the last sign-off (`make plots`, which needs matplotlib).
+
+### Headroom and the bias loop
+
+`make headroom` powers the amplifier up at codes 0 and 15 at every corner. The least margin above Vdsat is M1's at ss_hot and code 15, 0.185 V, and M2 keeps at least 0.83 V everywhere. A 10% step of iref after settling moves the M1 gate reference vg1 by 10 to 15 mV, with at most 3.35% overshoot (tt) and 150 ns of settling to 2% (ss_hot).
+
+The runs at the crossings of the ranges are in doc/crossings.rst. Every row is met there.
 
 ## Sign-off and what is open
 
-The project's sign-off is `signoff`, a tool that the project needs and that is installed on the design machines (`signoff help`). It judges every row of signoff/initra.limits.toml, an unchanged copy of the locked limits, on the benches of signoff/initra.toml. Only a last line of SIGNOFF PASS is signed off. The run above ends with SIGNOFF OPEN, because the rows and parts in signoff/pending are not built yet or not closed:
+The project's sign-off is `signoff`, a tool that the project needs and that is installed on the design machines (`signoff help`). It judges every row of signoff/initra.limits.toml and signoff/initra_core.limits.toml, unchanged copies of the locked limits, on the benches of signoff/initra.toml (the amplifier) and signoff/initra_core.toml (the drawn core). Only a last line of SIGNOFF PASS is signed off.
 
-- the trim procedure and its tests (release two);
-- the drawn core, its DRC, LVS and extraction, and its layout fault (release two);
-- the runs at the crossings of the ranges (release two);
-- the Verilog-A model, its rows iip3 and model_agreement, and its circuit fault (release three);
-- the datasheet (release three);
-- the headroom of M1 and of the M2 gate feed at ss_hot and code 15.
+signoff/initra_core.toml ends with SIGNOFF PASS. signoff/initra.toml ends with SIGNOFF OPEN, because these items in signoff/pending are not built or not met:
 
-One planted fault is in place: tests/faults/dac_bank_short.patch draws the 4-unit DAC bank with three units, and the dac_ratio row must catch it.
+- the Verilog-A model, its rows iip3 and model_agreement, its circuit fault, and the datasheet (release three);
+- the amplifier with the drawn core as extracted: it misses nf_max, s21_min and s21_ripple (pending row `extracted-core`, with its figures), so signoff/initra.toml simulates the schematic core.
+
+Three planted faults are in place. tests/faults/core_cascode_gate_open.patch leaves one reference cascode's gate unconnected in the layout script, and tests/faults/dac_bank_short.patch draws the 4-unit DAC bank of the schematic with three units. LVS of the drawn core must catch both.
 
 ## Setting up and running
 
-The design machine needs the SKY130 kit under $PDK_ROOT, ngspice, tclsh, Python 3 with numpy and scikit-rf, and `signoff`. Two commands do all the work:
+The design machine needs the SKY130 kit under $PDK_ROOT, ngspice, Magic, tclsh, Python 3 with numpy and scikit-rf, and `signoff`. Two commands do all the work:
 
 | Command | What it does |
 |---|---|
 | `make typical` | The main job: every bench at the typical corner, with its figures printed |
-| `make test` | The tests: the netlist check, the project's own tests (`tclsh tests/all.tcl`), then `signoff run` on every configuration in signoff/ |
+| `make test` | The tests: the netlist check, the layout, the project's own tests (`tclsh tests/all.tcl`), then `signoff run` on every configuration in signoff/ |
 
-`make headroom` runs the headroom bench at every corner, and `make plots` redraws the curves above. `.ci/run` installs scikit-rf from PyPI (and ngspice and Tcl from Debian where they are missing), prints signoff/pending, then runs `make test`.
+Other targets run what is too long for the sign-off, and you run them by hand:
+
+| Target | What it does |
+|---|---|
+| `make linearity` | The two-tone bench at every corner (about 40 s of one core a corner) |
+| `make headroom` | Power-up at codes 0 and 15 and a 10% step of iref at every corner |
+| `make crossings` | Each block's benches at the crossings of the ranges (doc/crossings.rst) |
+| `make pairs` | Types out the pair netlists from scripts/write_pairs.tcl |
+| `make layout-plot` | Redraws doc/plots/initra_core_layout.png |
+| `make plots` | Redraws the curves above (needs matplotlib) |
+
+`.ci/run` installs scikit-rf from PyPI (and ngspice, Magic and Tcl from Debian where they are missing), prints signoff/pending, then runs `make test`.
 
 ## Benches
 
@@ -124,28 +173,38 @@ Every bench drives the inputs from a 100-ohm differential source with 100 fF of 
 
 | Bench | File | Figures |
 |---|---|---|
-| sparam | benches/sparam.tcl | S21 minimum and ripple, worst S11, S21 at 4 GHz and at five frequencies, realised boost, f_L, f_H, headroom |
-| noise | benches/noise.tcl | NF maximum and minimum, NF at five frequencies, headroom, gate-feed noise terms in the log |
+| sparam | benches/sparam.tcl | Trim pick, S21 minimum and ripple, worst S11, S21 at 4 GHz and at five frequencies, realised boost, f_L, f_H, headroom |
+| noise | benches/noise.tcl | Trim pick, NF maximum and minimum, NF at five frequencies, headroom, and the noise-factor terms by group at 4.8 GHz in the log |
 | stability | benches/stability.tcl | mu and mu' over 16 codes with scikit-rf, common-mode poles and step decay over 16 codes |
-| dac | benches/dac.sp, benches/dac_post.tcl | worst-code ratio error of itrim and of ifix, lowest itrim pin voltage |
-| function | benches/function.tcl | transient gain at 4 GHz from power-up, power, supply current, M1 against its replica, headroom |
-| headroom | benches/headroom.tcl | Vds - Vdsat of M1, M2 and the M2 gate feed, and M1's current, after power-up at codes 0 and 15 (`make headroom`; no row reads it) |
+| dac | benches/dac.sp, benches/dac_post.tcl | Worst-code ratio error of itrim and of ifix, lowest itrim pin voltage |
+| function | benches/function.tcl | Trim pick, transient gain at 4 GHz from power-up, power, supply current, M1 against its replica, headroom |
+| linearity | benches/linearity.tcl | Trim pick, IIP3 from two tones, IM3 and the fundamental at d1, d2 and the output, each stage's share |
+| headroom | benches/headroom.tcl | Vds - Vdsat of M1 and M2 after power-up at codes 0 and 15, M1's current, and vg1 after a 10% step of iref |
+| core_dac | benches/core_dac.sp, benches/core_dac_post.tcl | The extracted core's DAC alone: worst-code ratio error with mismatch |
 
-Headroom is printed as Vds - Vdsat of M1, of M2 and of the PMOS feed of the M2 gate reference. The measurements are in scripts/measure.tcl, scripts/stability.py and scripts/cm_poles.py, with their tests in tests/.
+Headroom is printed as Vds - Vdsat. Vds comes from nets of initra_lna and Vdsat from the replica devices in initra_bias, so the same probes serve an extracted core. The linearity bench ramps two tones of -45 dBm each at 3.98 and 4.02 GHz in over 5 ns, reads IM3 by one-bin DFTs over the 50 ns from 10 to 60 ns, and refers IIP3 to the input from the larger IM3 product at the output. The measurements are in scripts/measure.tcl, scripts/stability.py and scripts/cm_poles.py, with their tests in tests/.
 
 The common-mode poles come from a matrix-pencil fit of the common-mode step response at d2 at each code, because ngspice's pole-zero analysis returned spurious right-half-plane poles on the whole amplifier (doc/design_notes.rst).
 
+## Drawn core
+
+layout/initra_core.tcl places the kit's device generators and wires them in one Magic run (`make layout`, into build/layout/). M1a and M1b are interdigitated common-centroid, each M2 sits in its own deep n-well mirrored about the centre line, the capacitors are mirrored, and the DAC units form one common-centroid row around the reference units with dummies at both ends. The core is 330.8 by 130.4 um.
+
+![Drawn core](doc/plots/initra_core_layout.png)
+
 ## Departures from the plan
 
-These follow from simulation of the first cut, and each is in doc/design_notes.rst with its cause.
+These follow from simulation, and each is in doc/design_notes.rst with its cause.
 
-- M2 is neutralised by Cn2 from each d2 to the opposite M2 gate, because Cgd2 with an inductive L2 below f_H peaked the first stage.
-- f_H lies near 5.3 GHz and both tanks carry de-Q resistors, which gives about 22 dB of flat gain instead of the 28 dB that the tanks alone gave with the real follower.
-- M2 is nfet_01v8_lvt with its body on s2, and all PMOS in the bias network are pfet_01v8_lvt, for headroom at 1.62 V.
-- The replica is 1/10 (five fingers of M1 and M2) instead of 1/50, because the kit's models shift the threshold by total width and a one-finger replica set M1 10% off at the slow and fast corners.
-- Cc is 400 fF, because the 50 um input device has about 40 fF of gate load.
+- A bleed sink of 2 mA under each M2, mirrored from the buffer reference, gives the CS stage the current that its noise and linearity need while M1 runs at the match's current (about 1.2 mA at the tt pick).
+- M2 carries 20 ohm of source degeneration, which the plan had ruled out for noise, because a smaller Rq2 did not reduce the CS stage's IM3.
+- The follower is small (22.5 um at 3 mA) and runs at a high overdrive, so its gm barely moves over the output swing.
+- The M2 gate is 6/7 of vdd from a res_high_po divider, not a PMOS-fed reference, because M2 keeps 0.9 V above Vdsat and the feed lost saturation at ss_hot.
+- The replica is 1/5 (ten fingers of M1 and of M2), because with five fingers its mismatch moved the trim pick by nearly two codes.
+- Cc is 650 fF, L1 13 nH with a 41 fF MIM at d1, and Ls 4 nH.
 
 ## Documents
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/design_notes.rst: the design failures met, with cause and fix.
+- doc/crossings.rst: the runs at the crossings of the ranges.

@@ -12,7 +12,7 @@ set c2 {units 4 w 25 l 25}
 set rq1 {w 0.69 l 6.9}
 set rq2 {w 0.69 l 1.2}
 
-# M2 source degeneration (res_generic_po), or {} for M2 straight on s2
+# M2 source degeneration (res_generic_po)
 set rdeg {w 2.45 l 1}
 
 # Trim DAC units, as in circuit/initra_trim_dac.spice
@@ -395,28 +395,62 @@ stub dac_low bias_res [expr {$x - $end}] $y
 # Pairs: M1 common-centroid in the middle, each M2 in its own well
 # ---------------------------------------------------------------
 
-# Stack the device row on the trim DAC, the pair channel on it and the capacitor row on top
-set row_bottom [expr {[track_y dac_top vss] + 2.7}]
-set tallest [tcl::mathfunc::max [dict get $cc l] [dict get $cn l] [dict get $c1 l] [dict get $cn2 l] [dict get $cb l] 10]
-set row_top [expr {$row_bottom + $tallest + 3.0}]
-set rf_nets {vss d2p d2n s2p s2n g2p g2n d1p d1n gp gn sp sn m2p m2n vdd}
-channel rf [expr {$row_top + 2.0 + 0.8 * ([llength $rf_nets] - 1)}] $rf_nets
-set cap_row [expr {[track_y rf vss] + 3.2}]
+# Each RF net is wired point to point on a short path of its own, clear of the others.
+# Only vss and vdd run in a channel, the rf rails over the M2 wells.
 
-# Draw a multi-finger transistor, strap its gates at one end and drop every strip
-# Even strips are sources, counted from the outer end when the block is mirrored.
-proc block {type name x y nets mirror guard args} {
-    lassign $nets source drain gate
+# Paint a Manhattan path of the given width through a list of points
+proc path {layer width points} {
+    set half [expr {$width / 2.0}]
+    for {set i 2} {$i < [llength $points]} {incr i 2} {
+        lassign [lrange $points [expr {$i - 2}] [expr {$i + 1}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# Draw a via4 with metal5 wide enough for its width rule
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+# Stack vias at (x, y) from one metal level to a higher one
+# A metal3 landing that only passes the stack through is widened to its minimum area.
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via$level $x $y
+    }
+    if {$from < 3 && $to > 3} {
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+}
+
+# Label a port on a metal at (x, y)
+proc port_at {net layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c $layer
+    port make
+}
+
+# Draw a multi-finger transistor, drains strapped up and sources down
+# Each strip is contacted only at the end that faces its own bus, so drain and source
+# metal never run side by side. Even strips are sources, counted from the outer end
+# when the block is mirrored. The gate bars are joined beyond the end strip on the
+# side given by toward (-1 left, 1 right). With over set, the drains are joined on
+# metal3 over the row instead, so that no drain metal crosses the gate bar. Returns
+# the drain and source bus heights and the x of the gate join.
+proc block {type name x y mirror toward guard over args} {
     set nf [dict get $args nf]
     set w [dict get $args w]
     set l [dict get $args l]
-    lassign [device $type $name $x $y {*}$args guard $guard] width height
+    lassign [device $type $name $x $y {*}$args guard $guard viasrc 0 viadrn 0] width height
     set pitch [expr {max($l + 0.29, 0.48)}]
     set first [expr {$x - $nf * $pitch / 2.0}]
     set last [expr {$x + $nf * $pitch / 2.0}]
 
-    # Bar the gates over both ends and join the bars beyond the outer strip
-    set end [expr {$mirror ? $first - 0.45 : $last + 0.45}]
+    # Bar the gates over both ends and join the bars beyond one end strip
+    set end [expr {$toward > 0 ? $last + 0.45 : $first - 0.45}]
     set x1 [expr {min($first + 0.09, $end - 0.15)}]
     set x2 [expr {max($last - 0.09, $end + 0.15)}]
     set bar [expr {$w / 2.0 + 0.275}]
@@ -425,11 +459,34 @@ proc block {type name x y nets mirror guard args} {
         rect metal1 $x1 [expr {$yb - 0.115}] $x2 [expr {$yb + 0.115}]
     }
     rect metal1 [expr {$end - 0.15}] [expr {$y - $bar - 0.115}] [expr {$end + 0.15}] [expr {$y + $bar + 0.115}]
-    stub rf $gate $end [expr {$y + $bar}] across 1
 
+    # Contact each strip at its bus end and strap it over the gate bar
+    set reach [expr {$w / 2.0 - 0.17}]
+    set bus [expr {$height / 2.0 + 0.45}]
+    set strips {1 {} -1 {}}
     for {set i 0} {$i <= $nf} {incr i} {
         set k [expr {$mirror ? $nf - $i : $i}]
-        stub rf [expr {$k % 2 ? $drain : $source}] [expr {$first + $i * $pitch}] $y
+        set dir [expr {$k % 2 ? 1 : -1}]
+        set xs [expr {$first + $i * $pitch}]
+        set yp [expr {$y + $dir * $reach}]
+        mcon $xs $yp
+        via1 $xs $yp
+        if {$over && $dir > 0} {
+            via2 $xs $yp
+        } else {
+            path metal2 0.14 [list $xs $yp $xs [expr {$y + $dir * $bus}]]
+        }
+        dict lappend strips $dir $xs
+    }
+    dict for {dir xs} $strips {
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {$over && $dir > 0} {
+            rect metal3 [expr {$x1 - 0.2}] [expr {$y + $reach - 0.2}] [expr {$x2 + 0.2}] [expr {$y + $reach + 0.2}]
+        } else {
+            set yb [expr {$y + $dir * $bus}]
+            rect metal2 [expr {$x1 - 0.13}] [expr {$yb - 0.2}] [expr {$x2 + 0.13}] [expr {$yb + 0.2}]
+        }
     }
 
     # Strap the guard ring to the outer source strip
@@ -439,54 +496,30 @@ proc block {type name x y nets mirror guard args} {
         set ring_x [expr {$mirror ? $x + $ring : $x - $ring}]
         rect metal1 [expr {min($outer, $ring_x)}] [expr {$y - 0.115}] [expr {max($outer, $ring_x)}] [expr {$y + 0.115}]
         mcon $ring_x $y
+        mcon $outer $y
     }
-    return [list $first $last $width $height]
+    if {$over} {
+        return [list [expr {$y + $reach}] [expr {$y - $bus}] $end]
+    }
+    return [list [expr {$y + $bus}] [expr {$y - $bus}] $end]
 }
 
-# Place a MIM capacitor centred at x with one plate edge at y, and bring both plates
-# to metal3 pads beyond that edge, the top plate 1.6 um out and the bottom plate
-# reach um out. Side is 1 for a channel above and -1 below. The pads stay 1.34 um
-# off the cap layer, as unrelated metal3 must.
-proc mim {name x edge side nets mirror reach args} {
-    set l [dict get $args l]
-    if {$mirror} {
+# Place a MIM capacitor with its plate centred on (x, y)
+# The bottom plate reaches 0.2 um past the plate on three sides and 1.66 um on its
+# contact strip side, which is the right unless the capacitor is flipped.
+proc mimcap {name x y size flip} {
+    if {$flip} {
         dict set ::flip $name 1
     }
-    lassign [device cap_mim_m3_1 $name 0 0 {*}$args] width height
-    set y [expr {$edge - $side * $height / 2.0}]
-    select cell $name
-    move to [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]]
-    select clear
-    set turn [expr {$mirror ? -1 : 1}]
-    set top_x [expr {$x - $turn * 0.73}]
-    set bottom_x [expr {$x + $turn * ($width / 2.0 - 0.26)}]
-    set top_pad [expr {$edge + $side * 1.6}]
-    set bottom_pad [expr {$edge + $side * $reach}]
-    set strip [expr {$y + $side * ($l / 2.0 + 0.1)}]
-    rect metal4 [expr {$top_x - 0.3}] [expr {min($y, $top_pad)}] [expr {$top_x + 0.3}] [expr {max($y, $top_pad)}]
-    rect metal4 [expr {$bottom_x - 0.24}] [expr {min($strip, $bottom_pad)}] [expr {$bottom_x + 0.24}] [expr {max($strip, $bottom_pad)}]
-    via3 $top_x $top_pad
-    via3 $bottom_x $bottom_pad
-
-    # Drop the pads that carry a net, each via2 kept off its via3
-    foreach xp [list $top_x $bottom_x] pad [list $top_pad $bottom_pad] net $nets {
-        if {$net eq ""} {
-            continue
-        }
-        set yp [expr {$pad + $side * 0.6}]
-        rect metal3 [expr {$xp - 0.2}] [expr {min($pad, $yp)}] [expr {$xp + 0.2}] [expr {max($pad, $yp)}]
-        stub rf $net $xp $yp from metal3
-    }
-    return [list $top_x $bottom_x]
+    device cap_mim_m3_1 $name [expr {$x + ($flip ? -0.73 : 0.73)}] $y w $size l $size
 }
 
-# Lay a poly resistor along the row and drop its ends and its guard ring
+# Place a poly resistor centred on (x, y), along x when turned, and return its ends
 # The generic poly generator holds its body to 1.65 um unless lmin is lowered. Its
 # 1 um degeneration body passes Magic's and KLayout's rules, so lmin follows l.
-proc resistor {name x y ends ring side args} {
+proc resistor {name x y turned args} {
     set w [dict get $args w]
     set l [dict get $args l]
-    dict set ::turn $name 90
     if {[dict exists $args generic]} {
         set type res_generic_po
         set end [expr {$l / 2.0 + 1.075}]
@@ -495,14 +528,22 @@ proc resistor {name x y ends ring side args} {
         set type res_high_po_[string map {. p} [format %.2f $w]]
         set end [expr {$l / 2.0 + 1.0}]
     }
+    if {$turned} {
+        dict set ::turn $name 90
+    }
     lassign [device $type $name $x $y {*}$args] width height
-    stub rf [lindex $ends 0] [expr {$x - $end}] $y
-    stub rf [lindex $ends 1] [expr {$x + $end}] $y
-    set ring_x [expr {$x - $width / 2.0 + 0.265}]
-    set ring_y [expr {$y + $side * ($height / 2.0 - 0.265)}]
+    if {$turned} {
+        return [list [expr {$x - $end}] $y [expr {$x + $end}] $y $width $height]
+    }
+    return [list $x [expr {$y - $end}] $x [expr {$y + $end}] $width $height]
+}
+
+# Tie a resistor's guard ring at one corner to a vss stub going up or down
+proc ring_tap {x y width height xside yside channel} {
+    set ring_x [expr {$x + $xside * ($width / 2.0 - 0.265)}]
+    set ring_y [expr {$y + $yside * ($height / 2.0 - 0.265)}]
     mcon $ring_x $ring_y
-    stub rf $ring $ring_x $ring_y
-    return $width
+    stub $channel vss $ring_x $ring_y
 }
 
 # Wrap a block in an isolated p-well: deep n-well inside an n-well ring tapped to vdd
@@ -518,94 +559,207 @@ proc isolate {x1 y1 x2 y2} {
     stub rf vdd $x [expr {$d + 1.0}]
 }
 
-# Interdigitate M1a and M1b as A B B A in four blocks, with tap rows above and below
-set fingers [dict get $m1 fingers]
+# Interdigitate M1a and M1b as A B B A, the sources below the row and the drains above
 set w [dict get $m1 w]
 set l [dict get $m1 l]
 set pitch [expr {max($l + 0.29, 0.48)}]
-set half [expr {$fingers / 2}]
+set half [expr {[dict get $m1 fingers] / 2}]
+set block_width [expr {$half * $pitch}]
 set gap 2.0
-set blocks [list \
-    m1a_left "sp d1p gp" 0 $half \
-    m1b_left "sn d1n gn" 0 [expr {$fingers - $half}] \
-    m1b_right "sn d1n gn" 1 $half \
-    m1a_right "sp d1p gp" 1 [expr {$fingers - $half}]]
-set m1_half [expr {($fingers * 2 * $pitch + 3 * $gap) / 2.0}]
-set m1_y [expr {$row_top - $w / 2.0 - 1.4}]
-set x [expr {-$m1_half}]
-foreach {name nets mirror count} $blocks {
+set m1_y [expr {[track_y dac_top vss] + 27.5}]
+set x [expr {-2 * $block_width - 1.5 * $gap}]
+set ends {}
+foreach {name mirror toward count} [list m1a_left 0 1 $half m1b_left 0 -1 [expr {[dict get $m1 fingers] - $half}] \
+        m1b_right 1 1 $half m1a_right 1 -1 [expr {[dict get $m1 fingers] - $half}]] {
     set x [expr {$x + $count * $pitch / 2.0}]
-    block nfet_01v8 $name $x $m1_y $nets $mirror 0 w $w l $l nf $count
+    lassign [block nfet_01v8 $name $x $m1_y $mirror $toward 0 0 w $w l $l nf $count] drain_y source_y end
+    lappend ends $end
     set x [expr {$x + $count * $pitch / 2.0 + $gap}]
 }
-set m1_half [expr {$m1_half + 1.0}]
-foreach side {1 -1} {
-    set y [expr {$m1_y + $side * ($w / 2.0 + 1.0)}]
-    stub rf vss [ptap [expr {-$m1_half - 0.5}] [expr {$m1_half + 0.5}] $y] $y
+lassign $ends - - gn_x gp_x
+set a_x [expr {1.5 * ($block_width + $gap)}]
+set a_inner [expr {$a_x - $block_width / 2.0}]
+set b_outer [expr {$a_inner - $gap}]
+
+# Join the two B blocks' gate bars and buses across the centre
+set bar [expr {$w / 2.0 + 0.275}]
+foreach y [list [expr {$m1_y + $bar}] [expr {$m1_y - $bar}]] {
+    rect metal1 -1.2 [expr {$y - 0.115}] 1.2 [expr {$y + 0.115}]
+}
+foreach y [list $drain_y $source_y] {
+    rect metal2 -1.5 [expr {$y - 0.2}] 1.5 [expr {$y + 0.2}]
 }
 
-# Fill each half outward from the pair: Rq1, Cc, Cn, Cn2, C1, Cb, Rdeg, then M2 in its well
-set spacing 2.5
-foreach side {-1 1} half {a b} own {p n} other {n p} {
-    set mirror [expr {$side > 0}]
-    set edge [expr {$row_top - 2.4}]
-    set along [expr {$m1_half + $spacing}]
-
-    set width [expr {[dict get $rq1 l] + 5.82}]
-    resistor rq1$half [expr {$side * ($along + $width / 2.0)}] [expr {$row_top - 1.5}] \
-        [expr {$mirror ? "s2$own d1$own" : "d1$own s2$own"}] vss 1 {*}$rq1
-    set along [expr {$along + $width + $spacing}]
-
-    foreach {name top bottom size} [list cc$half g$own s$other $cc cn$half g$own d1$other $cn \
-            cn2$half g2$own d2$other $cn2 c1$half d1$own vss $c1 cb$half d1$own g2$own $cb] {
-        set width [expr {[dict get $size w] + 1.86}]
-        mim $name [expr {$side * ($along + $width / 2.0)}] $edge 1 [list $top $bottom] $mirror 1.6 {*}$size
-        set along [expr {$along + $width + $spacing}]
+# Tap the substrate above and below the row, tied down to the trim DAC at both ends
+set tap_end [expr {$a_x + $block_width / 2.0 + 2.0}]
+foreach dir {1 -1} {
+    set y [expr {$m1_y + $dir * 2.3}]
+    ptap [expr {-$tap_end}] $tap_end $y
+    mcon [expr {$tap_end - 0.25}] $y
+    foreach x [list [expr {0.25 - $tap_end}] [expr {$tap_end - 0.25}]] {
+        stub dac_top vss $x $y
     }
-
-    set source s2$own
-    if {$rdeg ne {}} {
-        set source m2$own
-        set width [expr {[dict get $rdeg l] + 5.96}]
-        resistor rdeg$half [expr {$side * ($along + $width / 2.0)}] [expr {$row_top - 1.5}] \
-            [expr {$mirror ? "s2$own m2$own" : "m2$own s2$own"}] vss 1 {*}$rdeg generic 1
-        set along [expr {$along + $width + $spacing}]
-    }
-
-    set fingers [dict get $m2 fingers]
-    set pitch [expr {max([dict get $m2 l] + 0.29, 0.48)}]
-    set width [expr {$fingers * $pitch + 1.67}]
-    set height [expr {[dict get $m2 w] + 2.1}]
-    set along [expr {$along + 3.0}]
-    set x [expr {$side * ($along + $width / 2.0)}]
-    set y [expr {$row_top - 3.0 - $height / 2.0}]
-    block nfet_01v8_lvt m2$half $x $y "$source d2$own g2$own" $mirror 1 {*}$m2 nf $fingers
-    isolate [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-# Put Rq2 in the middle of the capacitor row and the C2 units outward on buses of their own
-set width [expr {[dict get $rq2 l] + 5.82}]
-resistor rq2 0 [expr {$cap_row + 1.5}] {d2p d2n} vss -1 {*}$rq2
-set unit [dict remove $c2 units]
-set size [expr {[dict get $c2 w] + 1.86}]
-foreach side {-1 1} half {a b} own {p n} {
-    set mirror [expr {$side > 0}]
-    set along [expr {$width / 2.0 + $spacing + 1.0}]
-    set pads {}
-    for {set i 0} {$i < [dict get $c2 units]} {incr i} {
-        lappend pads {*}[mim c2${half}_$i [expr {$side * ($along + $size / 2.0)}] $cap_row -1 {} $mirror 2.4 {*}$unit]
-        set along [expr {$along + $size + $spacing}]
+# Place Cc under the row, Cn over the gaps, Cb over the row and C1 beside Cb
+foreach side {-1 1} half {a b} {
+    set right [expr {$side > 0}]
+    mimcap cc$half [expr {$side * 14.5}] [expr {$m1_y - 16.0}] [dict get $cc w] $right
+    mimcap cn$half [expr {$side * ($gp_x + $gn_x) / 2.0}] [expr {$m1_y + 4.5}] [dict get $cn w] $right
+    mimcap cb$half [expr {$side * 18.0}] [expr {$m1_y + 21.2}] [dict get $cb w] $right
+    mimcap c1$half [expr {$side * 36.25}] [expr {$m1_y + 13.75}] [dict get $c1 w] [expr {!$right}]
+}
+
+# Lift gp and gn from the gaps to Cn's top plates and drop them to Cc's
+# A and B join their gate bars in both gaps. The left gap serves gp and the right one
+# gn, and gp's two ends meet on metal3 under the row.
+via1 [expr {-$gp_x}] $m1_y
+path metal2 0.26 [list [expr {-$gp_x}] [expr {$m1_y - 2.9}] [expr {-$gp_x}] [expr {$m1_y + 1.85}]]
+via1 $gp_x $m1_y
+path metal2 0.26 [list $gp_x [expr {$m1_y - 2.9}] $gp_x $m1_y]
+via1 $gn_x $m1_y
+path metal2 0.26 [list $gn_x [expr {$m1_y - 1.95}] $gn_x [expr {$m1_y + 1.85}]]
+foreach x [list [expr {-$gp_x}] $gn_x] {
+    stack $x [expr {$m1_y + 1.85}] 2 4
+    path metal4 0.4 [list $x [expr {$m1_y + 1.85}] $x [expr {$m1_y + 4.5}]]
+}
+stack [expr {-$gp_x}] [expr {$m1_y - 2.9}] 2 4
+via2 $gp_x [expr {$m1_y - 2.9}]
+path metal3 0.4 [list [expr {-$gp_x}] [expr {$m1_y - 2.9}] $gp_x [expr {$m1_y - 2.9}]]
+path metal4 0.4 [list [expr {-$gp_x}] [expr {$m1_y - 2.9}] [expr {-$gp_x}] [expr {$m1_y - 8.0}]]
+stack $gn_x [expr {$m1_y - 1.95}] 2 4
+path metal4 0.4 [list $gn_x [expr {$m1_y - 1.95}] $gn_x [expr {$m1_y - 8.0}]]
+
+# Join sp's two ends on metal5 under the row and take sp down to Ccb's bottom plate
+foreach side {-1 1} {
+    set x [expr {$side * $a_x}]
+    via2 $x $source_y
+    stack $x [expr {$m1_y - 4.5}] 3 5
+}
+path metal3 0.4 [list [expr {-$a_x}] $source_y [expr {-$a_x}] [expr {$m1_y - 4.5}]]
+path metal3 0.4 [list $a_x $source_y $a_x [expr {$m1_y - 6.9}]]
+path metal5 1.6 [list [expr {-$a_x}] [expr {$m1_y - 4.5}] $a_x [expr {$m1_y - 4.5}]]
+
+# Drop sn from the B bus onto Cca's bottom plate contact
+set x [expr {-14.5 + [dict get $cc w] / 2.0 + 1.4}]
+stack $x $source_y 2 4
+path metal4 0.4 [list $x $source_y $x [expr {$m1_y - 7.2}]]
+
+# Join d1p's two ends on metal4 over the Cn row, and lift the left end into Cba's top plate
+foreach side {-1 1} {
+    stack [expr {$side * $a_x}] $drain_y 2 4
+}
+path metal4 0.4 [list [expr {-$a_x}] $drain_y [expr {-$a_x}] [expr {$m1_y + 11.0}]]
+path metal4 0.4 [list $a_x $drain_y $a_x [expr {$m1_y + 7.5}] [expr {-$a_x}] [expr {$m1_y + 7.5}]]
+
+# Lift d1p and d1n onto the Cn bottom plates at the bus ends, and d1n into Cbb's top plate
+# Unrelated metal3 keeps 1.34 um off a MIM plate, which sets these x.
+foreach x [list [expr {$a_inner + 0.1}] [expr {0.7 - $b_outer}]] {
+    via2 $x $drain_y
+    path metal3 0.4 [list $x $drain_y $x [expr {$m1_y + 3.4}]]
+}
+via2 10.0 $drain_y
+path metal3 0.4 [list 10.0 $drain_y 10.0 [expr {$m1_y + 8.5}]]
+via3 10.0 [expr {$m1_y + 8.5}]
+path metal4 0.4 [list 10.0 [expr {$m1_y + 8.5}] 10.0 [expr {$m1_y + 11.0}]]
+
+# Lay the vss and vdd rails over the wells
+set m2_y [expr {$m1_y + 37.9}]
+channel rf [expr {$m2_y + 7.0}] {vss vdd}
+
+# Place each M2 in its well over Cb, its gate joined on the inner end
+set m2_drain_y [expr {$m2_y + 1.795 + 0.45}]
+set width [expr {[dict get $m2 fingers] * [expr {max([dict get $m2 l] + 0.29, 0.48)}] + 1.56}]
+set m2_x [expr {8.0 + 3.0 + $width / 2.0}]
+foreach side {-1 1} half {a b} {
+    set x [expr {$side * $m2_x}]
+    lassign [block nfet_01v8_lvt m2$half $x $m2_y [expr {$side > 0}] [expr {-$side}] 1 1 {*}$m2 nf [dict get $m2 fingers]] \
+        strap_y m2_source_y end
+    dict set m2_gate $half $end
+
+    # Carry the drain strap past the gate join and up onto the drain line
+    set exit [expr {$side * ($m2_x - $width / 2.0 - 0.5)}]
+    path metal3 0.4 [list [expr {$side * ($m2_x - $width / 2.0 + 1.3)}] $strap_y $exit $strap_y]
+    via2 $exit $strap_y
+    path metal2 0.4 [list $exit $strap_y $exit $m2_drain_y]
+    isolate [expr {$x - $width / 2.0}] [expr {$m2_y - 1.795}] [expr {$x + $width / 2.0}] [expr {$m2_y + 1.795}]
+}
+
+# Put Rq2 between the wells on the drain lines, and each Cn2 over its Cb's bottom plate contact
+lassign [resistor rq2 0 $m2_drain_y 1 {*}$rq2] - - - - width height
+ring_tap 0 $m2_drain_y $width $height -1 1 rf
+set cn2_y [expr {$m2_y - 2.6}]
+foreach side {-1 1} half {a b} {
+    mimcap cn2$half [expr {$side * 4.8}] $cn2_y [dict get $cn2 w] [expr {$side > 0}]
+}
+
+# Run each drain line out of its well onto Rq2's end
+foreach side {-1 1} {
+    path metal2 0.4 [list [expr {$side * 12.2}] $m2_drain_y [expr {$side * 1.6}] $m2_drain_y]
+    via1 [expr {$side * 1.6}] $m2_drain_y
+}
+
+# Cross the drains to the far Cn2's bottom plate contacts, d2p on metal4 over d2n on metal3
+stack -3.4 $m2_drain_y 2 4
+path metal4 0.4 [list -3.4 $m2_drain_y -3.4 [expr {$m2_y + 1.5}] 1.9 [expr {$m2_y + 1.5}] 1.9 [expr {$m2_y - 1.3}]]
+via2 3.4 $m2_drain_y
+path metal3 0.4 [list 3.4 $m2_drain_y 3.4 [expr {$m2_y + 0.6}] -1.9 [expr {$m2_y + 0.6}]]
+via3 -1.9 [expr {$m2_y + 0.6}]
+path metal4 0.4 [list -1.9 [expr {$m2_y + 0.6}] -1.9 [expr {$m2_y - 1.3}]]
+
+# Lift each Cb bottom plate contact through the near Cn2's top plate to its M2 gate
+foreach side {-1 1} half {a b} {
+    set x [expr {$side * 5.6}]
+    path metal4 0.4 [list $x [expr {$m1_y + 31.5}] $x $cn2_y [expr {$side * 8.0}] $cn2_y]
+    stack [expr {$side * 8.0}] $cn2_y 2 4
+    set end [dict get $m2_gate $half]
+    path metal2 0.26 [list [expr {$side * 8.0}] $cn2_y [expr {$side * 8.0}] [expr {$m2_y - 0.7}] $end [expr {$m2_y - 0.7}]]
+    via1 $end [expr {$m2_y - 0.7}]
+}
+
+# Fill each side outward: Rq1 over C1 beside Cb, Rdeg beside M2, then the C2 units
+if {[dict get $c2 units] != 4} {
+    error "the C2 units are laid out two by two, so a side takes 4, not [dict get $c2 units]"
+}
+foreach side {-1 1} half {a b} {
+    lassign [resistor rq1$half [expr {$side * 35.5}] [expr {$m1_y + 23.8}] 0 {*}$rq1] rq1_x d1_y - s2_y width height
+    ring_tap $rq1_x [expr {$m1_y + 23.8}] $width $height $side -1 dac_top
+
+    # Hang Rq1 and C1 off Cb's top plate
+    stack $rq1_x $d1_y 1 4
+    path metal4 0.4 [list $rq1_x $d1_y [expr {$side * 28.5}] $d1_y]
+    path metal4 0.4 [list [expr {$side * 35.0}] [expr {$m1_y + 13.75}] [expr {$side * 28.5}] [expr {$m1_y + 13.75}]]
+    stub dac_top vss [expr {$side * 39.16}] [expr {$m1_y + 11.7}] from metal3
+
+    # Degenerate M2 with Rdeg beyond its well
+    lassign [resistor rdeg$half [expr {$side * 45.5}] $m2_source_y 1 {*}$rdeg generic 1] x1 - x2 - width height
+    set inner [expr {$side > 0 ? $x1 : $x2}]
+    set outer [expr {$side > 0 ? $x2 : $x1}]
+    ring_tap [expr {$side * 45.5}] $m2_source_y $width $height $side 1 rf
+    path metal2 0.4 [list [expr {$side * 35.8}] $m2_source_y $inner $m2_source_y]
+    via1 $inner $m2_source_y
+
+    # Group the C2 units two by two, their contacts on the outer sides and their top
+    # plates bridged across the gaps
+    set unit [dict get $c2 w]
+    set index 0
+    foreach column {63.16 90.06} flipped [list [expr {$side > 0}] [expr {$side < 0}]] edge {50.0 103.22} {
+        foreach row {20.2 47.1} {
+            mimcap c2${half}_$index [expr {$side * $column}] $row $unit $flipped
+            stub dac_top vss [expr {$side * $edge}] [expr {$row - $unit / 2.0 + 0.2}] from metal3
+            incr index
+        }
+        path metal4 1.0 [list [expr {$side * $column}] 32.2 [expr {$side * $column}] 35.1]
+    }
+    foreach row {20.2 47.1} {
+        path metal4 1.0 [list [expr {$side * 75.0}] $row [expr {$side * 78.2}] $row]
     }
 
-    # Join the top plates 1.6 um and the bottom plates 2.4 um below the row, and drop
-    # each bus once at its inner end, where only M1 lies below
-    set inner [expr {$side * ($width / 2.0 + $spacing)}]
-    foreach {offset net} [list 1.6 s2$own 2.4 vss] start [list $inner [expr {$inner + $side * 0.6}]] {
-        set y [expr {$cap_row - $offset}]
-        set far [tcl::mathfunc::max {*}[lmap xp $pads {expr {abs($xp)}}]]
-        rect metal3 [expr {min($start, $side * $far) - 0.2}] [expr {$y - 0.2}] [expr {max($start, $side * $far) + 0.2}] [expr {$y + 0.2}]
-        stub rf $net $start $y from metal3
-    }
+    # Bring s2 from Rdeg and Rq1 onto the C2 top plates
+    stack $outer $m2_source_y 1 4
+    stack $rq1_x $s2_y 1 4
+    path metal4 0.4 [list $outer $m2_source_y $outer $s2_y]
+    path metal4 0.4 [list $rq1_x $s2_y [expr {$side * 60.0}] $s2_y [expr {$side * 60.0}] 59.0]
 }
 
 # Bring vss and vdd down to the trim DAC beside it
@@ -617,9 +771,18 @@ check_stubs
 draw_tracks
 
 # Label the ports in the order of circuit/initra_core.spice
-foreach net {sp sn d1p d1n s2p s2n d2p d2n gp gn g2p g2n} {
-    pin rf $net
-}
+port_at sp metal3 $a_x [expr {$m1_y - 3.2}]
+port_at sn metal4 -4.1 [expr {$m1_y - 3.3}]
+port_at d1p metal4 0 [expr {$m1_y + 7.5}]
+port_at d1n metal3 10.0 [expr {$m1_y + 5.0}]
+port_at s2p metal4 -40.0 [expr {$m1_y + 28.25}]
+port_at s2n metal4 40.0 [expr {$m1_y + 28.25}]
+port_at d2p metal2 -6.0 $m2_drain_y
+port_at d2n metal2 6.0 $m2_drain_y
+port_at gp metal3 0 [expr {$m1_y - 2.9}]
+port_at gn metal4 $gn_x [expr {$m1_y - 3.3}]
+port_at g2p metal4 -5.6 [expr {$m1_y + 33.0}]
+port_at g2n metal4 5.6 [expr {$m1_y + 33.0}]
 foreach net {iref trim3 trim2 trim1 trim0 itrim ifix vdd vss} {
     pin dac_low $net
 }

@@ -15,8 +15,8 @@ XL1a d1p s2p initra_inductor l=13n
 XL1b d1n s2n initra_inductor l=13n
 
 * second tank, f_H
-XL2a d2p vcm initra_inductor l=5n
-XL2b d2n vcm initra_inductor l=5n
+XL2a d2p vcm initra_inductor l=4.5n
+XL2b d2n vcm initra_inductor l=4.5n
 
 * common-mode damping of d2, 5 ohm
 XRcm vdd vcm sky130_fd_pr__res_generic_po w=10 l=1

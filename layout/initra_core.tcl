@@ -5,11 +5,11 @@ set m1 {fingers 50 w 1 l 0.15}
 set m2 {fingers 50 w 1.6 l 0.15}
 set cc {w 18 l 18}
 set cn {w 2 l 2}
-set c1 {w 4.5 l 4.5}
+set c1 {w 2 l 2}
 set cb {w 22 l 22}
 set cn2 {w 3 l 3}
 set c2 {units 4 w 25 l 25}
-set rq1 {w 0.69 l 6.9}
+set rq1 {w 0.69 l 4.5}
 set rq2 {w 0.69 l 1.2}
 
 # M2 source degeneration (res_generic_po)
@@ -602,12 +602,14 @@ foreach dir {1 -1} {
 }
 
 # Place Cc under the row, Cn over the gaps, Cb over the row and C1 beside Cb
+# C1 keeps its outer lower corner, where its bottom plate meets vss, whatever its size.
+set c1_shift [expr {(4.5 - [dict get $c1 w]) / 2.0}]
 foreach side {-1 1} half {a b} {
     set right [expr {$side > 0}]
     mimcap cc$half [expr {$side * 14.5}] [expr {$m1_y - 16.0}] [dict get $cc w] $right
     mimcap cn$half [expr {$side * ($gp_x + $gn_x) / 2.0}] [expr {$m1_y + 4.5}] [dict get $cn w] $right
     mimcap cb$half [expr {$side * 18.0}] [expr {$m1_y + 21.2}] [dict get $cb w] $right
-    mimcap c1$half [expr {$side * 36.25}] [expr {$m1_y + 13.75}] [dict get $c1 w] [expr {!$right}]
+    mimcap c1$half [expr {$side * (36.25 + $c1_shift)}] [expr {$m1_y + 13.75 - $c1_shift}] [dict get $c1 w] [expr {!$right}]
 }
 
 # Lift gp and gn from the gaps to Cn's top plates and drop them to Cc's
@@ -722,13 +724,16 @@ if {[dict get $c2 units] != 4} {
     error "the C2 units are laid out two by two, so a side takes 4, not [dict get $c2 units]"
 }
 foreach side {-1 1} half {a b} {
-    lassign [resistor rq1$half [expr {$side * 35.5}] [expr {$m1_y + 23.8}] 0 {*}$rq1] rq1_x d1_y - s2_y width height
-    ring_tap $rq1_x [expr {$m1_y + 23.8}] $width $height $side -1 dac_top
+    # Keep Rq1's s2 end where the s2 route meets it, whatever its length
+    set rq1_y [expr {$m1_y + 23.8 + (6.9 - [dict get $rq1 l]) / 2.0}]
+    lassign [resistor rq1$half [expr {$side * 35.5}] $rq1_y 0 {*}$rq1] rq1_x d1_y - s2_y width height
+    ring_tap $rq1_x $rq1_y $width $height $side -1 dac_top
 
     # Hang Rq1 and C1 off Cb's top plate
     stack $rq1_x $d1_y 1 4
     path metal4 0.4 [list $rq1_x $d1_y [expr {$side * 28.5}] $d1_y]
-    path metal4 0.4 [list [expr {$side * 35.0}] [expr {$m1_y + 13.75}] [expr {$side * 28.5}] [expr {$m1_y + 13.75}]]
+    path metal4 0.4 [list [expr {$side * (35.0 + 2 * $c1_shift)}] [expr {$m1_y + 13.75 - $c1_shift}] \
+        [expr {$side * 28.5}] [expr {$m1_y + 13.75 - $c1_shift}]]
     stub dac_top vss [expr {$side * 39.16}] [expr {$m1_y + 11.7}] from metal3
 
     # Degenerate M2 with Rdeg beyond its well

@@ -60,15 +60,15 @@ write initra_cs_pair.spice [join [list \
     ".subckt initra_cs_pair d1p d1n s2p s2n g2p g2n d2p d2n vss" \
     "" \
     "* first tank capacitance at d1" \
-    "* 41 fF MIM, so that with the device and wire capacitance 13 nH resonates near 3.4 GHz" \
-    "* A small MIM and a large L1 raise Z1 at 4.8 GHz, where the M2 noise term peaks" \
-    [mim C1a d1p vss 4.5] \
-    [mim C1b d1n vss 4.5] \
+    "* 10 fF MIM: the drawn core's wiring and M2's gate path give the rest, and 13 nH resonates" \
+    "* near 3.3 GHz. A small capacitance and a large L1 raise Z1 at 4.8 GHz, where the M2 noise term peaks" \
+    [mim C1a d1p vss 2] \
+    [mim C1b d1n vss 2] \
     "" \
     "* first-tank de-Q" \
-    "* 3.8 kohm to the bypassed s2 node holds the S21 ripple under 3 dB at ff_cold" \
-    "XRq1a d1p s2p vss sky130_fd_pr__res_high_po w=0.69 l=6.9" \
-    "XRq1b d1n s2n vss sky130_fd_pr__res_high_po w=0.69 l=6.9" \
+    "* 2.7 kohm to the bypassed s2 node holds the S21 ripple under 3 dB at ff_cold" \
+    "XRq1a d1p s2p vss sky130_fd_pr__res_high_po w=0.69 l=4.5" \
+    "XRq1b d1n s2n vss sky130_fd_pr__res_high_po w=0.69 l=4.5" \
     "" \
     "* coupling from d1 to the M2 gate, top plate on d1" \
     "* 1 pF, over 10 times the M2 gate load" \

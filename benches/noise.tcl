@@ -44,13 +44,16 @@ foreach name {m1 m2} {
 }
 
 # Noise-factor terms at the top of the band, where the later stages count most
+# An extracted core is flat and its devices renumbered, so its terms are grouped by
+# device type: the core's only low-Vt nfets are M2, its nfets are M1 and the DAC (whose
+# noise does not reach the output at RF), its generic poly resistors are Rdeg, and its
+# high-resistance poly holds Rq1, Rq2 and the DAC's bias resistor.
 set groups {
     source {onoise_rsource_p onoise_rsource_n}
-    "M1 pair" {onoise.m.xdut.xcore.xcg.xm1*.msky130_fd_pr__nfet_01v8}
-    "M2 pair" {onoise.m.xdut.xcore.xcs.xm2*.msky130_fd_pr__nfet_01v8_lvt}
-    "M2 degeneration" {onoise_r.xdut.xcore.xcs.xrdeg?.rsky130_fd_pr__res_generic_po}
-    "first-tank de-Q" {onoise_r.xdut.xcore.xcs.xrq1?.r*}
-    "d2 de-Q" {onoise_r.xdut.xcore.xcs.xrq2.r*}
+    "M1 pair and DAC" {onoise.m.xdut.xcore.*.msky130_fd_pr__nfet_01v8}
+    "M2 pair" {onoise.m.xdut.xcore.*.msky130_fd_pr__nfet_01v8_lvt}
+    "M2 degeneration" {onoise_r.xdut.xcore.*.rsky130_fd_pr__res_generic_po}
+    "Rq1 and Rq2" {onoise_r.xdut.xcore.*.rbody onoise_r.xdut.xcore.*.rhead}
     "inductor loss" {onoise_r.xdut.xl*.r1}
     follower {onoise.m.xdut.xbuf.xm3?.msky130_fd_pr__nfet_01v8}
     "follower sinks" {onoise.m.xdut.xbuf.xm4?.msky130_fd_pr__nfet_01v8}

@@ -9,9 +9,9 @@
 XMP1 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=80 nf=16 ad=23.2 as=23.2 pd=178.6 ps=178.6
 XMP3 ifix ifix vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=160 nf=32 ad=46.4 as=46.4 pd=357 ps=357
 
-* replica current, 4.75 times itrim
-* sets M1 near 1.2 mA at code 8, so the match's best current falls at codes 6 to 8 at tt
-XMP2 vg1 itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=380 nf=76 ad=110.2 as=110.2 pd=848.4 ps=848.4
+* replica current, 4.5 times itrim
+* sets M1 near 1.1 mA at code 8, so the match's best current falls at codes 7 to 9 at tt
+XMP2 vg1 itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=360 nf=72 ad=104.4 as=104.4 pd=803.5 ps=803.5
 
 * replica of the half's DC path, 1/5
 * Ten fingers rather than five halve the spread that mismatch gives the trim pick.

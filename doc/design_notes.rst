@@ -183,9 +183,9 @@ Trim pinned at code 0
 
 In release one the worst-case S11 fell monotonically as the core current fell,
 because the match wanted about half of the current that code 8 gave. The replica
-ratio now sets M1 at about 1.2 mA at code 8, and Ls of 4 nH puts the input
-resonance near the centre of the band. The sparam bench picks code 8 at tt,
-13 at ss_hot, 6 at ss_cold and 3 at ff_cold.
+ratio now sets M1 at about 1.1 mA at code 8, and Ls of 4 nH puts the input
+resonance near the centre of the band. On the extracted core the sparam bench
+picks code 8 at tt, 13 at ss_hot, 6 at ss_cold and 2 at ff_cold.
 
 A mismatch sample at the end of the trim range
 ----------------------------------------------
@@ -194,8 +194,8 @@ With a five-finger replica, the sparam bench's five mismatch samples at ff_cold
 picked codes 0 to 4, and the picks had a spread near 1.7 codes at every corner.
 The replica's mismatch moves the core current by about 8%, more than one code,
 and the flat bottom of the S11 curve turns that into a shift of the pick. A
-ten-finger replica (1/5) halves the spread, and the samples now pick 3 to 5 at
-ff_cold and 13 to 14 at ss_hot.
+ten-finger replica (1/5) halves the spread, and on the extracted core the samples
+pick 2 to 3 at ff_cold and 13 at ss_hot.
 
 M2 gate feed out of saturation
 ------------------------------
@@ -227,3 +227,66 @@ Model-check log at the root
 ngspice writes bsim4v5.out where it runs, and the netlist check ran it from the
 project root. The check and the mismatch test now run ngspice in their build
 folders (DR-16).
+
+The drawn core
+--------------
+
+The notes below were met while the core was drawn and put back into the benches.
+
+Generator devices drawn empty
+-----------------------------
+
+A helper procedure of the layout script named ``snap`` replaced Magic's own
+command of that name, so every generated device came out empty. The script's
+procedures now use names that Magic does not have (Magic also has ``drop`` and
+``route``).
+
+Substrate taps on the gates
+---------------------------
+
+Tcl's integer division made w/2 zero for a 1 um finger, which put M1's tap rows
+onto its gate contacts. Every halving in the script divides by 2.0.
+
+Metal3 beside the capacitors
+----------------------------
+
+The kit keeps unrelated metal3 1.34 um from a MIM plate, and via stacks that only
+pass through metal3 left landings of 0.16 um2, under the 0.24 um2 minimum area. Pads
+and tracks keep 1.6 um from the plates, and such landings are widened to
+0.5 by 0.5 um.
+
+Wiring capacitance of the first routing
+---------------------------------------
+
+With the core first drawn, every RF net ran through one shared track channel, and
+the drain and source straps of M1 and M2 ran beside each other. Extracted, d1
+carried 88 fF (41 fF of it to sp) and d2 111 fF (53 fF to M2's source), against the
+20 fF a net that the schematic estimated. The amplifier lost about 5 dB of gain, and
+NF at ss_hot reached 6.6 dB (sparam and noise benches on the extracted core). Each
+pair now has its drains strapped to one side and its sources to the other, every
+RF net runs point to point to the capacitors placed beside its devices, and only
+the supplies run in a channel. d1 now carries 22 fF and d2 17 fF.
+
+First tank retuned from the extracted core
+------------------------------------------
+
+Even with the short routing, f_L fell from 3.35 to 3.1 GHz on the extracted core,
+because the wiring, the gate-drain overlap of the straps and M2's gate path add
+about 33 fF to d1, and NF at ss_hot was 5.67 dB. C1 went from a 4.5 um to a 2 um
+MIM (44 to 10 fF). The S21 ripple at ff_cold was then 3.6 dB, with the first stage
+peaking at 3.5 GHz, so Rq1 went from 3.8 to 2.7 kohm and L2 from 5 to 4.5 nH. On the
+extracted core NF at ss_hot is 4.79 dB and the ripple at ff_cold 2.75 dB. The trim
+picks moved down by two codes, and a replica ratio of 4.5 instead of 4.75 put them
+back.
+
+Bench run times
+---------------
+
+CPU time of one run at tt, from ``/usr/bin/time`` on ``signoff sim`` with no
+mismatch samples, on the schematic core while other simulations shared the
+machine: sparam 6 s, noise 6 s, dac 4 s, headroom 16 s, stability 123 s, linearity
+115 s and function 298 s. The function bench is over the 180 s that the plan
+allows, because its transient runs 620 ns at a 4 ps step so that the bias settles
+at ss_hot before the tone. Letting the step grow during the power-up did not save
+time (328 s). The linearity bench took 38 to 42 s on an idle machine, within its
+60 s. A whole ``signoff run signoff/initra.toml`` took 7.3 minutes on 8 cores.

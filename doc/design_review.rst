@@ -27,8 +27,8 @@ schematic unless a row says otherwise.
      - Neutralising Cn from each d1 to the opposite gate, Cc sized from the full
        gate equation. The 50 um M1 has about 40 fF of gate load, so Cc is 650 fF
        (18 um square) in release two.
-     - ``boost_4g`` of the sparam bench (1.82 at tt, 1.77 to 1.85 over the
-       corners), and nf_max
+     - ``boost_4g`` of the sparam bench (1.80 at tt, 1.76 to 1.83 over the
+       corners, extracted core), and nf_max
    * - DR-2
      - A coupling C1 in series with the M2 gate holds d1 near 85 fF and puts
        f_L at 7.6 GHz.
@@ -48,13 +48,14 @@ schematic unless a row says otherwise.
      - Blocks s11_max or nf_max
      - Ls of 4 nH in release two, with its series loss in the replica (five
        times R_Ls) and in the noise run.
-     - s11_max at every corner and with mismatch (at most -15.2 dB)
+     - s11_max at every corner and with mismatch (at most -14.6 dB on the
+       extracted core)
    * - DR-5
      - A 5 kohm gate feed adds 0.26 to the noise factor.
      - Blocks nf_max at ss_hot
      - Gate feeds of 52 kohm on res_high_po.
      - The noise bench's log lists the noise-factor terms by group at 4.8 GHz.
-       The four feeds together give 0.011 at ss_hot
+       The four feeds together give 0.010 at ss_hot
    * - DR-6
      - A diode replica with its source on vss sets M1 12 to 19% low and leaves
        M1 0.09 V above Vdsat.
@@ -62,8 +63,8 @@ schematic unless a row says otherwise.
      - A replica of the half's DC path, 1/5 in release two: ten M1 fingers on
        five times R_Ls under ten M2 fingers, with five times R_L1 and Rdeg
        between them.
-     - ``m1_replica_ratio`` of the function bench (0.95 to 1.04 over the
-       corners), and ``headroom_m1_v`` of every bench (at least 0.19 V at the
+     - ``m1_replica_ratio`` of the function bench (0.948 to 1.047 over the
+       corners), and ``headroom_m1_v`` of every bench (at least 0.2 V at the
        picks)
    * - DR-7
      - Body effect on M2 leaves the PMOS feed of the M2 gate 0.11 V at ss_cold.
@@ -73,7 +74,7 @@ schematic unless a row says otherwise.
        saturated feed remains (DR-18).
      - ``headroom_m1_v`` and ``headroom_m2_v`` of every bench, and ``make
        headroom``, which powers up at codes 0 and 15 at every corner. At code 15
-       M1 keeps 0.185 V at ss_hot and 0.235 V at ss_cold, and M2 at least 0.87 V
+       M1 keeps 0.199 V at ss_hot and 0.247 V at ss_cold, and M2 at least 0.83 V
    * - DR-8
      - A load resistor beside the port and gain read as vout/vemf misread S21
        by 3 and 6 dB.
@@ -82,8 +83,8 @@ schematic unless a row says otherwise.
        20 log10(2 vout/vemf), and the DAC ratio is taken against the current
        into the iref pin.
      - attenuator-4.1 in tests/figures.test (the function bench's method on
-       a matched 6.02 dB pad), and s21_4g_db against gain_db at tt (17.24 and
-       17.22 dB)
+       a matched 6.02 dB pad), and s21_4g_db against gain_db at tt (15.87 and
+       15.85 dB)
    * - DR-9
      - Without cascodes the DAC needs an Early voltage of 35 V at ss_cold, and
        6 um2 units give 3.9% at code 0.
@@ -124,20 +125,20 @@ schematic unless a row says otherwise.
        and -19.3 dBm at ff_cold on release one. The follower gave about
        -17.6 dBm referred to the input and the CS stage -10 dBm.
      - Blocks iip3
-     - S21 near 17 dB at tt, a follower of 22.5 um at 3 mA whose high overdrive
+     - S21 near 16 dB at tt, a follower of 22.5 um at 3 mA whose high overdrive
        keeps gm flat, a 2 mA bleed sink under each M2 and 20 ohm of M2
        degeneration (design notes).
-     - benches/linearity.tcl at every corner (``make linearity``): -8.1 to
-       -10.6 dBm at the picks
+     - benches/linearity.tcl at every corner (``make linearity``): -7.9 to
+       -10.2 dBm at the picks on the extracted core
    * - DR-13
      - The worst-case S11 fell monotonically with the core current, so the
        trim picked code 0 at every corner.
      - Degrades margin
-     - M1 at about 1.2 mA at code 8, where the match wants it, through a
-       replica ratio of 4.75, with Ls of 4 nH. A ten-finger replica narrows the
+     - M1 at about 1.1 mA at code 8, where the match wants it, through a
+       replica ratio of 4.5, with Ls of 4 nH. A ten-finger replica narrows the
        spread of picks under mismatch.
      - ``code`` of every after-trim bench: 8 at tt, 13 at ss_hot, 6 at ss_cold,
-       3 at ff_cold, and 3 to 14 over the mismatch samples of the sparam bench
+       2 at ff_cold, and 2 to 13 over the mismatch samples of the sparam bench
    * - DR-14
      - M2a and M2b drawn in one well would short s2p to s2n through their
        bodies.
@@ -149,9 +150,9 @@ schematic unless a row says otherwise.
        power-up showed settling.
      - Degrades margin
      - None needed: a 10% step of iref after settling moves vg1 with at most
-       3.2% overshoot.
+       3.0% overshoot.
      - ``vg1_overshoot_pct`` and ``vg1_settling_ns`` of ``make headroom`` at
-       every corner (3.2% and 150 ns at ss_hot)
+       every corner (at most 3.0% and 147 ns)
    * - DR-16
      - bsim4v5.out, a model-check log of ngspice, was committed at the root.
      - Degrades the repository
@@ -164,7 +165,7 @@ schematic unless a row says otherwise.
      - Blocks power
      - The follower gets its linearity from overdrive, at 3 mA a side, and the
        core runs at the match's current.
-     - ``power_mw`` of the function bench at the tt pick: 22.95 mW
+     - ``power_mw`` of the function bench at the tt pick: 22.72 mW
    * - DR-18
      - More M2 overdrive needs more gate voltage, and the saturated PMOS feed
        of the M2 gate had 0.09 V at ss_hot and code 15.
@@ -177,10 +178,11 @@ schematic unless a row says otherwise.
      - The noise budget left out the follower, the lower impedance at d2 and
        Cb's bottom plate on d1.
      - Degrades nf_max margin
-     - Cb is drawn with its top plate on d1. The noise bench lists the
-       follower, its sinks and gate resistors, the d2 de-Q and the bleed sinks.
-     - nf_max at every corner (at most 4.59 dB, ss_hot) and the noise bench's
-       listing of terms
+     - Cb is drawn with its top plate on d1, and C1 was retuned to 10 fF from
+       the extracted d1. The noise bench lists the follower, its sinks and gate
+       resistors, Rq1 and Rq2, and the bleed sinks.
+     - nf_max on the extracted core at every corner (at most 4.79 dB, ss_hot)
+       and the noise bench's listing of terms
    * - DR-20
      - A 50 um M1 written as one instance and extracted as 50 fingers shifts
        its threshold differently at ss and ff from its replica.
@@ -194,4 +196,5 @@ schematic unless a row says otherwise.
      - Blocks every bench on the extracted core
      - Vds from nets of initra_lna, Vdsat from the replicas in initra_bias, and
        M1's current from the Ls inductor's branch.
-     - The benches running on the extracted core
+     - The benches running on the extracted core in ``signoff run
+       signoff/initra.toml``

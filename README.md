@@ -4,7 +4,7 @@ Initra is a fully differential low-noise amplifier for UWB band group 1 (3.1 to 
 
 Each half is a common-gate input stage whose gate is driven from the opposite input through a coupling capacitor Cc. The cross-coupling boosts the input transconductance by about 1.8, so the match needs less current and the channel noise of the input device falls by the same factor. A common-source stage is stacked on the input stage and reuses its current, and a bleed sink under each common-source device adds current that the match does not want in the input device. The first stage resonates low in the band (f_L) and the second high (f_H), so the cascade is flat. A source follower drives the output. A 4-bit binary-weighted mirror DAC trims the core current, because the input match follows gm, and a production procedure picks the code from the measured S11.
 
-This is release two. The circuit was reworked on the schematic for linearity and for a trim that is centred in its range, the trim procedure was built, and the core (both pairs, their capacitors and the trim DAC) was drawn in Magic. The drawn core is DRC and LVS clean and meets its own row, but the amplifier does not yet meet its rows with the core as extracted, so the amplifier's rows are judged on the schematic core (see "Sign-off and what is open").
+This is release two. The circuit was reworked on the schematic for linearity and for a trim that is centred in its range, the trim procedure was built, and the core (both pairs, their capacitors and the trim DAC) was drawn in Magic. The amplifier's rows are judged with the core extracted from its layout.
 
 ## Block diagram
 
@@ -52,25 +52,25 @@ DIR holds code00.s2p to code15.s2p, one 2-port Touchstone file (RI, MA or DB, an
 
 ## Results
 
-All figures are from the schematic core (the pairs and the DAC as written in circuit/, with estimated wire loads between the blocks), at the code that the trim procedure picked at each corner, from one whole run of `signoff run signoff/initra.toml`. The typical column is the tt corner (1.8 V, 27 C). The worst column is the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with mismatch where the row asks for it. The rows are those of the specification, and none is eased.
+All figures are from one whole run of `signoff run signoff/initra.toml`, with the core (both pairs, their capacitors and the trim DAC) extracted from its layout with its wiring capacitance, and the buffer, bias network and inductors as schematic. Each figure is taken at the code that the trim procedure picked at that corner. The typical column is the tt corner (1.8 V, 27 C). The worst column is the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with mismatch where the row asks for it. The rows are those of the specification, and none is eased.
 
 | Row | Limit | Typical | Worst, where | Source | Status |
 |---|---|---|---|---|---|
-| s21_min | at least 10 dB | 15.95 dB | 12.86 dB, ss_hot | schematic | met |
-| s21_ripple | at most 3 dB | 1.81 dB | 2.78 dB, ff_cold | schematic | met |
-| s11_max | at most -8 dB | -15.82 dB | -15.21 dB, ff_cold | schematic | met |
-| s21_mismatch (5 samples a corner) | at least 10 dB | 15.63 dB (worst tt sample) | 12.44 dB, ss_hot | schematic | met |
-| s11_mismatch (5 samples a corner) | at most -8 dB | -15.62 dB (worst tt sample) | -15.22 dB, ff_cold | schematic | met |
-| s11_trimmed (stretch) | at most -10 dB | -15.82 dB | -15.21 dB, ff_cold | schematic | met |
-| nf_max | at most 5.0 dB | 3.64 dB | 4.59 dB, ss_hot | schematic | met |
-| nf_typical (stretch) | at most 4 dB | 3.64 dB | | schematic | met |
-| mu, 16 codes, 10 MHz to 20 GHz | above 1 | 1.38 | 1.24, ss_hot | schematic | met |
-| mu_prime, 16 codes, 10 MHz to 20 GHz | above 1 | 1.43 | 1.35, ss_hot | schematic | met |
-| cm_poles, 16 codes | 0 | 0 | 0 | schematic | met |
-| dac_ratio (20 samples a corner) | at most 4% | | 1.31%, ss_cold | schematic | met |
-| function_tt | at least 10 dB | 17.19 dB | | schematic | met |
-| function | at least 10 dB | 17.19 dB | 13.34 dB, ss_hot | schematic | met |
-| power | at most 24 mW | 22.95 mW | | schematic | met |
+| s21_min | at least 10 dB | 14.57 dB | 11.75 dB, ss_hot | extracted core | met |
+| s21_ripple | at most 3 dB | 1.88 dB | 2.75 dB, ff_cold | extracted core | met |
+| s11_max | at most -8 dB | -15.52 dB | -15.00 dB, ss_hot | extracted core | met |
+| s21_mismatch (5 samples a corner) | at least 10 dB | 14.37 dB (worst tt sample) | 11.46 dB, ss_hot | extracted core | met |
+| s11_mismatch (5 samples a corner) | at most -8 dB | -15.35 dB (worst tt sample) | -14.61 dB, ss_hot | extracted core | met |
+| s11_trimmed (stretch) | at most -10 dB | -15.52 dB | -15.00 dB, ss_hot | extracted core | met |
+| nf_max | at most 5.0 dB | 3.83 dB | 4.79 dB, ss_hot | extracted core | met |
+| nf_typical (stretch) | at most 4 dB | 3.83 dB | | extracted core | met |
+| mu, 16 codes, 10 MHz to 20 GHz | above 1 | 1.39 | 1.24, ss_hot | extracted core | met |
+| mu_prime, 16 codes, 10 MHz to 20 GHz | above 1 | 1.33 | 1.27, ss_hot | extracted core | met |
+| cm_poles, 16 codes | 0 | 0 | 0 | extracted core | met |
+| dac_ratio (20 samples a corner) | at most 4% | 1.30% (worst tt sample) | 1.57%, ss_cold | extracted core | met |
+| function_tt | at least 10 dB | 15.85 dB | | extracted core | met |
+| function | at least 10 dB | 15.85 dB | 12.48 dB, ss_hot | extracted core | met |
+| power | at most 24 mW | 22.72 mW | | extracted core | met |
 | iip3 | at least -12 dBm | | | model | not measured: no model yet |
 | model_agreement | at most 1 dB | | | model | not measured: no model yet |
 
@@ -78,7 +78,7 @@ The drawn core's own row, from one whole run of `signoff run signoff/initra_core
 
 | Row | Limit | Worst, where | Source | Status |
 |---|---|---|---|---|
-| dac_ratio of the core alone (20 samples at tt) | at most 4% | 1.14%, tt | extracted | met |
+| dac_ratio of the core alone (20 samples at tt) | at most 4% | 1.30%, tt | extracted | met |
 
 ### Trim picks
 
@@ -86,23 +86,23 @@ The sparam, noise, function and linearity benches each run the procedure on thei
 
 | Corner | Pick | Picks of the 5 mismatch samples (sparam) | M1 current at the pick |
 |---|---|---|---|
-| tt | 8 | 8 to 10 | 1.18 mA |
-| ss_hot | 13 | 13 to 14 | 1.51 mA |
-| ss_cold | 6 | 6 to 7 | 0.95 mA |
-| ff_cold | 3 | 3 to 5 | 0.93 mA |
+| tt | 8 | 7 to 9 | 1.12 mA |
+| ss_hot | 13 | 13 | 1.43 mA |
+| ss_cold | 6 | 5 to 7 | 0.90 mA |
+| ff_cold | 2 | 2 to 3 | 0.82 mA |
 
-No corner or sample picks code 0 or 15.
+No corner or sample picks code 0 or 15. ff_cold sits two codes from the end of the range, and ss_hot two from the other end.
 
 ### Linearity
 
-No row reads the transistors' IIP3 (the specification's row is on the model of release three), so the linearity bench runs outside the sign-off. These figures are from `make linearity`, transistors of the schematic core at each pick, two tones of -45 dBm at 3.98 and 4.02 GHz. The stage shares are referred to the input, from the rise of IM3 across each stage.
+No row reads the transistors' IIP3 (the specification's row is on the model of release three), so the linearity bench runs outside the sign-off. These figures are from `make linearity`, on the extracted core at each pick, with two tones of -45 dBm at 3.98 and 4.02 GHz. The stage shares are referred to the input, from the rise of IM3 across each stage.
 
 | Corner | Pick | IIP3 | CG share | CS share | Follower share | Gain |
 |---|---|---|---|---|---|---|
-| tt | 8 | -9.57 dBm | -1.34 dBm | -6.50 dBm | -5.10 dBm | 17.21 dB |
-| ss_hot | 13 | -8.09 dBm | -1.43 dBm | -4.28 dBm | -3.74 dBm | 13.34 dB |
-| ss_cold | 6 | -10.46 dBm | -2.10 dBm | -5.84 dBm | -7.52 dBm | 16.79 dB |
-| ff_cold | 3 | -10.59 dBm | -1.81 dBm | -8.02 dBm | -5.56 dBm | 19.55 dB |
+| tt | 8 | -8.93 dBm | 0.17 dBm | -6.53 dBm | -3.73 dBm | 15.86 dB |
+| ss_hot | 13 | -7.89 dBm | -1.24 dBm | -4.61 dBm | -2.87 dBm | 12.48 dB |
+| ss_cold | 6 | -10.16 dBm | -1.23 dBm | -6.64 dBm | -6.47 dBm | 15.85 dB |
+| ff_cold | 2 | -9.41 dBm | 2.81 dBm | -7.74 dBm | -3.57 dBm | 17.56 dB |
 
 ### Across the band at tt
 
@@ -110,17 +110,17 @@ At tt and code 8 the sparam and noise benches of that run give:
 
 | Frequency (GHz) | 3.1 | 3.5 | 3.95 | 4.4 | 4.8 |
 |---|---|---|---|---|---|
-| S21 (dB) | 16.00 | 17.73 | 17.31 | 16.50 | 15.95 |
-| NF (dB) | 3.64 | 3.35 | 3.29 | 3.39 | 3.55 |
+| S21 (dB) | 14.70 | 16.42 | 15.96 | 15.13 | 14.57 |
+| NF (dB) | 3.83 | 3.54 | 3.50 | 3.62 | 3.81 |
 
 | Figure | Value at tt | Bench |
 |---|---|---|
-| Realised boost \|vgs1/vin\| at 4 GHz | 1.82 | sparam |
+| Realised boost \|vgs1/vin\| at 4 GHz | 1.80 | sparam |
 | f_L (peak of the first stage) | 3.35 GHz | sparam |
-| f_H (peak of the second stage) | 6.4 GHz | sparam |
-| Transient gain at 4 GHz against S21 at 4 GHz | 17.19 dB against 17.21 dB | function, sparam |
-| Supply current | 12.73 mA | function |
-| M1 current, and against its replica | 1.18 mA, 0.959 | function |
+| f_H (peak of the second stage) | 6.55 GHz | sparam |
+| Transient gain at 4 GHz against S21 at 4 GHz | 15.85 dB against 15.87 dB | function, sparam |
+| Supply current | 12.60 mA | function |
+| M1 current, and against its replica | 1.12 mA, 0.958 | function |
 
 ![S21 and S11 at tt](doc/plots/s_parameters.png)
 
@@ -130,18 +130,15 @@ The plots are made by scripts/plot_curves.py from the tt runs of the last sign-o
 
 ### Headroom and the bias loop
 
-`make headroom` powers the amplifier up at codes 0 and 15 at every corner. The least margin above Vdsat is M1's at ss_hot and code 15, 0.185 V, and M2 keeps at least 0.83 V everywhere. A 10% step of iref after settling moves the M1 gate reference vg1 by 10 to 15 mV, with at most 3.35% overshoot (tt) and 150 ns of settling to 2% (ss_hot).
+`make headroom` powers the amplifier up at codes 0 and 15 at every corner. The least margin above Vdsat is M1's at ss_hot and code 15, 0.199 V, and M2 keeps at least 0.83 V everywhere. A 10% step of iref after settling moves the M1 gate reference vg1 by 10 to 14 mV, with at most 3.0% overshoot (ss_cold) and 147 ns of settling to 2% (ss_hot).
 
-The runs at the crossings of the ranges are in doc/crossings.rst. Every row is met there.
+The runs at the crossings of the ranges are in doc/crossings.rst.
 
 ## Sign-off and what is open
 
 The project's sign-off is `signoff`, a tool that the project needs and that is installed on the design machines (`signoff help`). It judges every row of signoff/initra.limits.toml and signoff/initra_core.limits.toml, unchanged copies of the locked limits, on the benches of signoff/initra.toml (the amplifier) and signoff/initra_core.toml (the drawn core). Only a last line of SIGNOFF PASS is signed off.
 
-signoff/initra_core.toml ends with SIGNOFF PASS. signoff/initra.toml ends with SIGNOFF OPEN, because these items in signoff/pending are not built or not met:
-
-- the Verilog-A model, its rows iip3 and model_agreement, its circuit fault, and the datasheet (release three);
-- the amplifier with the drawn core as extracted: it misses nf_max, s21_min and s21_ripple (pending row `extracted-core`, with its figures), so signoff/initra.toml simulates the schematic core.
+signoff/initra_core.toml ends with SIGNOFF PASS. signoff/initra.toml ends with SIGNOFF OPEN, because the Verilog-A model, its rows iip3 and model_agreement, its circuit fault and the datasheet belong to release three and stand in signoff/pending. Every other row is met.
 
 Three planted faults are in place. tests/faults/core_cascode_gate_open.patch leaves one reference cascode's gate unconnected in the layout script, and tests/faults/dac_bank_short.patch draws the 4-unit DAC bank of the schematic with three units. LVS of the drawn core must catch both.
 
@@ -188,7 +185,7 @@ The common-mode poles come from a matrix-pencil fit of the common-mode step resp
 
 ## Drawn core
 
-layout/initra_core.tcl places the kit's device generators and wires them in one Magic run (`make layout`, into build/layout/). M1a and M1b are interdigitated common-centroid, each M2 sits in its own deep n-well mirrored about the centre line, the capacitors are mirrored, and the DAC units form one common-centroid row around the reference units with dummies at both ends. The core is 330.8 by 130.4 um.
+layout/initra_core.tcl places the kit's device generators and wires them in one Magic run (`make layout`, into build/layout/). M1a and M1b are interdigitated common-centroid, each M2 sits in its own deep n-well mirrored about the centre line, the capacitors are mirrored, and the DAC units form one common-centroid row around the reference units with dummies at both ends. The core is 330.8 by 132.7 um. Each pair is strapped with its drains to one side and its sources to the other, and every RF net runs point to point to the capacitors beside its devices, so the RF nets carry 17 to 29 fF of wiring.
 
 ![Drawn core](doc/plots/initra_core_layout.png)
 
@@ -201,7 +198,7 @@ These follow from simulation, and each is in doc/design_notes.rst with its cause
 - The follower is small (22.5 um at 3 mA) and runs at a high overdrive, so its gm barely moves over the output swing.
 - The M2 gate is 6/7 of vdd from a res_high_po divider, not a PMOS-fed reference, because M2 keeps 0.9 V above Vdsat and the feed lost saturation at ss_hot.
 - The replica is 1/5 (ten fingers of M1 and of M2), because with five fingers its mismatch moved the trim pick by nearly two codes.
-- Cc is 650 fF, L1 13 nH with a 41 fF MIM at d1, and Ls 4 nH.
+- Cc is 650 fF, L1 13 nH with only a 10 fF MIM at d1 (the drawn core's wiring gives the rest), L2 4.5 nH and Ls 4 nH.
 
 ## Documents
 

@@ -7,7 +7,7 @@ the sign-off. You start them with ``make crossings``, which runs each block's be
 from crossings/initra_crossings.toml (the sign-off configuration with four more
 corners) into build/crossings/. The RF blocks are judged by the sparam, noise,
 function and linearity benches and the trim DAC by the dac bench, each at its own
-trim pick, on the schematic core, with no mismatch.
+trim pick, with the core extracted from its layout and no mismatch.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -46,7 +46,8 @@ trim pick, on the schematic core, with no mismatch.
 Results
 -------
 
-Every binding row is met at every crossing. The power row is specified at the
+Every binding row is met at every crossing (runs of ``make crossings`` with the
+current core). The power row is specified at the
 typical corner only, and is printed here for information.
 
 .. list-table:: Figures at the trim pick
@@ -59,49 +60,49 @@ typical corner only, and is printed here for information.
      - ff_cold_rc_high
    * - Trim pick
      - 6
-     - 10
+     - 9
      - 14
      - 2
    * - S21 least (dB)
-     - 16.31
-     - 14.56
-     - 12.84
-     - 17.37
+     - 14.95
+     - 13.10
+     - 11.37
+     - 16.25
    * - S21 ripple (dB)
-     - 1.51
+     - 1.62
      - 2.24
-     - 2.04
-     - 1.74
+     - 2.01
+     - 1.87
    * - S11 greatest (dB)
-     - -16.64
-     - -14.78
-     - -14.75
-     - -15.95
+     - -16.02
+     - -14.52
+     - -14.81
+     - -15.71
    * - NF greatest (dB)
-     - 3.13
-     - 4.06
-     - 4.48
-     - 2.75
+     - 3.30
+     - 4.40
+     - 4.77
+     - 2.89
    * - Transient gain at 4 GHz (dB)
-     - 17.30
-     - 16.15
-     - 14.31
-     - 18.54
+     - 16.02
+     - 14.65
+     - 12.78
+     - 17.51
    * - Power (mW)
-     - 18.19
-     - 20.67
-     - 19.97
-     - 25.18
+     - 18.01
+     - 20.20
+     - 19.74
+     - 25.00
    * - IIP3 (dBm)
-     - -11.12
-     - -9.96
-     - -9.29
-     - -9.36
+     - -10.49
+     - -9.05
+     - -8.43
+     - -9.01
    * - M1 against its replica
-     - 0.935
-     - 0.964
-     - 0.935
-     - 1.076
+     - 0.933
+     - 0.962
+     - 0.934
+     - 1.078
    * - DAC ratio error (%)
      - 0.016
      - 0.065
@@ -109,14 +110,12 @@ typical corner only, and is printed here for information.
      - 0.037
 
 The trim reaches code 14 at ss_hot_rc_low, one code from the end of its range, so
-that crossing has the least room for mismatch. The replica sets M1 7.6% above its
-ratio at ff_cold_rc_high and 6.5% below it at ss_cold_slow and ss_hot_rc_low, which
-the trim absorbs. IIP3 at ss_cold_slow is 0.1 dB short of the -11 dBm that the
-linearity budget aims for, and 0.9 dB above the specification's -12 dBm, which the
-model of release three will be held to.
+that crossing has the least room for mismatch, and S21 there is 11.37 dB, 1.4 dB over
+the specification. The replica sets M1 7.8% above its ratio at ff_cold_rc_high and
+6.7% below it at ss_cold_slow and ss_hot_rc_low, which the trim absorbs. The DAC
+ratio error is a DC figure, which the core's wiring capacitance does not move.
 
 Not run
 -------
 
-The crossings run neither the stability bench nor the mismatch samples, and they
-simulate the schematic core, not the extracted one.
+The crossings run neither the stability bench nor the mismatch samples.

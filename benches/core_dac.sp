@@ -33,6 +33,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc Vcode 0 15 1
-wrdata core_dac.txt i(Vitrim) i(Viref) i(Vifix)
+wrdata dac.txt i(Vitrim) i(Viref) i(Vifix) v(itrim_pin)
 .endc
 .end

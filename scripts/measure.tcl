@@ -478,15 +478,21 @@ proc measure::Resample {times values grid} {
     return $result
 }
 
-proc measure::amplitude {times values freq tstart} {
-    set caller amplitude
+# Check a sampled waveform of at least LEAST points: numbers, one value a time, times rising
+proc measure::Trace {caller times values least} {
     set count [SameLength $caller TIMES $times VALUES $values]
-    if {$count < 2} {
-        Fail $caller "$count time point(s)"
+    if {$count < $least} {
+        Fail $caller "$count time point(s), at least $least are needed"
     }
     set times [Numbers $caller TIMES $times]
     set values [Numbers $caller VALUES $values]
     Increasing $caller TIMES $times
+    return [list $times $values]
+}
+
+proc measure::amplitude {times values freq tstart} {
+    set caller amplitude
+    lassign [Trace $caller $times $values 2] times values
     set freq [Positive $caller FREQ $freq]
     set tstart [Number $caller TSTART $tstart]
     set first [lindex $times 0]
@@ -823,13 +829,7 @@ proc measure::noise_factor_term {densities sources} {
 proc measure::two_tone {times values f1 f2 tstart tstop} {
     variable edge_tolerance
     set caller two_tone
-    set count [SameLength $caller TIMES $times VALUES $values]
-    if {$count < 2} {
-        Fail $caller "$count time point(s)"
-    }
-    set times [Numbers $caller TIMES $times]
-    set values [Numbers $caller VALUES $values]
-    Increasing $caller TIMES $times
+    lassign [Trace $caller $times $values 2] times values
     set f1 [Positive $caller F1 $f1]
     set f2 [Positive $caller F2 $f2]
     if {$f1 == $f2} {
@@ -963,13 +963,7 @@ proc measure::stage_iip3_dbm {pin_dbm im3_out_dbc {im3_in_dbc {}}} {
 # first sample that stays within BAND (a fraction of the step) around the final level.
 proc measure::step_response {times values tstep pre {band 0.02}} {
     set caller step_response
-    set count [SameLength $caller TIMES $times VALUES $values]
-    if {$count < 10} {
-        Fail $caller "$count time point(s), at least 10 are needed"
-    }
-    set times [Numbers $caller TIMES $times]
-    set values [Numbers $caller VALUES $values]
-    Increasing $caller TIMES $times
+    lassign [Trace $caller $times $values 10] times values
     set tstep [Number $caller TSTEP $tstep]
     set pre [Positive $caller PRE $pre]
     set band [Positive $caller BAND $band]

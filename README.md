@@ -177,7 +177,7 @@ Every bench drives the inputs from a 100-ohm differential source with 100 fF of 
 | function | benches/function.tcl | Trim pick, transient gain at 4 GHz from power-up, power, supply current, M1 against its replica, headroom |
 | linearity | benches/linearity.tcl | Trim pick, IIP3 from two tones, IM3 and the fundamental at d1, d2 and the output, each stage's share |
 | headroom | benches/headroom.tcl | Vds - Vdsat of M1 and M2 after power-up at codes 0 and 15, M1's current, and vg1 after a 10% step of iref |
-| core_dac | benches/core_dac.sp, benches/core_dac_post.tcl | The extracted core's DAC alone: worst-code ratio error with mismatch |
+| core_dac | benches/core_dac.sp, benches/dac_post.tcl | The extracted core's DAC alone: worst-code ratio error with mismatch |
 
 Headroom is printed as Vds - Vdsat. Vds comes from nets of initra_lna and Vdsat from the replica devices in initra_bias, so the same probes serve an extracted core. The linearity bench ramps two tones of -45 dBm each at 3.98 and 4.02 GHz in over 5 ns, reads IM3 by one-bin DFTs over the 50 ns from 10 to 60 ns, and refers IIP3 to the input from the larger IM3 product at the output. The measurements are in scripts/measure.tcl, scripts/stability.py and scripts/cm_poles.py, with their tests in tests/.
 

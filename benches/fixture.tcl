@@ -74,7 +74,7 @@ proc fixture::dut {code {supply "dc {vdd}"} {reference "dc 50u"}} {
 # Vds comes from nets of initra_lna and Vdsat from the replicas in initra_bias, which
 # stays schematic, because an extracted core is flattened and its devices renumbered.
 # The M1 replica runs at M1's current density. The M2 replica runs below M2's density,
-# which the bleed sink raises, and M2's Vds includes its 15 ohm degeneration, so the M2
+# which the bleed sink raises, and M2's Vds includes its 20 ohm degeneration, so the M2
 # figure reads a little high.
 proc fixture::headroom_terms {} {
     set m1 "@m.xdut.xbias.xmr1_0.msky130_fd_pr__nfet_01v8"

@@ -4,7 +4,7 @@
 .subckt initra_cg_pair sp sn dp dn gp gn vss
 
 * input devices, 50 fingers of 1 um a side
-* about 1.2 mA at the tt pick gives B gm1 near 20 mS, so the match sits mid-band at codes 5 to 8
+* about 1.1 mA at the tt pick gives B gm1 near 20 mS, so the trim picks codes 7 to 9 at tt
 XM1a_0 dp gp sp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM1a_1 dp gp sp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM1a_2 dp gp sp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -101,8 +101,8 @@ Headroom at ss_hot and code 15
 In release one, M1 kept 0.107 V above Vdsat and the PMOS feed of the M2 gate
 reference 0.091 V at ss_hot and code 15, against the plan's 0.15 V. Release two
 takes the M2 gate from a 6/7 divider of vdd, so the feed is gone, and runs M1 at
-about 1.2 mA at code 8. ``make headroom`` now gives M1 0.185 V at ss_hot and code
-15, and M2 at least 0.87 V at every corner and code.
+about 1.1 mA at code 8. ``make headroom`` now gives M1 0.199 V at ss_hot and code
+15, and M2 at least 0.83 V at every corner and code, on the extracted core.
 
 Function bench measured before the bias settled
 -----------------------------------------------

@@ -38,7 +38,7 @@ write initra_cg_pair.spice [join [list \
     ".subckt initra_cg_pair sp sn dp dn gp gn vss" \
     "" \
     "* input devices, 50 fingers of 1 um a side" \
-    "* about 1.2 mA at the tt pick gives B gm1 near 20 mS, so the match sits mid-band at codes 5 to 8" \
+    "* about 1.1 mA at the tt pick gives B gm1 near 20 mS, so the trim picks codes 7 to 9 at tt" \
     [fingers M1a 50 dp gp sp vss sky130_fd_pr__nfet_01v8 1 0.15] \
     [fingers M1b 50 dn gn sn vss sky130_fd_pr__nfet_01v8 1 0.15] \
     "" \

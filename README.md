@@ -193,7 +193,7 @@ layout/initra_core.tcl places the kit's device generators and wires them in one 
 
 These follow from simulation, and each is in doc/design_notes.rst with its cause.
 
-- A bleed sink of 2 mA under each M2, mirrored from the buffer reference, gives the CS stage the current that its noise and linearity need while M1 runs at the match's current (about 1.2 mA at the tt pick).
+- A bleed sink of 2 mA under each M2, mirrored from the buffer reference, gives the CS stage the current that its noise and linearity need while M1 runs at the match's current (about 1.1 mA at the tt pick).
 - M2 carries 20 ohm of source degeneration, which the plan had ruled out for noise, because a smaller Rq2 did not reduce the CS stage's IM3.
 - The follower is small (22.5 um at 3 mA) and runs at a high overdrive, so its gm barely moves over the output swing.
 - The M2 gate is 6/7 of vdd from a res_high_po divider, not a PMOS-fed reference, because M2 keeps 0.9 V above Vdsat and the feed lost saturation at ss_hot.

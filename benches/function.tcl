@@ -60,7 +60,7 @@ fixture::figure power_mw $power
 fixture::figure idd_ma [measure::mean_power [dict get $rails scale] [dict get $rails idd] 1.0 0.0 0.0 $window_start $stop]
 fixture::figure code $code %d
 
-# M1 against its replica: 50 fingers against one of the replica's five
+# M1 against its replica: 50 fingers against one of the replica's ten
 set m1_current [fixture::printed $log m1_id]
 fixture::figure m1_ma [expr {1e3 * $m1_current}]
 fixture::figure m1_replica_ratio [expr {$m1_current / (50 * [fixture::printed $log replica_id])}]

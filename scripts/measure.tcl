@@ -490,6 +490,23 @@ proc measure::Trace {caller times values least} {
     return [list $times $values]
 }
 
+# Check a window START to STOP against sorted TIMES, within the edge tolerance
+proc measure::Window {caller times start_name start stop_name stop} {
+    variable edge_tolerance
+    set start [Number $caller $start_name $start]
+    set stop [Number $caller $stop_name $stop]
+    if {$start >= $stop} {
+        Fail $caller "$start_name $start s is not before $stop_name $stop s"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set slack [expr {$edge_tolerance * ($last - $first)}]
+    if {$start < $first - $slack || $stop > $last + $slack} {
+        Fail $caller "window $start to $stop s is outside the data, $first to $last s"
+    }
+    return [list $start $stop]
+}
+
 proc measure::amplitude {times values freq tstart} {
     set caller amplitude
     lassign [Trace $caller $times $values 2] times values
@@ -666,7 +683,6 @@ proc measure::Waveform {caller what values count} {
 }
 
 proc measure::mean_power {times ivdd vdd ipin vpin t0 t1} {
-    variable edge_tolerance
     set caller mean_power
     set count [llength $times]
     if {$count < 2} {
@@ -678,17 +694,9 @@ proc measure::mean_power {times ivdd vdd ipin vpin t0 t1} {
     set vdd [Waveform $caller VDD $vdd $count]
     set ipin [Waveform $caller IPIN $ipin $count]
     set vpin [Waveform $caller VPIN $vpin $count]
-    set t0 [Number $caller T0 $t0]
-    set t1 [Number $caller T1 $t1]
-    if {$t0 >= $t1} {
-        Fail $caller "T0 $t0 s is not before T1 $t1 s"
-    }
+    lassign [Window $caller $times T0 $t0 T1 $t1] t0 t1
     set first [lindex $times 0]
     set last [lindex $times end]
-    set slack [expr {$edge_tolerance * ($last - $first)}]
-    if {$t0 < $first - $slack || $t1 > $last + $slack} {
-        Fail $caller "window $t0 to $t1 s is outside the data, $first to $last s"
-    }
     set t0 [expr {max($t0, $first)}]
     set t1 [expr {min($t1, $last)}]
 
@@ -827,7 +835,6 @@ proc measure::noise_factor_term {densities sources} {
 # The window must hold whole periods of all four, because a bin off by a thousandth
 # of a period leaks the fundamentals into the IM3 bins at about -66 dBc.
 proc measure::two_tone {times values f1 f2 tstart tstop} {
-    variable edge_tolerance
     set caller two_tone
     lassign [Trace $caller $times $values 2] times values
     set f1 [Positive $caller F1 $f1]
@@ -835,17 +842,9 @@ proc measure::two_tone {times values f1 f2 tstart tstop} {
     if {$f1 == $f2} {
         Fail $caller "F1 and F2 are both $f1 Hz"
     }
-    set tstart [Number $caller TSTART $tstart]
-    set tstop [Number $caller TSTOP $tstop]
-    if {$tstop <= $tstart} {
-        Fail $caller "TSTOP $tstop s is not after TSTART $tstart s"
-    }
+    lassign [Window $caller $times TSTART $tstart TSTOP $tstop] tstart tstop
     set first [lindex $times 0]
     set last [lindex $times end]
-    set slack [expr {$edge_tolerance * ($last - $first)}]
-    if {$tstart < $first - $slack || $tstop > $last + $slack} {
-        Fail $caller "window $tstart to $tstop s is outside the data, $first to $last s"
-    }
 
     # Count the periods of each tone in the window
     set span [expr {$tstop - $tstart}]

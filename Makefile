@@ -7,17 +7,23 @@ CIRCUITS := $(wildcard circuit/*.spice)
 # initra_core.spice includes its children itself
 CHILDREN := circuit/initra_cg_pair.spice circuit/initra_cs_pair.spice circuit/initra_trim_dac.spice
 
-.PHONY: all build typical headroom linearity crossings pairs layout layout-plot test check signoff plots clean
+.PHONY: all build typical headroom linearity crossings pairs layout layout-plot test check signoff plots datasheet-table clean
 
 all: typical
 
-# Parse every block with the kit's models
-build: build/parse.log
+# Parse every block with the kit's models, and compile the model
+build: build/parse.log build/model/initra_lna.osdi
 
 build/parse.log: $(CIRCUITS) scripts/parse_check.tcl
 	@mkdir -p build
 	tclsh scripts/parse_check.tcl $(filter-out $(CHILDREN),$(CIRCUITS)) > $@.tmp && mv $@.tmp $@
 	@tail -n 1 $@
+
+build/model/initra_lna.osdi: model/initra_lna.va
+	@mkdir -p build/model
+	@rm -f $@
+	openvaf model/initra_lna.va -o $@
+	@test -s $@
 
 # Every bench at the typical corner, figures printed
 typical: build
@@ -82,9 +88,13 @@ signoff:
 
 test: build layout check signoff
 
-# Datasheet curves from the tt runs of the last sign-off (needs matplotlib)
+# Datasheet curves from every corner of the last sign-off (needs matplotlib and scikit-rf)
 plots:
 	python3 scripts/plot_curves.py
+
+# Datasheet table from the last sign-off of every configuration
+datasheet-table:
+	python3 scripts/datasheet_table.py
 
 clean:
 	rm -rf build

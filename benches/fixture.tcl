@@ -4,6 +4,8 @@ namespace eval fixture {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable corner ""
     variable dir ""
+    variable pad 100e-15
+    variable mixer 150e-15
 }
 
 # Read the corner that signoff hands to a command bench
@@ -64,10 +66,40 @@ proc fixture::dut {code {supply "dc {vdd}"} {reference "dc 50u"}} {
         "Ciref iref_source 0 1p" \
         "Viref iref_source iref dc 0" \
         [code_sources $code] \
-        "Cpadp rf_inp 0 100f" \
-        "Cpadn rf_inn 0 100f" \
-        "Cmixp rf_outp 0 150f" \
-        "Cmixn rf_outn 0 150f"] \n]
+        [loads]] \n]
+}
+
+# Pads at the input and the mixer at the output, each pin to ground
+proc fixture::loads {} {
+    variable pad
+    variable mixer
+    return [join [list \
+        "Cpadp rf_inp 0 $pad" \
+        "Cpadn rf_inn 0 $pad" \
+        "Cmixp rf_outp 0 $mixer" \
+        "Cmixn rf_outn 0 $mixer"] \n]
+}
+
+# The same loads as the model fit sees them, differential: two pins in series halve each
+proc fixture::differential_loads {} {
+    variable pad
+    variable mixer
+    return [dict create z0 100.0 c_pad [expr {0.5 * $pad}] c_load [expr {0.5 * $mixer}]]
+}
+
+# Noise source and load of the noise-figure runs
+# Source resistors make their noise at 290 K whatever the circuit's temperature, and
+# the load is noiseless.
+proc fixture::noise_ports {{temp ""}} {
+    if {$temp eq ""} {
+        set temp $::env(SIGNOFF_TEMP)
+    }
+    set offset [expr {16.85 - $temp}]
+    return [join [list \
+        "Vsource source_p source_n dc 0 ac 1" \
+        "Rsource_p source_p rf_inp 50 dtemp=$offset" \
+        "Rsource_n source_n rf_inn 50 dtemp=$offset" \
+        "Rload rf_outp rf_outn 100 noisy=0"] \n]
 }
 
 # Headroom probes
@@ -112,12 +144,16 @@ proc fixture::headroom_lines {{index ""}} {
 }
 
 # Run one deck in the bench's folder; any ngspice error fails the bench
-proc fixture::simulate {name body} {
+#   heading: the lines above the body, by default the models and the amplifier
+proc fixture::simulate {name body {heading ""}} {
     variable dir
+    if {$heading eq ""} {
+        set heading [includes]
+    }
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
     set handle [open $deck w]
-    puts $handle "* initra $name at $fixture::corner\n[includes]\n$body\n.end"
+    puts $handle "* initra $name at $fixture::corner\n$heading\n$body\n.end"
     close $handle
     puts "running $name"
 
@@ -130,7 +166,7 @@ proc fixture::simulate {name body} {
     set handle [open $log]
     set text [read $handle]
     close $handle
-    set bad [regexp -all -line -inline -nocase {^.*(\yerror\y|simulation\(s\) aborted|timestep too small|no such command|singular matrix|unable to open|could not find|undefined parameter|not a valid).*$} $text]
+    set bad [regexp -all -line -inline -nocase {^.*(\yerror\y|simulation\(s\) aborted|timestep too small|no such command|singular matrix|unable to open|could not find|undefined parameter|unrecognized parameter|not a valid).*$} $text]
     if {$status || [llength $bad]} {
         error "ngspice failed in $name: [lrange $bad 0 2] $message (see $log)"
     }
@@ -170,4 +206,46 @@ proc fixture::trim_pick {} {
     set pick [trim::pick $dir]
     puts "trim pick: code [dict get $pick code], worst S11 [format %.2f [dict get $pick s11_worst_db]] dB, range end [dict get $pick range_end]"
     return [dict get $pick code]
+}
+
+# Two tones of PIN_DBM each, available from 100 ohm, into a circuit whose input is
+# rf_inp, rf_inn and whose output is loaded by 100 ohm, then the tone amplitudes of each
+# probe over START to STOP
+#   circuit: its lines, with any mixer and pad loads; probes: name and expression pairs
+# The tones ramp up over 5 ns, because switched on at full amplitude they leave a
+# slow differential tail at d1 (38 uV at 10 ns, halving every 5 ns) that leaks into
+# its IM3 bins.
+proc fixture::two_tone {name circuit f1 f2 pin_dbm start stop step probes {heading ""}} {
+    variable dir
+    set ramp 5e-9
+    set emf [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $pin_dbm / 10.0))}]
+    set omega1 [expr {2.0 * acos(-1.0) * $f1}]
+    set omega2 [expr {2.0 * acos(-1.0) * $f2}]
+    set probes [linsert $probes 0 source "v(source_p)-v(source_n)"]
+    set saves [lsort -unique [regexp -all -inline {v\([^)]+\)} [dict values $probes]]]
+    set waves $name.txt
+
+    # Run from the operating point, saving from just before the window
+    simulate $name [join [list \
+        $circuit \
+        "Btones source_p source_n v = $emf * min(time / $ramp, 1) * (sin($omega1 * time) + sin($omega2 * time))" \
+        "Rsource_p source_p rf_inp 50" \
+        "Rsource_n source_n rf_inn 50" \
+        "Rload rf_outp rf_outn 100" \
+        ".save [join $saves]" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran $step $stop [expr {$start - 100 * $step}] $step" \
+        "wrdata $waves [join [dict values $probes]]" \
+        ".endc"] \n] $heading
+
+    # Measure the tones at each probe
+    set table [measure::wrdata [file join $dir $waves] [dict keys $probes]]
+    set result [dict create]
+    foreach probe [dict keys $probes] {
+        dict set result $probe [measure::two_tone [dict get $table scale] [dict get $table $probe] $f1 $f2 $start $stop]
+    }
+    return $result
 }

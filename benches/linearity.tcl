@@ -12,42 +12,15 @@ set code [fixture::trim_pick]
 set f1 3.98e9
 set f2 4.02e9
 set pin_dbm -45.0
-set ramp 5e-9
-set window_start 10e-9
-set stop 60e-9
-set step 1e-12
-
-# Emf of one tone, peak and differential, for its available power from 100 ohm
-set emf [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $pin_dbm / 10.0))}]
-set omega1 [expr {2.0 * acos(-1.0) * $f1}]
-set omega2 [expr {2.0 * acos(-1.0) * $f2}]
-set waves [file join $fixture::dir waves.txt]
 
 # Run both tones from the operating point
-# The tones ramp up over 5 ns, because switched on at full amplitude they leave a
-# slow differential tail at d1 (38 uV at 10 ns, halving every 5 ns) that leaks into
-# its IM3 bins
-fixture::simulate linearity [join [list \
-    [fixture::dut $code] \
-    "Btones source_p source_n v = $emf * min(time / $ramp, 1) * (sin($omega1 * time) + sin($omega2 * time))" \
-    "Rsource_p source_p rf_inp 50" \
-    "Rsource_n source_n rf_inn 50" \
-    "Rload rf_outp rf_outn 100" \
-    ".save v(source_p) v(source_n) v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n) v(rf_outp) v(rf_outn)" \
-    ".control" \
-    "set num_threads=1" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "tran $step $stop [expr {$window_start - 100 * $step}] $step" \
-    "wrdata [file tail $waves] v(source_p)-v(source_n) v(xdut.d1p)-v(xdut.d1n) v(xdut.d2p)-v(xdut.d2n) v(rf_outp)-v(rf_outn)" \
-    ".endc"] \n]
-
-# Measure the tones at each node
-set nodes {source d1 d2 out}
-set table [measure::wrdata $waves $nodes]
-set time [dict get $table scale]
-foreach node $nodes {
-    set tones($node) [measure::two_tone $time [dict get $table $node] $f1 $f2 $window_start $stop]
+set measured [fixture::two_tone linearity [fixture::dut $code] $f1 $f2 $pin_dbm 10e-9 60e-9 1e-12 {
+    d1 "v(xdut.d1p)-v(xdut.d1n)"
+    d2 "v(xdut.d2p)-v(xdut.d2n)"
+    out "v(rf_outp)-v(rf_outn)"
+}]
+foreach node {source d1 d2 out} {
+    set tones($node) [dict get $measured $node]
     set fundamental($node) [expr {0.5 * ([dict get $tones($node) f1] + [dict get $tones($node) f2])}]
     puts "$node: [join [lmap {name value} $tones($node) {format "%s %.4g V" $name $value}] {, }]"
 }

@@ -6,16 +6,11 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 fixture::setup
 set code [fixture::trim_pick]
 
-# Source resistors make their noise at 290 K whatever the corner's temperature
-set source_offset [expr {16.85 - $::env(SIGNOFF_TEMP)}]
 set spectrum [file join $fixture::dir noise.txt]
 set terms [file join $fixture::dir terms.txt]
 set log [fixture::simulate noise [join [list \
     [fixture::dut $code] \
-    "Vsource source_p source_n dc 0 ac 1" \
-    "Rsource_p source_p rf_inp 50 dtemp=$source_offset" \
-    "Rsource_n source_n rf_inn 50 dtemp=$source_offset" \
-    "Rload rf_outp rf_outn 100 noisy=0" \
+    [fixture::noise_ports] \
     ".control" \
     "set wr_singlescale" \
     "set wr_vecnames" \

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Initra datasheet curves at the typical corner"""
+"""Initra datasheet curves"""
+import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -10,57 +12,296 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 import skrf  # noqa: E402
 
-RUNS = Path("build/signoff/initra/spec")
-OUT = Path("doc/plots")
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "initra.limits.toml"
+RUNS = ROOT / "build" / "signoff" / "initra" / "spec"
+OUT = ROOT / "doc" / "plots"
+
+BAND = (3.1e9, 4.8e9)
+BOLTZMANN = 1.380649e-23
+PORT_OHMS = 100.0
+TYPICAL = "tt"
+
+# Two-tone run of benches/model.tcl
+TONES = (4.00e9, 4.01e9)
+TONE_DBM = -40.0
+WINDOW = (10e-9, 110e-9)
+SAMPLE_STEP = 1e-12
+SPAN = (3.95e9, 4.06e9)
 
 
-def noise_table(path):
-    """Frequency and input-referred noise from a wrdata file with a header row."""
-    rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
-    data = np.array(rows, dtype=float)
-    return data[:, 0], data[:, 1]
+class InputError(Exception):
+    pass
 
 
-def main():
-    touchstone = RUNS / "sparam/tt/pick.s2p"
-    noise = RUNS / "noise/tt/noise.txt"
-    for path in (touchstone, noise):
-        if not path.exists():
-            sys.exit(f"plot_curves: {path} is missing; run 'make test' or the tt benches first")
-    OUT.mkdir(parents=True, exist_ok=True)
+def shown(path):
+    path = Path(path).absolute()
+    try:
+        return str(path.relative_to(Path.cwd()))
+    except ValueError:
+        return str(path)
 
-    # S21 and S11
-    network = skrf.Network(str(touchstone))
-    ghz = network.f / 1e9
+
+# Read the corners and limits
+def read_limits(path):
+    if not path.is_file():
+        raise InputError(f"{shown(path)}: no such file")
+    data = tomllib.loads(path.read_text())
+    corners = [corner["name"] for corner in data.get("corner", [])]
+    rows = {row["name"]: row for row in data.get("spec", [])}
+    if not corners:
+        raise InputError(f"{shown(path)}: no [[corner]] entries")
+
+    def bound(name, key):
+        if name not in rows or key not in rows[name]:
+            raise InputError(f"{shown(path)}: row {name} has no {key}")
+        return float(rows[name][key])
+
+    limits = {
+        "s21": bound("s21_min", "min"),
+        "s11": bound("s11_max", "max"),
+        "nf": bound("nf_max", "max"),
+    }
+    return corners, limits
+
+
+# Read a Touchstone file over the band
+def read_touchstone(path):
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:
+        raise InputError(f"{shown(path)}: not a readable Touchstone file ({error})") from error
+    if network.nports != 2:
+        raise InputError(f"{shown(path)}: {network.nports} ports, not 2")
+    if not np.allclose(network.z0, PORT_OHMS):
+        raise InputError(f"{shown(path)}: reference is not {PORT_OHMS:g} ohm")
+    frequency = network.f
+    if frequency[0] > BAND[0] * (1 + 1e-9) or frequency[-1] < BAND[1] * (1 - 1e-9):
+        raise InputError(f"{shown(path)}: covers {frequency[0]:g} to {frequency[-1]:g} Hz, not the band")
+    if not np.all(np.isfinite(network.s)):
+        raise InputError(f"{shown(path)}: holds a value that is not finite")
+    inside = (frequency >= BAND[0] * (1 - 1e-9)) & (frequency <= BAND[1] * (1 + 1e-9))
+    s21 = 20 * np.log10(np.abs(network.s[inside, 1, 0]))
+    s11 = 20 * np.log10(np.abs(network.s[inside, 0, 0]))
+    return frequency[inside], s21, s11
+
+
+# Read an ngspice wrdata file with a header row
+def read_wrdata(path, columns):
+    lines = [line.split() for line in path.read_text().splitlines()]
+    while lines and not lines[-1]:
+        lines.pop()
+    if not lines or len(lines[0]) != columns:
+        raise InputError(f"{shown(path)}:1: expected a header row of {columns} columns")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != columns:
+            raise InputError(f"{shown(path)}:{number}: {len(fields)} columns, the header has {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise InputError(f"{shown(path)}:{number}: not a number ({error})") from error
+        if not all(np.isfinite(values)):
+            raise InputError(f"{shown(path)}:{number}: a value is not finite")
+        rows.append(values)
+    if not rows:
+        raise InputError(f"{shown(path)}: no data rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise InputError(f"{shown(path)}: the first column does not increase")
+    return data
+
+
+# Convert input-referred noise to noise figure
+def noise_figure(path):
+    data = read_wrdata(path, 2)
+    frequency, inoise = data[:, 0], data[:, 1]
+    if frequency[0] > BAND[0] * (1 + 1e-9) or frequency[-1] < BAND[1] * (1 - 1e-9):
+        raise InputError(f"{shown(path)}: covers {frequency[0]:g} to {frequency[-1]:g} Hz, not the band")
+    factor = inoise ** 2 / (4 * BOLTZMANN * 290 * PORT_OHMS)
+    if np.any(factor < 1 - 1e-6):
+        raise InputError(f"{shown(path)}: a noise factor below 1")
+    return frequency, 10 * np.log10(factor)
+
+
+# Spectrum of one column over the window, in dBm into 100 ohm
+def tone_spectrum(data, column):
+    time = data[:, 0]
+    if time[0] > WINDOW[0] or time[-1] < WINDOW[1] * (1 - 1e-9):
+        raise InputError(f"two-tone run covers {time[0]:g} to {time[-1]:g} s, not the window")
+    count = int(round((WINDOW[1] - WINDOW[0]) / SAMPLE_STEP))
+
+    # Resample onto an even grid, because ngspice adds time points at its breakpoints
+    grid = WINDOW[0] + SAMPLE_STEP * np.arange(count)
+    samples = np.interp(grid, time, data[:, column])
+    amplitude = 2 * np.abs(np.fft.rfft(samples)) / count
+    amplitude[0] /= 2
+    frequency = np.fft.rfftfreq(count, SAMPLE_STEP)
+    power = amplitude ** 2 / (2 * PORT_OHMS)
+    return frequency, 10 * np.log10(np.maximum(power, 1e-30) / 1e-3)
+
+
+def figure_axes():
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.plot(ghz, network.s_db[:, 1, 0], label="S21")
-    axis.plot(ghz, network.s_db[:, 0, 0], label="S11")
-    axis.axhline(10, color="grey", linestyle=":", linewidth=0.8)
-    axis.axhline(-8, color="grey", linestyle=":", linewidth=0.8)
-    axis.set_xlabel("Frequency (GHz)")
-    axis.set_ylabel("dB")
-    axis.set_title("S-parameters, tt, trim pick, extracted core")
     axis.grid(True, linewidth=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(OUT / "s_parameters.png")
-    print(f"wrote {OUT / 's_parameters.png'}")
+    axis.tick_params(labelsize=8)
+    return figure, axis
 
-    # Noise figure, F = inoise^2 / (4 k 290 R) with R = 100 ohm
-    frequency, inoise = noise_table(noise)
-    nf = 10 * np.log10(inoise ** 2 / (4 * 1.380649e-23 * 290 * 100))
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.plot(frequency / 1e9, nf, label="NF")
-    axis.axhline(5, color="grey", linestyle=":", linewidth=0.8)
-    axis.set_xlabel("Frequency (GHz)")
-    axis.set_ylabel("Noise figure (dB)")
-    axis.set_ylim(0, 6)
-    axis.set_title("Noise figure, tt, trim pick, extracted core")
-    axis.grid(True, linewidth=0.3)
+
+def save(figure, axis, out, name, title):
+    axis.set_title(title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(OUT / "noise_figure.png")
-    print(f"wrote {OUT / 'noise_figure.png'}")
+    path = out / name
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"wrote {shown(path)} ({path.stat().st_size} bytes)")
+
+
+def draw_s_parameters(runs, corners, limits, out):
+    figure, axis = figure_axes()
+    for index, corner in enumerate(corners):
+        frequency, s21, s11 = read_touchstone(runs / "sparam" / corner / "pick.s2p")
+        colour = f"C{index}"
+        axis.plot(frequency / 1e9, s21, color=colour, label=corner)
+        axis.plot(frequency / 1e9, s11, color=colour, linestyle="--")
+        print(f"  {corner}: S21 {s21.min():.2f} to {s21.max():.2f} dB, S11 at most {s11.max():.2f} dB")
+    axis.axhline(limits["s21"], color="black", linestyle=":", linewidth=0.8)
+    axis.axhline(limits["s11"], color="black", linestyle=":", linewidth=0.8)
+    axis.set_xlim(BAND[0] / 1e9, BAND[1] / 1e9)
+    axis.set_xlabel("Frequency (GHz)", fontsize=8)
+    axis.set_ylabel("S21 solid, S11 dashed (dB)", fontsize=8)
+    axis.legend(fontsize=7, ncol=len(corners), loc="center")
+    save(figure, axis, out, "s_parameters.png", "S-parameters at the trim pick, extracted core")
+
+
+def draw_noise_figure(runs, corners, limits, out):
+    figure, axis = figure_axes()
+    for index, corner in enumerate(corners):
+        frequency, nf = noise_figure(runs / "noise" / corner / "noise.txt")
+        axis.plot(frequency / 1e9, nf, color=f"C{index}", label=corner)
+        print(f"  {corner}: NF {nf.min():.2f} to {nf.max():.2f} dB")
+    axis.axhline(limits["nf"], color="black", linestyle=":", linewidth=0.8)
+    axis.set_xlim(BAND[0] / 1e9, BAND[1] / 1e9)
+    axis.set_ylim(0, limits["nf"] + 1)
+    axis.set_xlabel("Frequency (GHz)", fontsize=8)
+    axis.set_ylabel("Noise figure (dB)", fontsize=8)
+    axis.legend(fontsize=7, ncol=len(corners), loc="lower center")
+    save(figure, axis, out, "noise_figure.png", "Noise figure at the trim pick, extracted core, source at 290 K")
+
+
+def draw_model_agreement(runs, corners, limits, out):
+    figure, axis = figure_axes()
+    for index, corner in enumerate(corners):
+        folder = runs / "model" / corner
+        frequency, transistors, _ = read_touchstone(folder / "transistors.s2p")
+        model_frequency, model, _ = read_touchstone(folder / "model.s2p")
+        if not np.array_equal(frequency, model_frequency):
+            raise InputError(f"{shown(folder)}: model.s2p and transistors.s2p are on different frequencies")
+        colour = f"C{index}"
+        axis.plot(frequency / 1e9, transistors, color=colour, label=corner)
+        axis.plot(frequency / 1e9, model, color=colour, linestyle="--")
+        print(f"  {corner}: S21 of the model differs by at most {np.abs(model - transistors).max():.2f} dB")
+    axis.axhline(limits["s21"], color="black", linestyle=":", linewidth=0.8)
+    axis.set_xlim(BAND[0] / 1e9, BAND[1] / 1e9)
+    axis.set_xlabel("Frequency (GHz)", fontsize=8)
+    axis.set_ylabel("S21 (dB), extracted solid, model dashed", fontsize=8)
+    axis.legend(fontsize=7, ncol=len(corners), loc="lower center")
+    save(figure, axis, out, "model_agreement.png", "S21 of the Verilog-A model against the extracted core, trim pick")
+
+
+def draw_two_tone(runs, corners, limits, out):
+    path = runs / "model" / TYPICAL / "model_tones.txt"
+    data = read_wrdata(path, 3)
+    try:
+        source_frequency, source = tone_spectrum(data, 1)
+        frequency, output = tone_spectrum(data, 2)
+    except InputError as error:
+        raise InputError(f"{shown(path)}: {error}") from error
+    span = WINDOW[1] - WINDOW[0]
+    lines = {
+        "f1": TONES[0],
+        "f2": TONES[1],
+        "2f1-f2": 2 * TONES[0] - TONES[1],
+        "2f2-f1": 2 * TONES[1] - TONES[0],
+    }
+    bins = {name: int(round(value * span)) for name, value in lines.items()}
+
+    # Check the source's tones against the bench's, whose available power E^2/(8 R) is 6 dB under E^2/(2 R)
+    strongest = sorted(np.argsort(source)[-2:])
+    if strongest != [bins["f1"], bins["f2"]]:
+        raise InputError(f"{shown(path)}: the source's tones are not at {TONES[0]:g} and {TONES[1]:g} Hz")
+    for name in ("f1", "f2"):
+        available = source[bins[name]] - 10 * np.log10(4)
+        if abs(available - TONE_DBM) > 0.1:
+            raise InputError(f"{shown(path)}: source tone {name} is {available:.2f} dBm available, not {TONE_DBM:g}")
+
+    # Show 40 dB under the products, because the other bins hold only numerical noise
+    inside = (frequency >= SPAN[0] * (1 - 1e-9)) & (frequency <= SPAN[1] * (1 + 1e-9))
+    level = output[inside]
+    product = max(output[bins["2f1-f2"]], output[bins["2f2-f1"]])
+    bottom = 10 * np.floor((min(output[bins["2f1-f2"]], output[bins["2f2-f1"]]) - 40) / 10)
+    top = 10 * np.ceil(level.max() / 10) + 20
+    figure, axis = figure_axes()
+    axis.vlines(frequency[inside] / 1e9, bottom, np.maximum(level, bottom), color="grey", linewidth=1)
+    for name, colour in (("f1", "C0"), ("f2", "C0"), ("2f1-f2", "C3"), ("2f2-f1", "C3")):
+        value = output[bins[name]]
+        axis.vlines(frequency[bins[name]] / 1e9, bottom, value, color=colour, linewidth=2)
+        axis.annotate(f"{name}\n{value:.1f}", (frequency[bins[name]] / 1e9, value), textcoords="offset points",
+                      xytext=(0, 4), ha="center", fontsize=7)
+        print(f"  {name} at {lines[name] / 1e9:.2f} GHz: {value:.2f} dBm")
+    fundamental = 10 * np.log10(np.mean([10 ** (output[bins[name]] / 20) for name in ("f1", "f2")]) ** 2)
+    print(f"  IIP3 from the plotted bins: {TONE_DBM + (fundamental - product) / 2:.2f} dBm")
+    axis.set_xlim(SPAN[0] / 1e9, SPAN[1] / 1e9)
+    axis.set_ylim(bottom, top)
+    axis.set_xlabel("Frequency (GHz)", fontsize=8)
+    axis.set_ylabel("Output power into 100 ohm (dBm)", fontsize=8)
+    save(figure, axis, out, "model_two_tone.png",
+         f"Verilog-A model at tt, two tones of {TONE_DBM:g} dBm, 10 to 110 ns")
+
+
+FIGURES = (
+    ("s_parameters.png", draw_s_parameters, lambda corner: [f"sparam/{corner}/pick.s2p"]),
+    ("noise_figure.png", draw_noise_figure, lambda corner: [f"noise/{corner}/noise.txt"]),
+    ("model_agreement.png", draw_model_agreement,
+     lambda corner: [f"model/{corner}/transistors.s2p", f"model/{corner}/model.s2p"]),
+    ("model_two_tone.png", draw_two_tone,
+     lambda corner: [f"model/{corner}/model_tones.txt"] if corner == TYPICAL else []),
+)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet curves from a sign-off run of signoff/initra.toml.")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="the run's spec folder")
+    parser.add_argument("--out", type=Path, default=OUT, help="folder for the PNG files")
+    args = parser.parse_args(argv)
+
+    try:
+        corners, limits = read_limits(LIMITS)
+    except InputError as error:
+        print(f"plot_curves: {error}", file=sys.stderr)
+        return 1
+    args.out.mkdir(parents=True, exist_ok=True)
+
+    # Draw each figure whose inputs are all there
+    missing = []
+    for name, draw, inputs in FIGURES:
+        paths = [args.runs / path for corner in corners for path in inputs(corner)]
+        absent = [path for path in paths if not path.is_file()]
+        if absent:
+            missing.extend(absent)
+            print(f"{name}: not drawn, {len(absent)} input(s) missing")
+            continue
+        print(f"{name}:")
+        try:
+            draw(args.runs, corners, limits, args.out)
+        except InputError as error:
+            print(f"plot_curves: {error}", file=sys.stderr)
+            return 1
+
+    for path in missing:
+        print(f"plot_curves: {shown(path)} is missing", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

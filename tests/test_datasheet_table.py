@@ -1,0 +1,205 @@
+"""Datasheet table tests."""
+
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+SCRIPT = HERE.parent / "scripts" / "datasheet_table.py"
+CASES = HERE / "cases" / "datasheet"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import datasheet_table  # noqa: E402
+from datasheet_table import TableError  # noqa: E402
+
+
+def rows(values="values.csv", config="partial.toml"):
+    """Return the table rows of a case, by row name."""
+    _, found = datasheet_table.table_rows("demo", CASES / "limits.toml", CASES / values, CASES / config)
+    return {row["name"]: row for row in found}
+
+
+class Figures(unittest.TestCase):
+
+    def check(self, row, least, typical, greatest):
+        self.assertEqual((row["least"], row["typical"], row["greatest"]), (least, typical, greatest))
+
+    def test_least_first(self):
+        """Gain with its least value on the first line and its greatest on the last."""
+        self.check(rows()["gain"], "11", "12.5", "14.25")
+
+    def test_least_last(self):
+        """Ripple with its greatest value on the first line and its least on the last."""
+        self.check(rows()["ripple"], "0.5", "1.5", "2.75")
+
+    def test_greatest_in_the_middle(self):
+        """S11 with its least value last and its greatest between the others."""
+        self.check(rows()["match"], "-16", "-14", "-12")
+
+    def test_mismatch_samples(self):
+        """Samples at two corners give least and greatest over all six, and no typical value."""
+        self.check(rows()["gain_mismatch"], "10.75", "", "12.75")
+
+    def test_not_measured(self):
+        """A row with no values is listed as not measured, not dropped."""
+        row = rows()["nf"]
+        self.check(row, "not measured", "", "")
+        self.assertEqual(row["limit"], "at most 5")
+
+    def test_typical_corner_only(self):
+        """A row held at tt alone gives the same least, typical and greatest."""
+        self.check(rows()["error"], "1.5", "1.5", "1.5")
+
+    def test_rounding(self):
+        """Long values are given to four significant digits, and a row without a unit has none."""
+        row = rows()["mu"]
+        self.check(row, "1.24", "1.386", "1.485")
+        self.assertEqual(row["unit"], "")
+
+    def test_every_row_in_order(self):
+        """Every row of the limits file appears once, in the file's order."""
+        self.assertEqual(list(rows()), ["gain", "ripple", "gain_mismatch", "match", "mu", "iip3", "nf", "error"])
+
+
+class Limits(unittest.TestCase):
+
+    def test_limit_words(self):
+        """Lower, upper, both and no limit."""
+        self.assertEqual(datasheet_table.limit_text({"min": 10}), "at least 10")
+        self.assertEqual(datasheet_table.limit_text({"max": -8}), "at most -8")
+        self.assertEqual(datasheet_table.limit_text({"min": 0.5, "max": 0.9}), "from 0.5 to 0.9")
+        self.assertEqual(datasheet_table.limit_text({}), "none")
+
+    def test_stretch(self):
+        """A stretch row is marked in its limit and a binding row is not."""
+        found = rows()
+        self.assertEqual(found["match"]["limit"], "at most -10 (stretch)")
+        self.assertEqual(found["gain"]["limit"], "at least 10")
+
+
+class Sources(unittest.TestCase):
+
+    def test_extracted_core(self):
+        """A configuration with one drawn cell of three names that cell."""
+        found = rows()
+        self.assertEqual(found["gain"]["source"], "extracted core")
+        self.assertEqual(found["nf"]["source"], "extracted core")
+
+    def test_model(self):
+        """A row whose figure comes from the model bench says model, whatever the netlist."""
+        self.assertEqual(rows()["iip3"]["source"], "model")
+        self.assertEqual(rows("drawn.csv", "drawn.toml")["iip3"]["source"], "model")
+
+    def test_extracted(self):
+        """Every cell drawn and simulated from its layout gives extracted."""
+        self.assertEqual(rows("drawn.csv", "drawn.toml")["gain"]["source"], "extracted")
+
+    def test_schematic_fallback(self):
+        """A drawn configuration whose run says schematic gives schematic."""
+        self.assertEqual(rows("values.csv", "drawn.toml")["gain"]["source"], "schematic")
+
+    def test_run(self):
+        """The run column names the configuration's command."""
+        self.assertEqual(rows()["gain"]["run"], "signoff run signoff/demo.toml")
+
+
+class Refusals(unittest.TestCase):
+
+    def refused(self, values="values.csv", config="partial.toml", limits="limits.toml"):
+        with self.assertRaises(TableError) as caught:
+            datasheet_table.table_rows("demo", CASES / limits, CASES / values, CASES / config)
+        return str(caught.exception)
+
+    def test_missing_values(self):
+        """A missing values.csv stops it with the file's name."""
+        self.assertIn("absent.csv: no such file", self.refused(values="absent.csv"))
+
+    def test_missing_limits(self):
+        """A missing limits file stops it with the file's name."""
+        self.assertIn("absent.toml: no such file", self.refused(limits="absent.toml"))
+
+    def test_missing_configuration(self):
+        """A missing configuration stops it with the file's name."""
+        self.assertIn("absent.toml: no such file", self.refused(config="absent.toml"))
+
+    def test_garbled_line(self):
+        """A line with four fields stops it at that line."""
+        self.assertIn("garbled.csv:6: 4 fields", self.refused("garbled.csv"))
+
+    def test_not_a_number(self):
+        """A value with its unit in it is not a number."""
+        message = self.refused("not_a_number.csv")
+        self.assertIn("not_a_number.csv:6:", message)
+        self.assertIn("not a number", message)
+
+    def test_nan(self):
+        """A nan value is not a number."""
+        self.assertIn("'nan' of row ripple is not a number", self.refused("nan.csv"))
+
+    def test_unknown_row(self):
+        """A row that the limits file does not have stops it."""
+        self.assertIn("row 'ripple_max' is not in the limits file", self.refused("unknown_row.csv"))
+
+    def test_unknown_corner(self):
+        """A corner that the limits file does not have stops it."""
+        self.assertIn("unknown_corner.csv:6: 'sf'", self.refused("unknown_corner.csv"))
+
+    def test_wrong_unit(self):
+        """A unit other than the limits file's stops it."""
+        self.assertIn("unit 'mdB' of row ripple", self.refused("wrong_unit.csv"))
+
+    def test_repeated(self):
+        """The same row and corner twice stops it."""
+        self.assertIn("repeated.csv:7: row ripple at tt is given twice", self.refused("repeated.csv"))
+
+
+class CommandLine(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.root = Path(self.folder.name)
+        (self.root / "signoff").mkdir()
+        spec = self.root / "build" / "signoff" / "demo" / "spec"
+        spec.mkdir(parents=True)
+        shutil.copy(CASES / "partial.toml", self.root / "signoff" / "demo.toml")
+        shutil.copy(CASES / "limits.toml", self.root / "signoff" / "demo.limits.toml")
+        shutil.copy(CASES / "values.csv", spec / "values.csv")
+        self.values = spec / "values.csv"
+        self.output = self.root / "figures.rst"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def run_script(self):
+        return subprocess.run([sys.executable, str(SCRIPT), "--root", str(self.root), "--output", str(self.output), "demo"],
+                              capture_output=True, text=True, check=False)
+
+    def test_document(self):
+        """The file says it is generated, holds every row and escapes RST markup."""
+        result = self.run_script()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("demo: 8 rows", result.stdout)
+        self.assertIn("not measured: nf", result.stdout)
+        text = self.output.read_text()
+        first = text.splitlines()[0]
+        self.assertTrue(first.startswith(".. Generated by scripts/datasheet_table.py"))
+        self.assertIn("do not edit by hand", first)
+        self.assertEqual(text.count("   * - "), 9)
+        self.assertIn("     - not measured", text)
+        self.assertIn("mu\\_min", text)
+        self.assertIn("     - \\%", text)
+
+    def test_missing_values(self):
+        """Without values.csv the command fails, names the file and writes nothing."""
+        self.values.unlink()
+        result = self.run_script()
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("values.csv: no such file", result.stderr)
+        self.assertFalse(self.output.exists())
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)

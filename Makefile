@@ -7,7 +7,7 @@ CIRCUITS := $(wildcard circuit/*.spice)
 # initra_core.spice includes its children itself
 CHILDREN := circuit/initra_cg_pair.spice circuit/initra_cs_pair.spice circuit/initra_trim_dac.spice
 
-.PHONY: all build typical headroom linearity crossings pairs layout layout-plot test check signoff plots datasheet-table clean
+.PHONY: all build typical headroom linearity crossings pairs layout layout-plot test check signoff plots datasheet-table model-sweeps clean
 
 all: typical
 
@@ -55,6 +55,11 @@ crossings:
 				--out build/crossings/$$bench/$$corner || status=1; \
 		done; \
 	done; exit $$status
+
+# IIP3 and P1dB across the band and the two-tone spectrum of the model fitted at every
+# corner; no row reads them, so signoff run leaves them out. Recorded in doc/model_sweeps.rst
+model-sweeps: build/model/initra_lna.osdi build/layout/initra_core.gds
+	tclsh scripts/model_sweeps.tcl
 
 # Type out the pair netlists from their size table
 pairs:

@@ -208,27 +208,44 @@ proc fixture::trim_pick {} {
     return [dict get $pick code]
 }
 
-# Two tones of PIN_DBM each, available from 100 ohm, into a circuit whose input is
-# rf_inp, rf_inn and whose output is loaded by 100 ohm, then the tone amplitudes of each
-# probe over START to STOP
+# Two tones, available from 100 ohm, into a circuit whose input is rf_inp, rf_inn and
+# whose output is loaded by 100 ohm, then the tone amplitudes of each probe
 #   circuit: its lines, with any mixer and pad loads; probes: name and expression pairs
-# The tones ramp up over 5 ns, because switched on at full amplitude they leave a
-# slow differential tail at d1 (38 uV at 10 ns, halving every 5 ns) that leaks into
+#   levels: one {pin_dbm start stop} a power, each tone of pin_dbm and read from start
+#   to stop; the result is one dict of probes a level
+# Each level ramps in over 5 ns from the end of the window before it, or from time 0,
+# and settles until its own window, because tones switched on at full amplitude leave
+# a slow differential tail at d1 (38 uV at 10 ns, halving every 5 ns) that leaks into
 # its IM3 bins.
-proc fixture::two_tone {name circuit f1 f2 pin_dbm start stop step probes {heading ""}} {
+proc fixture::two_tone {name circuit f1 f2 levels step probes {heading ""}} {
     variable dir
     set ramp 5e-9
-    set emf [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $pin_dbm / 10.0))}]
     set omega1 [expr {2.0 * acos(-1.0) * $f1}]
     set omega2 [expr {2.0 * acos(-1.0) * $f2}]
     set probes [linsert $probes 0 source "v(source_p)-v(source_n)"]
     set saves [lsort -unique [regexp -all -inline {v\([^)]+\)} [dict values $probes]]]
     set waves $name.txt
 
-    # Run from the operating point, saving from just before the window
+    # Build the envelope of emf steps, one tone's emf peak and differential
+    set envelope {}
+    set previous_emf 0.0
+    set previous_stop 0.0
+    foreach level $levels {
+        lassign $level pin_dbm start stop
+        if {$start < $previous_stop + $ramp - 1e-15 || $stop <= $start} {
+            error "fixture::two_tone: level $level leaves no ramp after the window before it, or is empty"
+        }
+        set emf [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $pin_dbm / 10.0))}]
+        lappend envelope "[expr {$emf - $previous_emf}] * min(max((time - $previous_stop) / $ramp, 0), 1)"
+        set previous_emf $emf
+        set previous_stop $stop
+    }
+
+    # Run from the operating point, saving from just before the first window
+    set first [lindex $levels 0 1]
     simulate $name [join [list \
         $circuit \
-        "Btones source_p source_n v = $emf * min(time / $ramp, 1) * (sin($omega1 * time) + sin($omega2 * time))" \
+        "Btones source_p source_n v = ([join $envelope { + }]) * (sin($omega1 * time) + sin($omega2 * time))" \
         "Rsource_p source_p rf_inp 50" \
         "Rsource_n source_n rf_inn 50" \
         "Rload rf_outp rf_outn 100" \
@@ -237,15 +254,20 @@ proc fixture::two_tone {name circuit f1 f2 pin_dbm start stop step probes {headi
         "set num_threads=1" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "tran $step $stop [expr {$start - 100 * $step}] $step" \
+        "tran $step $previous_stop [expr {$first - 100 * $step}] $step" \
         "wrdata $waves [join [dict values $probes]]" \
         ".endc"] \n] $heading
 
-    # Measure the tones at each probe
+    # Measure the tones at each probe in each window
     set table [measure::wrdata [file join $dir $waves] [dict keys $probes]]
-    set result [dict create]
-    foreach probe [dict keys $probes] {
-        dict set result $probe [measure::two_tone [dict get $table scale] [dict get $table $probe] $f1 $f2 $start $stop]
+    set result {}
+    foreach level $levels {
+        lassign $level pin_dbm start stop
+        set tones [dict create]
+        foreach probe [dict keys $probes] {
+            dict set tones $probe [measure::two_tone [dict get $table scale] [dict get $table $probe] $f1 $f2 $start $stop]
+        }
+        lappend result $tones
     }
     return $result
 }

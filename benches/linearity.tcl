@@ -14,11 +14,12 @@ set f2 4.02e9
 set pin_dbm -45.0
 
 # Run both tones from the operating point
-set measured [fixture::two_tone linearity [fixture::dut $code] $f1 $f2 $pin_dbm 10e-9 60e-9 1e-12 {
+set measured [fixture::two_tone linearity [fixture::dut $code] $f1 $f2 [list [list $pin_dbm 10e-9 60e-9]] 1e-12 {
     d1 "v(xdut.d1p)-v(xdut.d1n)"
     d2 "v(xdut.d2p)-v(xdut.d2n)"
     out "v(rf_outp)-v(rf_outn)"
 }]
+set measured [lindex $measured 0]
 foreach node {source d1 d2 out} {
     set tones($node) [dict get $measured $node]
     set fundamental($node) [expr {0.5 * ([dict get $tones($node) f1] + [dict get $tones($node) f2])}]

@@ -78,17 +78,38 @@ proc s11_db_at {data freq} {
     return [measure::value_at [dict get $data freq] $s11 $freq]
 }
 
+# Phase of S21 of one touchstone dict against another's, in degrees, at a point of both
+proc s21_phase_at {data reference freq} {
+    set index [lsearch -exact -real [dict get $data freq] $freq]
+    if {$index < 0 || [lindex [dict get $reference freq] $index] != $freq} {
+        error "no S21 point at $freq Hz in both runs"
+    }
+    lassign [lindex [dict get $data s21] $index] re im
+    lassign [lindex [dict get $reference s21] $index] reference_re reference_im
+    set phase [expr {atan2($im * $reference_re - $re * $reference_im, $re * $reference_re + $im * $reference_im)}]
+    return [expr {$phase * 180.0 / acos(-1.0)}]
+}
+
 # Transistors at the pick
 set transistors [band_runs transistors [fixture::dut $code] 1 ""]
 
-# Two tones at the pick for the cubic term
-# The 25 ns window holds whole periods of 4.00 and 4.04 GHz and of both products
-# (100, 101, 99 and 102), at half the length of the linearity bench's.
-set pin_dbm -45.0
-set measured [fixture::two_tone transistors_tones [fixture::dut $code] 4.00e9 4.04e9 $pin_dbm 10e-9 35e-9 1e-12 {
-    out "v(rf_outp)-v(rf_outn)"
-}]
-set transistor_iip3 [measure::iip3_dbm [dict get $measured out] $pin_dbm]
+# Two tones at the pick for the cubic term, at two powers 10 dB apart
+# Each 12.5 ns window holds whole periods of 4.00 and 4.08 GHz and of both products
+# (50, 51, 49 and 52). The first window starts 10 ns after the ramp, because at 5 ns
+# the start-up tail moved IIP3 by 0.4 dB at -45 dBm. IM3 must rise 3 dB a dB between
+# the powers, or the cubic term cannot stand for the transistors.
+set powers {-42.0 -32.0}
+set measured [fixture::two_tone transistors_tones [fixture::dut $code] 4.00e9 4.08e9 [list \
+    [list [lindex $powers 0] 15e-9 27.5e-9] \
+    [list [lindex $powers 1] 37.5e-9 50e-9]] 1e-12 {out "v(rf_outp)-v(rf_outn)"}]
+set iip3 [lmap tones $measured pin_dbm $powers {measure::iip3_dbm [dict get $tones out] $pin_dbm}]
+set slope [measure::im3_slope [dict get [lindex $measured 0] out] [lindex $powers 0] \
+    [dict get [lindex $measured 1] out] [lindex $powers 1]]
+puts "transistor IIP3 [join [lmap value $iip3 pin_dbm $powers {format "%.3f dBm at %.0f dBm" $value $pin_dbm}] {, }], IM3 slope [format %.3f $slope]"
+if {abs($slope - 3.0) > 0.3} {
+    error "IM3 of the transistors rises [format %.2f $slope] dB a dB, not 3, so no cubic term fits"
+}
+set transistor_iip3 [expr {0.5 * ([lindex $iip3 0] + [lindex $iip3 1])}]
 
 # Fit the model
 set s2p [dict get $transistors s2p]
@@ -103,6 +124,7 @@ set data [dict create \
 same_grid "noise and S-parameter runs" [dict get $transistors noise_freq] [dict get $s2p freq]
 set parameters [fit::model $data $loads]
 set card [fit::model_card $parameters initra_lna_fit]
+set heading "$card\n.temp $::env(SIGNOFF_TEMP)"
 set handle [open [file join $fixture::dir initra_lna_fit.mod] w]
 puts $handle "* Initra model card fitted at $fixture::corner, code $code, by benches/model.tcl\n$card"
 close $handle
@@ -110,13 +132,13 @@ puts "fitted: $card"
 
 # Model in the same fixture
 set circuit [join [list "Nlna rf_inp rf_inn rf_outp rf_outn initra_lna_fit" [fixture::loads]] \n]
-set model [band_runs model $circuit 0 $card]
+set model [band_runs model $circuit 0 $heading]
 
 # Two tones into the model, 10 MHz apart, over 100 ns of whole periods
 set model_pin_dbm -40.0
-set model_tones [fixture::two_tone model_tones $circuit 4.00e9 4.01e9 $model_pin_dbm 10e-9 110e-9 1e-12 {
+set model_tones [lindex [fixture::two_tone model_tones $circuit 4.00e9 4.01e9 [list [list $model_pin_dbm 10e-9 110e-9]] 1e-12 {
     out "v(rf_outp)-v(rf_outn)"
-} $card]
+} $heading] 0]
 
 # Print the rows' figures
 set transistor_s21 [measure::s21_db_at $s2p $f_ref]
@@ -126,6 +148,8 @@ fixture::figure s21_error_db [expr {abs($model_s21 - $transistor_s21)}]
 fixture::figure model_s21_db $model_s21
 fixture::figure transistor_s21_db $transistor_s21
 fixture::figure transistor_iip3_dbm $transistor_iip3
+fixture::figure transistor_im3_slope $slope
+fixture::figure s21_phase_error_deg [s21_phase_at $s2p [dict get $model s2p] $f_ref]
 fixture::figure code $code %d
 
 # Print the band's worst S21 error, then S11 and NF beside the transistors'

@@ -290,3 +290,71 @@ allows, because its transient runs 620 ns at a 4 ps step so that the bias settle
 at ss_hot before the tone. Letting the step grow during the power-up did not save
 time (328 s). The linearity bench took 38 to 42 s on an idle machine, within its
 60 s. A whole ``signoff run signoff/initra.toml`` took 7.3 minutes on 8 cores.
+
+Release three
+-------------
+
+The notes below were met while the Verilog-A model, its fit and its bench were
+built. Model figures are from the model bench (``signoff sim signoff/initra.toml
+model --corner CORNER``) on the extracted core.
+
+Voltage noise left out of the compiled model
+--------------------------------------------
+
+With the input noise current written first and the sensed-input branch between
+the two noise contributions, OpenVAF compiled the model without its voltage
+noise source. ngspice listed only the current noise, and a model with e_n of
+1 nV/rtHz and no current noise gave a noise figure of 0 dB. Written together,
+with the voltage noise first, both sources are listed, and the noise figure of a
+matched model with 1 nV/rtHz and 10 pA/rtHz is 6.15 dB, as the formula gives.
+Test model-2.3 compares the compiled noise factor with the fit's formula.
+
+Unknown model parameters ignored
+--------------------------------
+
+ngspice reads a model card with a parameter that the OSDI model does not have,
+warns "unrecognized parameter - ignored", and simulates with the default. A
+misspelt card would have run with a default gain or IIP3. The bench fixture now
+fails a run on that warning (test model-1.4).
+
+Output capacitance in the fit's S21
+-----------------------------------
+
+The fit first put c_out inside a Thevenin source of a_0 times the tank voltage,
+while the model drives a Norton current into r_out and c_out in parallel. With
+r_out of 150 ohm and c_out of 45 fF, the compiled model's S21 was 1.5% lower and
+8 to 11 degrees behind the fit's formula across the band (test model-2.1). The
+fit now uses the Norton form, and the two agree within 6e-5.
+
+High tank fitted to the rest of S21
+-----------------------------------
+
+To make the model's S21 follow the transistors' across the band, the high tank
+and a_0 were fitted to what S21 leaves after the input, the low tank and the
+output. That rest rose from 14.4 to 24.1 across the band at tt, and the resonator
+fit found no resonance in it at tt or ff_cold. The difference lies at the input, not in the later stages. The
+transistors' input conductance rises from 8.3 to 11.0 mS across the band, while
+the model has one constant g_in (9.6 mS at tt). At tt the input port voltage
+(|1 + S11|) of the transistors is 0.51 dB above the model's at 3.1 GHz and 0.52 dB
+below it at 4.8 GHz, which is nearly all of the S21 difference there (0.56 and
+-0.59 dB). Each tank is now fitted to its own stage (d1 against the input, d2
+against d1) and a_0 to the mean of S21 in dB. The model's S21 is within 0.10 to 0.15 dB of the transistors' at 4 GHz and within
+0.53 to 0.64 dB across the band.
+
+Start-up tail in a short two-tone window
+----------------------------------------
+
+The model bench's two tones at 4.00 and 4.08 GHz were first read over 12.5 ns from
+5 ns after the ramp. At tt and -45 dBm that gave IIP3 of -8.55 dBm, against -9.00 dBm
+from a 25 ns window at 4.00 and 4.04 GHz, while at -35 dBm the two spacings agreed
+within 0.07 dB. The weak IM3 of the lower power picked up the start-up tail at d1.
+The first window now starts 10 ns after the ramp, at -42 dBm, and gives -8.95 dBm.
+A 2 ps step, tried to save time instead, moved IIP3 at -45 dBm by 0.44 dB.
+
+Compiled model replaced during a sweep
+--------------------------------------
+
+The compile rule deletes build/model/initra_lna.osdi before OpenVAF writes it, so a
+rebuild while ``make model-sweeps`` ran made eight of its runs fail with "Error
+opening osdi lib". The sweep script now loads its own copy of the compiled model.
+

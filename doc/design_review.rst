@@ -5,7 +5,10 @@ The plan was reviewed before any circuit work by reviewers who had only the
 specification and the plan (DR-1 to DR-11). A second reading of the plan added
 R2-1 and R2-2. Release one was then reviewed from its netlists, benches and
 sign-off run, with a two-tone run added on its schematic (DR-12 to DR-16), and the
-changed plan was read once more (DR-17 to DR-21). Each row gives the failing case,
+changed plan was read once more (DR-17 to DR-21). The Verilog-A model, its fit and
+its bench were then read by a reviewer who had no part in them, with the
+specification, the plan, the files and the model bench's runs at the four corners,
+and who worked each case with runs of their own (R3-1 to R3-6). Each row gives the failing case,
 its severity, the fix, and the run or test that covers it. Runs are named as you
 would start them from the project root, for example
 ``signoff sim signoff/initra.toml sparam --corner tt``. Figures are from the
@@ -198,3 +201,55 @@ schematic unless a row says otherwise.
        M1's current from the Ls inductor's branch.
      - The benches running on the extracted core in ``signoff run
        signoff/initra.toml``
+   * - R3-1
+     - The model's noise decks ran at 27 C, while the source resistors' dtemp
+       assumed the corner's temperature. At ss_hot the source sat at 232 K and
+       the model's NF read 4.12 dB at 3.1 GHz against 4.44 dB from the fit's
+       formula, and at the cold corners 0.5 dB high.
+     - Misleads (no row reads model NF)
+     - The model decks carry the corner's ``.temp``.
+     - tests/model.test model-2.4 (85 C)
+   * - R3-2
+     - The model did not invert, while the amplifier does. S21 of the model and
+       the transistors were 154 degrees apart at 4 GHz at every corner, and the
+       row compares magnitudes only.
+     - Misleads a system deck (pulse polarity)
+     - The model's output is -a_0 times the high tank, the fit refuses
+       transistors of the other polarity, and the model bench prints the phase
+       of the model's S21 against the transistors' at 4 GHz.
+     - tests/model_fit.test model-8.13, ``s21_phase_error_deg`` of the model
+       bench (-24 to -26 degrees)
+   * - R3-3
+     - The cubic term came from one two-tone point at -45 dBm, so nothing
+       checked that IM3 rises 3 dB a dB.
+     - Misleads (a non-cubic IM3 would pass)
+     - Two powers 10 dB apart (-42 and -32 dBm) in one transient. The bench
+       fails unless the IM3 slope lies within 3 +/- 0.3, and v_ip3 comes from
+       the mean of the two IIP3 values.
+     - ``transistor_im3_slope`` of the model bench at every corner (2.92 to
+       3.04)
+   * - R3-4
+     - The model's IIP3 is right only at 4 GHz. At tt the transistors gave
+       -9.38 dBm with tones at 3.12 and 3.16 GHz and -6.27 dBm at 4.80 and
+       4.84 GHz, where the model gives -9.06 and -8.72 dBm, because the
+       transistors' distortion arises behind the first tank.
+     - Misleads (no row reads IIP3 away from 4 GHz)
+     - None in the model, which has one memoryless term. The datasheet states
+       that the model's IIP3 holds at 4.0 GHz only.
+     - The review's own two-tone runs, which the project does not keep.
+       ``make model-sweeps`` records the model's IIP3 across the band.
+   * - R3-5
+     - The cubic term i = v - (4/3) v^3 / v_ip3^2 has no bound. Beyond
+       v_ip3/2 at the sensed input the model's output folded back, and at
+       0 dBm its gain was 32.5 dB against 1 dB for the transistors.
+     - Hazard in large-signal transients
+     - The transconductance is (v_ip3/2) tanh(2 v / v_ip3), which has the same
+       cubic term and saturates.
+     - tests/model.test model-1.1, model-1.2 and model-1.5
+   * - R3-6
+     - The model holds every pin at 0 V DC through 1 Mohm, while the
+       amplifier's outputs sit at 0.55 V at tt.
+     - Misleads a DC-coupled system deck
+     - None. The datasheet states that the model is for AC-coupled use.
+     - Not applicable
+

@@ -57,8 +57,10 @@ module initra_lna(rf_inp, rf_inn, rf_outp, rf_outn);
         I(x) <+ white_noise(e_n * e_n, "voltage");
         I(rf_inp, rf_inn) <+ white_noise(i_n * i_n, "current");
 
-        // Memoryless cubic transconductance, normalised to 1 S
-        i_gm = v_x - 4.0 / 3.0 * v_x * v_x * v_x / (v_ip3 * v_ip3);
+        // Memoryless transconductance, normalised to 1 S
+        // (v_ip3/2) tanh(2 v / v_ip3) has the cubic term -(4/3) v^3 / v_ip3^2 and
+        // saturates at v_ip3/2, where the bare cubic would fold back and grow again.
+        i_gm = 0.5 * v_ip3 * tanh(2.0 * v_x / v_ip3);
 
         // Low tank: 1 ohm in parallel with C = Q/w0 and L = 1/(Q w0)
         I(tank_l) <+ -i_gm + V(tank_l) + q_l / (`M_TWO_PI * f_l) * ddt(V(tank_l)) + V(coil_l);
@@ -68,8 +70,9 @@ module initra_lna(rf_inp, rf_inn, rf_outp, rf_outn);
         I(tank_h) <+ -V(tank_l) + V(tank_h) + q_h / (`M_TWO_PI * f_h) * ddt(V(tank_h)) + V(coil_h);
         I(coil_h) <+ 1.0 / (q_h * `M_TWO_PI * f_h) * ddt(V(coil_h)) - V(tank_h);
 
-        // Output: open-circuit voltage a_0 times the high tank, behind r_out and c_out
-        I(rf_outp, rf_outn) <+ (v_out - a_0 * V(tank_h)) / r_out + c_out * ddt(v_out);
+        // Output: open-circuit voltage -a_0 times the high tank, behind r_out and c_out
+        // The sign follows the amplifier, whose common-source stage inverts.
+        I(rf_outp, rf_outn) <+ (v_out + a_0 * V(tank_h)) / r_out + c_out * ddt(v_out);
         I(rf_outp) <+ V(rf_outp) / r_cm;
         I(rf_outn) <+ V(rf_outn) / r_cm;
     end

@@ -10,13 +10,63 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = Path("doc") / "datasheet_figures.rst"
-CONFIGURATIONS = {"initra": "Whole amplifier", "initra_core": "Drawn core alone"}
+RUNS = Path("build") / "signoff"
 TYPICAL = "tt"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "configured", "layout")
 LAYOUT_KEYS = ("layout", "extracted", "parasitics")
 COLUMNS = ["Row", "Limit", "Least", "Typical", "Greatest", "Unit", "Source", "Run"]
 WIDTHS = [36, 12, 8, 8, 8, 5, 9, 14]
+OTHER_COLUMNS = ["Figure", "Name", "Least", "Typical", "Greatest", "Unit", "Source", "Run"]
+OTHER_WIDTHS = [36, 16, 8, 8, 8, 5, 9, 14]
+FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*")
+
+# Figures that no row reads, as (bench, name, description, unit, source)
+# A source of "transistors" is printed as the configuration's netlist, as for the rows.
+OTHER_FIGURES = [
+    ("sparam", "s21_4g_db", "S21 at 4.0 GHz", "dB", "transistors"),
+    ("sparam", "boost_4g", "Realised boost |vgs1/vin| at 4 GHz", "", "transistors"),
+    ("sparam", "f_l_ghz", "Peak of the first stage, f_L", "GHz", "transistors"),
+    ("sparam", "f_h_ghz", "Peak of the second stage, f_H", "GHz", "transistors"),
+    ("sparam", "code", "Trim code picked", "", "transistors"),
+    ("sparam", "headroom_m1_v", "M1 Vds above Vdsat", "V", "transistors"),
+    ("sparam", "headroom_m2_v", "M2 Vds above Vdsat", "V", "transistors"),
+    ("noise", "nf_min_db", "Noise figure, least across the band", "dB", "transistors"),
+    ("function", "idd_ma", "Supply current, settled", "mA", "transistors"),
+    ("function", "m1_ma", "M1 current, one side of the pair", "mA", "transistors"),
+    ("function", "m1_replica_ratio", "M1 current against its replica, over the finger ratio of 50", "", "transistors"),
+    ("stability", "cm_step_decay", "Common-mode input step, largest deviation from the final level at the "
+     "second-stage drains, last 5 ns against first 5 ns, worst code", "", "transistors"),
+    ("model", "transistor_iip3_dbm", "IIP3 at 4.0 GHz, two tones at 4.00 and 4.04 GHz", "dBm", "transistors"),
+    ("model", "model_s21_db", "Model S21 at 4.0 GHz", "dB", "model"),
+    ("model", "transistor_s21_db", "S21 at 4.0 GHz at the model bench's pick", "dB", "transistors"),
+    ("model", "s21_band_error_db", "Model S21 against the transistors, worst from 3.1 to 4.8 GHz", "dB", "model"),
+]
+for label, frequency in (("3g1", "3.1"), ("4g0", "4.0"), ("4g8", "4.8")):
+    OTHER_FIGURES += [
+        ("model", f"transistor_s11_{label}_db", f"Transistor S11 at {frequency} GHz", "dB", "transistors"),
+        ("model", f"model_s11_{label}_db", f"Model S11 at {frequency} GHz", "dB", "model"),
+        ("model", f"transistor_nf_{label}_db", f"Transistor noise figure at {frequency} GHz", "dB", "transistors"),
+        ("model", f"model_nf_{label}_db", f"Model noise figure at {frequency} GHz", "dB", "model"),
+    ]
+
+# Parameters that the model bench fits, as (printed name, parameter, meaning, unit)
+PARAMETERS = [
+    ("g_in_ms", "g_in", "Input conductance", "mS"),
+    ("c_in_ff", "c_in", "Input capacitance", "fF"),
+    ("l_in_nh", "l_in", "Input shunt inductance", "nH"),
+    ("a_0", "a_0", "Open-circuit voltage gain scale", ""),
+    ("f_l_ghz", "f_l", "Low tank centre frequency", "GHz"),
+    ("q_l", "q_l", "Low tank Q", ""),
+    ("f_h_ghz", "f_h", "High tank centre frequency", "GHz"),
+    ("q_h", "q_h", "High tank Q", ""),
+    ("v_ip3_mv", "v_ip3", "Input IP3, peak amplitude at the sensed input", "mV"),
+    ("r_out_ohm", "r_out", "Output resistance", "ohm"),
+    ("c_out_ff", "c_out", "Output capacitance", "fF"),
+    ("e_n_nv", "e_n", "Input noise voltage density", "nV/√Hz"),
+    ("i_n_pa", "i_n", "Input noise current density", "pA/√Hz"),
+]
+CONFIGURATIONS = {"initra": ("Whole amplifier", OTHER_FIGURES), "initra_core": ("Drawn core alone", [])}
 
 
 class TableError(Exception):
@@ -189,6 +239,83 @@ def table_rows(name, limits_path, values_path, config_path):
     return corners, result
 
 
+# Read the "name = value" lines of one bench log
+def read_log(path):
+    printed = {}
+    for line, text in enumerate(path.read_text().splitlines(), 1):
+        match = FIGURE_LINE.fullmatch(text)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in printed and not same_value(printed[name][0], value):
+            raise TableError(f"{path}:{line}: {name} = {value} again, after {name} = {printed[name][0]} on line {printed[name][1]}")
+        printed.setdefault(name, (value, line))
+    return printed
+
+
+def same_value(first, second):
+    try:
+        return float(first) == float(second)
+    except ValueError:
+        return first == second
+
+
+# Read each bench's log at every corner, naming every missing log at once
+def read_logs(spec, corners, benches):
+    logs, missing = {}, []
+    for bench in dict.fromkeys(benches):
+        for corner in corners:
+            path = spec / bench / corner / "command.log"
+            if path.is_file():
+                logs[bench, corner] = (path, read_log(path))
+            else:
+                missing.append(str(path))
+    if missing:
+        raise TableError(f"{len(missing)} bench logs are missing: {', '.join(missing)}")
+    return logs
+
+
+def log_value(path, printed, name):
+    if name not in printed:
+        raise TableError(f"{path}: prints no {name}")
+    text, line = printed[name]
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise TableError(f"{path}:{line}: value {text!r} of {name} is not a number")
+    return value
+
+
+# Least, typical and greatest of each other figure over the corners without mismatch
+def other_rows(name, spec, corners, figures, wording):
+    logs = read_logs(spec, corners, [bench for bench, *_ in figures])
+    result = []
+    for bench, figure, about, unit, source in figures:
+        entries = [(corner, log_value(*logs[bench, corner], figure), None) for corner in corners]
+        least, typical, greatest = (number_text(value) if value is not None else "" for value in summarize(entries))
+        result.append({
+            "name": f"{bench}.{figure}",
+            "about": about,
+            "least": least,
+            "typical": typical,
+            "greatest": greatest,
+            "unit": unit,
+            "source": wording if source == "transistors" else source,
+            "run": f"signoff run signoff/{name}.toml",
+        })
+    return result
+
+
+# Each fitted parameter at every corner
+def parameter_rows(spec, corners):
+    logs = read_logs(spec, corners, ["model"])
+    return [{"name": parameter, "about": about, "unit": unit,
+             "values": [number_text(log_value(*logs["model", corner], figure)) for corner in corners]}
+            for figure, parameter, about, unit in PARAMETERS]
+
+
 # Escape RST markup in a cell
 def escape(text):
     text = re.sub(r"([\\*`|_])", r"\\\1", text)
@@ -204,38 +331,78 @@ def listing(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
+# Write an RST list table of cells already escaped
+def list_table(title, columns, widths, rows):
+    lines = [
+        f".. list-table:: {title}",
+        "   :header-rows: 1",
+        "   :widths: " + " ".join(str(width) for width in widths),
+        "",
+    ]
+    for cells in [columns] + rows:
+        for number, cell in enumerate(cells):
+            lines.append(("   * -" if number == 0 else "     -") + (" " + cell if cell else ""))
+    return lines + [""]
+
+
+def heading(text, rule):
+    return [text, rule * len(text), ""]
+
+
 # Write one configuration's section
 def section(name, title, corners, rows, extracted, schematic):
-    lines = [title, "-" * len(title), ""]
     cells = []
     if extracted:
         cells.append(f"{listing(extracted)} extracted from {'its' if len(extracted) == 1 else 'their'} layout")
     if schematic:
         cells.append(f"{listing(schematic)} as {'a schematic' if len(schematic) == 1 else 'schematics'}")
-    lines += [
+    lines = heading(title, "-") + [
         f"The figures come from ``signoff run signoff/{name}.toml``, with {' and '.join(cells)}.",
         f"A row holds at every corner ({', '.join(corners)}) unless the specification names fewer.",
         "",
-        f".. list-table:: {title}",
-        "   :header-rows: 1",
-        "   :widths: " + " ".join(str(width) for width in WIDTHS),
+    ]
+    table = [[escape(row["about"]), row["limit"], row["least"], row["typical"], row["greatest"],
+              escape(row["unit"]), row["source"], f"``{row['run']}``"] for row in rows]
+    return lines + list_table(title, COLUMNS, WIDTHS, table)
+
+
+# Write the figures that no row reads
+def other_section(corners, rows):
+    lines = heading("Other figures", "~") + [
+        "The benches print more figures than the rows read. This table gives them at the corners",
+        f"without mismatch ({', '.join(corners)}), so least and greatest cover those corners and typical",
+        "is tt. Each bench reads its figures at the code that the trim procedure picks at that corner,",
+        "except the common-mode step, which is the worst of the 16 codes. The M2 headroom reads a",
+        "little high, because its replica runs below M2's current density and its Vds includes the",
+        "20 ohm degeneration. The trim DAC bench (dac) runs with mismatch samples only, so it has no",
+        "figure at a nominal corner and is left out here. Its ratio error is a row of the table above.",
         "",
     ]
-    for number, column in enumerate(COLUMNS):
-        lines.append(("   * - " if number == 0 else "     - ") + column)
-    for row in rows:
-        cells = [escape(row["about"]), row["limit"], row["least"], row["typical"], row["greatest"],
-                 escape(row["unit"]), row["source"], f"``{row['run']}``"]
-        for number, cell in enumerate(cells):
-            lines.append((("   * -" if number == 0 else "     -") + (" " + cell if cell else "")))
-    lines.append("")
-    return lines
+    table = [[escape(row["about"]), f"``{row['name']}``", row["least"], row["typical"], row["greatest"],
+              escape(row["unit"]), row["source"], f"``{row['run']}``"] for row in rows]
+    return lines + list_table("Other figures", OTHER_COLUMNS, OTHER_WIDTHS, table)
+
+
+# Write the fitted model parameters, a column for each corner
+def parameter_section(name, corners, rows):
+    lines = heading("Fitted model parameters", "~") + [
+        "The model bench fits the parameters of ``model/initra_lna.va`` to the transistors at each",
+        "corner, at that corner's trim code. The model figures of the table above come from the",
+        "fitted model in the same fixture.",
+        "",
+    ]
+    run = f"``signoff run signoff/{name}.toml``"
+    columns = ["Parameter", "Meaning", "Unit"] + corners + ["Source", "Run"]
+    widths = [8, 26, 7] + [7] * len(corners) + [7, 14]
+    table = [[f"``{row['name']}``", escape(row["about"]), escape(row["unit"])] + row["values"] + ["model", run]
+             for row in rows]
+    return lines + list_table("Fitted model parameters", columns, widths, table)
 
 
 # Join the sections under the title
-def document(sections):
+def document(sections, runs):
     lines = [
-        ".. Generated by scripts/datasheet_table.py from the sign-off runs in build/signoff/;"
+        f".. Generated by scripts/datasheet_table.py from the sign-off runs in {runs}/;"
         " do not edit by hand, run make datasheet-table.",
         "",
         "Datasheet figures",
@@ -254,32 +421,47 @@ def document(sections):
     return "\n".join(lines)
 
 
+def shown(path, root):
+    return path.relative_to(root) if path.is_relative_to(root) else path
+
+
 # Read every configuration before writing anything
-def build(root, names):
+def build(root, names, runs):
     sections = []
     for name in names:
         signoff = root / "signoff"
         config = signoff / f"{name}.toml"
         limits = signoff / f"{name}.limits.toml"
-        values = root / "build" / "signoff" / name / "spec" / "values.csv"
-        corners, rows = table_rows(name, limits, values, config)
-        _, extracted, schematic = extraction(config)
+        spec = runs / name / "spec"
+        corners, rows = table_rows(name, limits, spec / "values.csv", config)
+        wording, extracted, schematic = extraction(config)
         missing = [row["name"] for row in rows if row["count"] == 0]
-        print(f"{name}: {len(rows)} rows from {values.relative_to(root)}, "
+        print(f"{name}: {len(rows)} rows from {shown(spec / 'values.csv', root)}, "
               f"{sum(row['count'] for row in rows)} values, not measured: {', '.join(missing) or 'none'}")
-        sections.append(section(name, CONFIGURATIONS.get(name, name), corners, rows, extracted, schematic))
-    return document(sections)
+        title, figures = CONFIGURATIONS.get(name, (name, []))
+        part = section(name, title, corners, rows, extracted, schematic)
+        if figures:
+            others = other_rows(name, spec, corners, figures, wording)
+            parameters = parameter_rows(spec, corners)
+            print(f"{name}: {len(others)} other figures and {len(parameters)} model parameters "
+                  f"from the logs in {shown(spec, root)} at {', '.join(corners)}")
+            part += other_section(corners, others) + parameter_section(name, corners, parameters)
+        sections.append(part)
+    return document(sections, shown(runs, root))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet table from the sign-off runs.")
     parser.add_argument("names", nargs="*", default=list(CONFIGURATIONS), help="configurations, by name")
     parser.add_argument("--root", type=Path, default=ROOT, help="the project's root")
+    parser.add_argument("--runs", type=Path, help="the sign-off runs, build/signoff under the root by default")
     parser.add_argument("--output", type=Path, help="the RST file, doc/datasheet_figures.rst under the root by default")
     args = parser.parse_args(argv)
-    output = args.output or args.root / OUTPUT
+    root = args.root.resolve()
+    runs = (args.runs or root / RUNS).resolve()
+    output = args.output or root / OUTPUT
     try:
-        text = build(args.root, args.names)
+        text = build(root, args.names, runs)
     except TableError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

@@ -934,6 +934,20 @@ proc measure::iip3_dbm {tones pin_dbm} {
     return [expr {$pin + 10.0 * log10($fundamental / $product)}]
 }
 
+# Slope of the larger IM3 product against the input power, dB a dB, from two
+# two_tone results with one tone of PIN_A and of PIN_B dBm
+proc measure::im3_slope {tones_a pin_a tones_b pin_b} {
+    set caller im3_slope
+    set pin_a [Number $caller PIN_A $pin_a]
+    set pin_b [Number $caller PIN_B $pin_b]
+    if {$pin_a == $pin_b} {
+        Fail $caller "PIN_A and PIN_B are both $pin_a dBm, so no slope can be read"
+    }
+    set product_a [lindex [Intermodulation $caller $tones_a] 1]
+    set product_b [lindex [Intermodulation $caller $tones_b] 1]
+    return [expr {20.0 * log10($product_b / $product_a) / ($pin_b - $pin_a)}]
+}
+
 # Input-referred IIP3 share of one stage, from the rise in IM3 across it
 # The products of successive stages are taken to add in phase, so the IM3 amplitude
 # ratios add and the shares add as 1/P in milliwatts. Without IM3_IN_DBC the stage

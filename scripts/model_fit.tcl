@@ -390,9 +390,9 @@ proc fit::s21 {params fixture freq} {
     lassign [input_admittance $params $fixture $freq] g b
     set omega [expr {2.0 * acos(-1.0) * $freq}]
 
-    # Divide at the source, pass both tanks, then drive a_0 v / r_out into r_out, c_out
-    # and the load, as the model's Norton output does
-    set gain [Quotient [list [expr {2.0 * $a_0}] 0.0] [list [expr {1.0 + $z0 * $g}] [expr {$z0 * $b}]]]
+    # Divide at the source, pass both tanks, then drive -a_0 v / r_out into r_out, c_out
+    # and the load, as the model's inverting Norton output does
+    set gain [Quotient [list [expr {-2.0 * $a_0}] 0.0] [list [expr {1.0 + $z0 * $g}] [expr {$z0 * $b}]]]
     set gain [Product $gain [Tank $freq $f_l $q_l]]
     set gain [Product $gain [Tank $freq $f_h $q_h]]
     set y_out [list [expr {1.0 / $r_out}] 0.0]
@@ -579,6 +579,19 @@ proc fit::model {data fixture} {
     }
     dict set params a_0 [expr {10.0 ** ($offset / [llength $freqs] / 20.0)}]
 
+    # Check the polarity at the band point nearest f_ref
+    set nearest 0
+    for {set index 1} {$index < [llength $freqs]} {incr index} {
+        if {abs([lindex $freqs $index] - $f_ref) < abs([lindex $freqs $nearest] - $f_ref)} {
+            set nearest $index
+        }
+    }
+    set freq [lindex $freqs $nearest]
+    set phase [Phase [lindex $s21 $nearest] [s21 $params $fixture $freq]]
+    if {abs($phase) > 90.0} {
+        Fail $caller "S21 of the transistors is [format %.1f $phase] degrees from the model's at $freq Hz, so its polarity differs"
+    }
+
     # Fit the noise against the model's own input
     set yin [lmap freq $freqs {input_admittance $params $fixture $freq}]
     set noise [Step $caller nf {noise $freqs [dict get $data nf] $yin $z0}]
@@ -588,6 +601,12 @@ proc fit::model {data fixture} {
     # Refer the cubic term to the sensed input at f_ref
     dict set params v_ip3 [v_ip3 $iip3_dbm [input_admittance $params $fixture $f_ref] $z0]
     return $params
+}
+
+# Phase of A against B in degrees, from -180 to 180
+proc fit::Phase {a b} {
+    lassign [Product $a [list [lindex $b 0] [expr {-[lindex $b 1]}]]] re im
+    return [expr {atan2($im, $re) * 180.0 / acos(-1.0)}]
 }
 
 # Reports

@@ -131,6 +131,31 @@ test side-3.4 {IIP3 from dictionary values, both orders of the products} -body {
 } -result {-15.000000 -15.000000}
 
 # Stage shares
+# IM3 slope
+test slope-6.1 {a cubic's IM3 rises 3 dB a dB} -body {
+    measure::im3_slope [TwoTone [Cubic 10.0 -2000.0 -50.0]] -50.0 [TwoTone [Cubic 10.0 -2000.0 -40.0]] -40.0
+} -match db -result 3.0
+
+test slope-6.2 {the two points in the other order give the same slope} -body {
+    measure::im3_slope [TwoTone [Cubic 10.0 -2000.0 -40.0]] -40.0 [TwoTone [Cubic 10.0 -2000.0 -50.0]] -50.0
+} -match db -result 3.0
+
+test slope-6.3 {a fifth-order term alone gives 5 dB a dB} -body {
+    set low [lmap x [Tones [list 3.98e9 0.01 4.02e9 0.01]] {expr {10.0 * $x + 1e6 * $x ** 5}}]
+    set high [lmap x [Tones [list 3.98e9 0.02 4.02e9 0.02]] {expr {10.0 * $x + 1e6 * $x ** 5}}]
+    measure::im3_slope [TwoTone $low] 0.0 [TwoTone $high] [expr {20.0 * log10(2.0)}]
+} -match db -result 5.0
+
+test slope-6.4 {equal input powers are refused} -body {
+    set tones [TwoTone [Cubic 10.0 -2000.0 -50.0]]
+    measure::im3_slope $tones -50.0 $tones -50.0
+} -returnCodes error -match glob -result {*both -50.0 dBm*}
+
+test slope-6.5 {a garbled power is refused} -body {
+    set tones [TwoTone [Cubic 10.0 -2000.0 -50.0]]
+    measure::im3_slope $tones -50.0 $tones abc
+} -returnCodes error -match glob -result {*PIN_B "abc" is not a number*}
+
 test stage-4.1 {a stage fed from a clean source gets the whole IM3} -body {
     measure::stage_iip3_dbm -45.0 -60.0
 } -match close -result -15.0

@@ -35,8 +35,9 @@ proc FlatCard {v_ip3 {a_0 1.0} {extra ""}} {
 
 # Two tones of PIN_DBM into the flat amplifier, tones of the output and source
 proc FlatTones {name v_ip3 pin_dbm {a_0 1.0} {extra ""}} {
-    fixture::two_tone $name "Nlna rf_inp rf_inn rf_outp rf_outn flat" 4.00e9 4.01e9 $pin_dbm \
-        10e-9 110e-9 1e-12 {out "v(rf_outp)-v(rf_outn)"} [FlatCard $v_ip3 $a_0 $extra]
+    set levels [list [list $pin_dbm 10e-9 110e-9]]
+    lindex [fixture::two_tone $name "Nlna rf_inp rf_inn rf_outp rf_outn flat" 4.00e9 4.01e9 $levels \
+        1e-12 {out "v(rf_outp)-v(rf_outn)"} [FlatCard $v_ip3 $a_0 $extra]] 0
 }
 
 # IIP3 of a matched cubic: one tone's emf is twice V_IP3, available from 100 ohm
@@ -74,6 +75,14 @@ test model-1.3 {two-tone gain is a_0 halved by the match and by r_out into 100 o
     set gain
 } -match tenth_db -result [expr {20.0 * log10(2.0 * 3.0 * 0.5 * 0.5)}]
 
+test model-1.5 {far above its IIP3 the output stays under the saturated current's square wave} -body {
+    set tones [FlatTones saturated 0.1 0.0]
+    set out [dict get [dict get $tones out] f1]
+    set bound [expr {4.0 / acos(-1.0) * 0.5 * 0.1 * 0.5}]
+    puts "fundamental [format %.4f $out] V, bound [format %.4f $bound] V"
+    expr {$out < $bound}
+} -result 1
+
 test model-1.4 {a card with an unknown parameter fails the run} -body {
     FlatTones unknown 0.1 -40.0 1.0 "gain=2"
 } -returnCodes error -match glob -result {*ngspice failed*}
@@ -86,8 +95,9 @@ set circuit [join [list "Nlna rf_inp rf_inn rf_outp rf_outn shaped" [fixture::lo
 set card [fit::model_card $shaped shaped]
 
 # Complex S21 and S11 and the noise factor of the compiled model at 3.1, 4.0 and 4.8 GHz
-proc Compiled {} {
+proc Compiled {temp} {
     global circuit card
+    set heading "$card\n.temp $temp"
     fixture::simulate shaped_sp [join [list $circuit \
         "Vport1 rf_inp rf_inn dc 0 ac 1 portnum 1 z0 100" \
         "Vport2 rf_outp rf_outn dc 0 ac 0 portnum 2 z0 100" \
@@ -95,16 +105,16 @@ proc Compiled {} {
         "sp lin 18 3.1e9 4.8e9" \
         "let Rbase = 100" \
         "wrs2p shaped.s2p" \
-        ".endc"] \n] $card
+        ".endc"] \n] $heading
     fixture::simulate shaped_noise [join [list $circuit \
-        [fixture::noise_ports 27] \
+        [fixture::noise_ports $temp] \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "noise v(rf_outp,rf_outn) Vsource lin 18 3.1e9 4.8e9 1" \
         "setplot noise1" \
         "wrdata shaped_noise.txt inoise_spectrum" \
-        ".endc"] \n] $card
+        ".endc"] \n] $heading
     set data [measure::touchstone [file join $fixture::dir shaped.s2p]]
     set noise [measure::wrdata [file join $fixture::dir shaped_noise.txt] inoise]
     set factors [lmap db [measure::noise_figure [dict get $noise scale] [dict get $noise inoise] 100] {
@@ -128,7 +138,7 @@ proc Distance {key formula} {
 }
 
 test model-2.1 {compiled S21 matches the fit's formula within 1e-3, tanks, pads and load in place} -body {
-    set compiled [Compiled]
+    set compiled [Compiled 27]
     expr {[Distance s21 s21] < 1e-3}
 } -result 1
 
@@ -136,14 +146,25 @@ test model-2.2 {compiled S11 matches the fit's formula within 1e-3} -body {
     expr {[Distance s11 s11] < 1e-3}
 } -result 1
 
-test model-2.3 {compiled noise factor matches the fit's formula within 1 percent} -body {
+# Largest relative error of the compiled noise factor against the fit's formula
+proc NoiseError {} {
+    global shaped loads compiled
     set worst 0.0
     foreach freq [dict get [lindex $compiled 0] freq] factor [lindex $compiled 1] {
         set expected [fit::noise_factor $shaped $loads $freq]
         set worst [expr {max($worst, abs($factor / $expected - 1.0))}]
     }
     puts "largest relative error of F: [format %.2e $worst]"
-    expr {$worst < 0.01}
+    return $worst
+}
+
+test model-2.3 {compiled noise factor matches the fit's formula within 1 percent} -body {
+    expr {[NoiseError] < 0.01}
+} -result 1
+
+test model-2.4 {at 85 C the source still makes its noise at 290 K} -body {
+    set compiled [Compiled 85]
+    expr {[NoiseError] < 0.01}
 } -result 1
 
 cleanupTests

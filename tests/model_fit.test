@@ -261,24 +261,24 @@ Check fixture-5.3 {S11 of 30 mS is -0.5} -body {
     fit::s11 [dict replace $matched g_in 0.03] $bare 4e9
 } -match phasor -result {-0.5 0.0}
 
-Check fixture-5.4 {S21 at both tank peaks with r_out equal to Z0 is a_0 / 2} -body {
+Check fixture-5.4 {S21 at both tank peaks with r_out equal to Z0 is -a_0 / 2, inverted} -body {
     fit::s21 $matched $bare 4e9
-} -match phasor -result {2.0 0.0}
+} -match phasor -result {-2.0 0.0}
 
 Check fixture-5.5 {r_out of 300 ohm into 100 ohm quarters a_0} -body {
     fit::s21 [dict replace $matched r_out 300.0] $bare 4e9
-} -match phasor -result {1.0 0.0}
+} -match phasor -result {-1.0 0.0}
 
 Check fixture-5.6 {a tank below the frequency, one unit off, lags by 45 degrees} -body {
     set f_l [expr {4e9 * (sqrt(5.0) - 1.0) / 2.0}]
     fit::s21 [dict replace $matched f_l $f_l q_l 1.0] $bare 4e9
-} -match phasor -result {1.0 -1.0}
+} -match phasor -result {-1.0 1.0}
 
 Check fixture-5.7 {c_load across the output, 1.885 mS at 4 GHz, divides with r_out} -body {
     fit::s21 $matched {z0 100.0 c_pad 50e-15 c_load 75e-15} 4e9
 } -match phasor -result [list \
-    [expr {0.04 * 0.02 / (0.02 ** 2 + ($omega * 75e-15) ** 2)}] \
-    [expr {-0.04 * $omega * 75e-15 / (0.02 ** 2 + ($omega * 75e-15) ** 2)}]]
+    [expr {-0.04 * 0.02 / (0.02 ** 2 + ($omega * 75e-15) ** 2)}] \
+    [expr {0.04 * $omega * 75e-15 / (0.02 ** 2 + ($omega * 75e-15) ** 2)}]]
 
 Check fixture-5.8 {e_n of sqrt(k T0 Z0) on a matched input gives F = 2} -body {
     fit::noise_factor [dict replace $matched e_n [expr {sqrt(1.380649e-23 * 290.0 * 100.0)}]] $bare 4e9
@@ -406,6 +406,17 @@ Check model-8.11 {a garbled stage gain names its list} -body {
     dict set data stage1 [lreplace [dict get $data stage1] 3 3 nan]
     fit::model $data $fixture
 } -returnCodes error -match glob -result {fit::model: stage1: fit::resonator: MAGS element 3 is "nan"*}
+
+Check model-8.13 {transistors that do not invert are refused, since the model does} -body {
+    set data [Data $known $fixture]
+    set s2p [dict get $data s2p]
+    dict set s2p s21 [lmap pair [dict get $s2p s21] {
+        lassign $pair re im
+        list [expr {-$re}] [expr {-$im}]
+    }]
+    dict set data s2p $s2p
+    fit::model $data $fixture
+} -returnCodes error -match glob -result {fit::model: S21 of the transistors is *180.0 degrees from the model's*polarity differs}
 
 Check model-8.12 {a short nf list is refused} -body {
     set data [Data $known $fixture]

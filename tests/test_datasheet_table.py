@@ -1,15 +1,25 @@
 """Datasheet table tests."""
 
+import contextlib
+import io
 import shutil
 import subprocess
 import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 HERE = Path(__file__).resolve().parent
 SCRIPT = HERE.parent / "scripts" / "datasheet_table.py"
 CASES = HERE / "cases" / "datasheet"
+SPEC = CASES / "runs" / "demo" / "spec"
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+FIGURES = [
+    ("sparam", "gain_db", "Gain | at 4 GHz", "dB", "transistors"),
+    ("sparam", "ripple_db", "Ripple", "dB", "transistors"),
+    ("model", "model_s21_db", "Model S21", "dB", "model"),
+]
 sys.path.insert(0, str(SCRIPT.parent))
 
 import datasheet_table  # noqa: E402
@@ -198,6 +208,169 @@ class CommandLine(unittest.TestCase):
         result = self.run_script()
         self.assertEqual(result.returncode, 1)
         self.assertIn("values.csv: no such file", result.stderr)
+        self.assertFalse(self.output.exists())
+
+
+def others(figures=FIGURES):
+    """Return the other figures of the case logs, by bench and name."""
+    found = datasheet_table.other_rows("demo", SPEC, CORNERS, figures, "extracted core")
+    return {row["name"]: row for row in found}
+
+
+class OtherFigures(unittest.TestCase):
+
+    def check(self, row, least, typical, greatest):
+        self.assertEqual((row["least"], row["typical"], row["greatest"]), (least, typical, greatest))
+
+    def test_least_before_greatest(self):
+        """Gain, least at ss_hot and greatest at ff_cold, typical from tt."""
+        self.check(others()["sparam.gain_db"], "11", "12.5", "14.25")
+
+    def test_greatest_before_least(self):
+        """Ripple, greatest at ss_hot and least at ff_cold, typical from tt."""
+        self.check(others()["sparam.ripple_db"], "0.5", "1.5", "2.75")
+
+    def test_typical_not_first(self):
+        """Typical is read from tt wherever tt stands among the corners."""
+        found = datasheet_table.other_rows("demo", SPEC, ["ss_hot", "ff_cold", "tt"], FIGURES, "extracted core")
+        self.check(found[0], "11", "12.5", "14.25")
+
+    def test_sources(self):
+        """A transistor figure takes the configuration's netlist, a model figure says model."""
+        found = others()
+        self.assertEqual(found["sparam.gain_db"]["source"], "extracted core")
+        self.assertEqual(found["model.model_s21_db"]["source"], "model")
+        self.assertEqual(found["sparam.gain_db"]["run"], "signoff run signoff/demo.toml")
+
+    def test_repeated_same_value(self):
+        """The same figure printed twice with one value (8 and 8.0) is read once."""
+        self.assertEqual(others([("sparam", "code", "Code", "", "transistors")])["sparam.code"]["typical"], "8")
+
+    def test_listed_figures(self):
+        """Every listed figure of the whole amplifier has a unit and a known source and bench."""
+        benches = {"sparam", "noise", "function", "stability", "model"}
+        names = [(bench, name) for bench, name, *_ in datasheet_table.OTHER_FIGURES]
+        self.assertEqual(len(names), len(set(names)))
+        self.assertEqual(len(names), 28)
+        for bench, name, about, unit, source in datasheet_table.OTHER_FIGURES:
+            self.assertIn(bench, benches)
+            self.assertIn(source, ("transistors", "model"))
+            self.assertEqual(unit == "dB", name.endswith("_db"), name)
+
+
+class OtherRefusals(unittest.TestCase):
+
+    def refused(self, figures):
+        with self.assertRaises(TableError) as caught:
+            others(figures)
+        return str(caught.exception)
+
+    def test_missing_figure(self):
+        """A listed figure that a log does not print stops it with the log's name."""
+        message = self.refused(FIGURES + [("sparam", "nf_db", "Noise figure", "dB", "transistors")])
+        self.assertIn("sparam/tt/command.log: prints no nf_db", message)
+
+    def test_garbled_value(self):
+        """A value with its unit in it is not a number."""
+        message = self.refused([("garbled", "gain_db", "Gain", "dB", "transistors")])
+        self.assertIn("garbled/ss_hot/command.log:2: value '12.5 dB' of gain_db is not a number", message)
+
+    def test_repeated_other_value(self):
+        """The same figure printed twice with two values in one log stops it."""
+        message = self.refused([("repeated", "gain_db", "Gain", "dB", "transistors")])
+        self.assertIn("repeated/ff_cold/command.log:4: gain_db = 13.5 again, after gain_db = 13 on line 2", message)
+
+    def test_missing_logs(self):
+        """Every missing corner log is named in one message."""
+        message = self.refused([("partial", "gain_db", "Gain", "dB", "transistors")])
+        self.assertIn("2 bench logs are missing", message)
+        self.assertIn("partial/ss_hot/command.log", message)
+        self.assertIn("partial/ff_cold/command.log", message)
+
+
+class Parameters(unittest.TestCase):
+
+    def test_values_by_corner(self):
+        """Each parameter is one row with a value for each corner, in the corners' order."""
+        rows = datasheet_table.parameter_rows(SPEC, CORNERS)
+        self.assertEqual([row["name"] for row in rows][:3], ["g_in", "c_in", "l_in"])
+        self.assertEqual(len(rows), 13)
+        self.assertEqual(rows[0]["values"], ["1.1", "1.2", "1.3"])
+        self.assertEqual(rows[-1]["values"], ["13.1", "13.2", "13.3"])
+        self.assertEqual((rows[0]["unit"], rows[3]["unit"]), ("mS", ""))
+
+    def test_layout(self):
+        """The table has a header row and one row a parameter, each with one cell a corner."""
+        rows = datasheet_table.parameter_rows(SPEC, CORNERS)
+        lines = datasheet_table.parameter_section("demo", CORNERS, rows)
+        table = lines[lines.index(".. list-table:: Fitted model parameters"):]
+        self.assertIn("   :widths: 8 26 7 7 7 7 7 14", table)
+        starts = [number for number, line in enumerate(table) if line.startswith("   * -")]
+        self.assertEqual(len(starts), 14)
+        header = table[starts[0]:starts[1]]
+        self.assertEqual([line[7:] for line in header],
+                         ["Parameter", "Meaning", "Unit", "tt", "ss_hot", "ff_cold", "Source", "Run"])
+        first = table[starts[1]:starts[2]]
+        self.assertEqual([line[7:] for line in first],
+                         ["``g_in``", "Input conductance", "mS", "1.1", "1.2", "1.3", "model",
+                          "``signoff run signoff/demo.toml``"])
+        a_0 = table[starts[4]:starts[5]]
+        self.assertEqual(a_0[2], "     -")
+
+    def test_missing_model_logs(self):
+        """Without the model bench's logs it stops and names them."""
+        with self.assertRaises(TableError) as caught:
+            datasheet_table.parameter_rows(CASES / "runs" / "absent", CORNERS)
+        self.assertIn("3 bench logs are missing", str(caught.exception))
+        self.assertIn("absent/model/tt/command.log", str(caught.exception))
+
+
+class WholeAmplifier(unittest.TestCase):
+    """A configuration with other figures, written through main."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.root = Path(self.folder.name)
+        (self.root / "signoff").mkdir()
+        shutil.copy(CASES / "partial.toml", self.root / "signoff" / "demo.toml")
+        shutil.copy(CASES / "limits.toml", self.root / "signoff" / "demo.limits.toml")
+        self.spec = self.root / "runs" / "demo" / "spec"
+        shutil.copytree(SPEC, self.spec)
+        shutil.copy(CASES / "values.csv", self.spec / "values.csv")
+        self.output = self.root / "figures.rst"
+        patch = mock.patch.dict(datasheet_table.CONFIGURATIONS, {"demo": ("Demo amplifier", FIGURES)})
+        patch.start()
+        self.addCleanup(patch.stop)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def run_main(self):
+        out, err = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+            status = datasheet_table.main(["--root", str(self.root), "--runs", str(self.root / "runs"),
+                                           "--output", str(self.output), "demo"])
+        return status, out.getvalue(), err.getvalue()
+
+    def test_document(self):
+        """The section holds the rows, the other figures and the parameters, and names its runs."""
+        status, out, err = self.run_main()
+        self.assertEqual(status, 0, err)
+        self.assertIn("demo: 3 other figures and 13 model parameters", out)
+        text = self.output.read_text()
+        self.assertIn("from the sign-off runs in runs/;", text.splitlines()[0])
+        self.assertLess(text.index(".. list-table:: Demo amplifier"), text.index(".. list-table:: Other figures"))
+        self.assertLess(text.index("Other figures\n~~~~~~~~~~~~~"), text.index("Fitted model parameters\n~~~"))
+        self.assertEqual(text.count("   * - "), 9 + 4 + 14)
+        self.assertIn("   * - Gain \\| at 4 GHz\n     - ``sparam.gain_db``\n     - 11\n     - 12.5\n     - 14.25", text)
+
+    def test_missing_model(self):
+        """Without the model bench's folder it fails, names every corner's log and writes nothing."""
+        shutil.rmtree(self.spec / "model")
+        status, _, err = self.run_main()
+        self.assertEqual(status, 1)
+        for corner in CORNERS:
+            self.assertIn(f"model/{corner}/command.log", err)
         self.assertFalse(self.output.exists())
 
 

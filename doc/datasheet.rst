@@ -5,7 +5,8 @@ Initra is a fully differential low-noise amplifier for UWB band group 1 (3.1 to
 4.8 GHz) on SKY130. It takes the 100-ohm differential antenna port of an
 impulse-radio receiver and drives a 100-ohm differential load beside a mixer input
 of 150 fF a side. It gives 11.8 to 15.5 dB of gain (S21, least across the band)
-and a noise figure of 3.0 to 4.8 dB over the corners, from 22.7 mW at 1.8 V.
+and a noise figure of 3.0 to 4.8 dB over the corners, and it draws 22.7 mW at
+the typical corner (1.8 V, 27 C).
 
 Each half has a common-gate input device whose gate is driven from the opposite
 input through a coupling capacitor, which boosts the input transconductance by
@@ -106,10 +107,11 @@ corner, with the source and load above.
 Figures
 -------
 
-The tables of doc/datasheet_figures.rst give every row of the specification and
-every other figure that the benches print, with the least, typical and greatest
-value over the corners, its source and the run that made it. They are generated
-by ``make datasheet-table`` from the last sign-off run. The source is one of:
+The tables at the end of this datasheet (doc/datasheet_figures.rst, included
+below) give every row of the specification and every other figure that the
+benches print, with the least, typical and greatest value over the corners, its
+source and the run that made it. ``make datasheet-table`` generates them from the
+last sign-off run. The source is one of:
 
 - extracted core: transistors, with the drawn core (both pairs, their capacitors
   and the trim DAC) extracted from its layout with its wiring capacitance, and the
@@ -118,7 +120,7 @@ by ``make datasheet-table`` from the last sign-off run. The source is one of:
 - model: the Verilog-A model, fitted at that corner to the extracted core at the
   trim pick.
 
-The main figures of that run:
+The main figures of that run, ``signoff run signoff/initra.toml --release``:
 
 .. list-table::
    :header-rows: 1
@@ -150,9 +152,9 @@ The main figures of that run:
      - 4.79
      - extracted core
    * - IIP3 at 4.0 GHz (dBm)
-     - -10.15
-     - -8.87
-     - -7.93
+     - -10.14
+     - -8.99
+     - -7.75
      - model
    * - Model S21 at 4.0 GHz against the transistors (dB)
      - 0.10
@@ -242,12 +244,13 @@ Behavioural model
 model/initra_lna.va is a differential Verilog-A model of the amplifier with the
 pins rf_inp, rf_inn, rf_outp and rf_outn. ``make build`` compiles it with OpenVAF
 into build/model/initra_lna.osdi. Load that file in ngspice with ``osdi`` in your
-start-up file, then instantiate the model:
+start-up file, then instantiate the model. The card below is the one fitted at tt
+in the sign-off run:
 
 ::
 
-    .model lna initra_lna g_in=9.58m c_in=242f l_in=7.10n a_0=42.0 f_l=3.36g q_l=1.99
-    + f_h=7.01g q_h=1.62 v_ip3=0.164 r_out=154 c_out=45f e_n=0.73n i_n=0
+    .model lna initra_lna g_in=9.583m c_in=242.5f l_in=7.097n a_0=42.04 f_l=3.364g q_l=1.985
+    + f_h=7.012g q_h=1.620 v_ip3=0.1614 r_out=154.0 c_out=45.18f e_n=0.7302n i_n=0
     Nlna rf_inp rf_inn rf_outp rf_outn lna
 
 .. list-table::
@@ -298,8 +301,11 @@ Use the model within these limits:
 
 - Its IIP3 holds at 4.0 GHz. The transistors' distortion arises mostly behind the
   first tank, so their IIP3 changes across the band in a way that one memoryless
-  term before the tanks does not follow. doc/model_sweeps.rst gives the model's
-  own IIP3 and 1 dB compression across the band (``make model-sweeps``).
+  term before the tanks does not follow. doc/model_sweeps.rst, included at the
+  end, gives the model's own IIP3 and 1 dB compression across the band and its
+  two-tone spectrum (``make model-sweeps``). Its last run finished at every
+  corner without a failure. The model's IIP3 lies 8.9 dB above its 1 dB
+  compression point, so at tt the model compresses by 1 dB at about -17.9 dBm.
 - Its S21 follows the transistors' within 0.15 dB at 4 GHz and within 0.64 dB
   across the band. Its input conductance is one constant, while the transistors'
   rises from 8.3 to 11.0 mS across the band, so the model's S11 is about 6 dB
@@ -307,3 +313,7 @@ Use the model within these limits:
 - Its noise is white, so its noise figure is flat where the transistors' rises
   towards the band edges.
 - Every pin sits at 0 V DC, held by 1 Mohm. Use the model AC-coupled.
+
+.. include:: datasheet_figures.rst
+
+.. include:: model_sweeps.rst

@@ -290,6 +290,10 @@ allows, because its transient runs 620 ns at a 4 ps step so that the bias settle
 at ss_hot before the tone. Letting the step grow during the power-up did not save
 time (328 s). The linearity bench took 38 to 42 s on an idle machine, within its
 60 s. A whole ``signoff run signoff/initra.toml`` took 7.3 minutes on 8 cores.
+In release three the model bench took 124 s of CPU at tt on the extracted core
+(``signoff sim``, other simulations sharing the machine), within its 180 s, and the
+whole ``signoff run signoff/initra.toml --release`` took 9.0 minutes, its model
+fault check 2 of them.
 
 Release three
 -------------

@@ -132,7 +132,8 @@ schematic unless a row says otherwise.
        keeps gm flat, a 2 mA bleed sink under each M2 and 20 ohm of M2
        degeneration (design notes).
      - benches/linearity.tcl at every corner (``make linearity``): -7.9 to
-       -10.2 dBm at the picks on the extracted core
+       -10.2 dBm at the picks on the extracted core. The iip3 row of the model
+       bench in ``signoff run signoff/initra.toml``: -7.75 to -10.14 dBm.
    * - DR-13
      - The worst-case S11 fell monotonically with the core current, so the
        trim picked code 0 at every corner.

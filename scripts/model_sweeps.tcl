@@ -597,7 +597,10 @@ proc sweeps::Document {corners results} {
         "spectrum, sweeps too long for CI. They come from the Verilog-A model" \
         "(model/initra_lna.va), fitted at each corner to the amplifier's transistors at that" \
         "corner's trim pick, with the core extracted from its layout and the other blocks as" \
-        "schematics. No figure here is a transistor figure." \
+        "schematics. No figure here is a transistor figure. The model's cubic term is" \
+        "fitted at 4.0 GHz and sits before its tanks, while the transistors' distortion" \
+        "arises mostly behind the first tank, so away from 4.0 GHz these figures describe" \
+        "the model rather than the amplifier." \
         "" \
         "Running the sweeps" \
         "------------------" \

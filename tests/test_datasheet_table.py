@@ -251,7 +251,7 @@ class OtherFigures(unittest.TestCase):
         benches = {"sparam", "noise", "function", "stability", "model"}
         names = [(bench, name) for bench, name, *_ in datasheet_table.OTHER_FIGURES]
         self.assertEqual(len(names), len(set(names)))
-        self.assertEqual(len(names), 28)
+        self.assertEqual(len(names), 30)
         for bench, name, about, unit, source in datasheet_table.OTHER_FIGURES:
             self.assertIn(bench, benches)
             self.assertIn(source, ("transistors", "model"))

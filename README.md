@@ -4,7 +4,7 @@ Initra is a fully differential low-noise amplifier for UWB band group 1 (3.1 to 
 
 Each half is a common-gate input stage whose gate is driven from the opposite input through a coupling capacitor Cc. The cross-coupling boosts the input transconductance by about 1.8, so the match needs less current and the channel noise of the input device falls by the same factor. A common-source stage is stacked on the input stage and reuses its current, and a bleed sink under each common-source device adds current that the match does not want in the input device. The first stage resonates low in the band (f_L) and the second high (f_H), so the cascade is flat. A source follower drives the output. A 4-bit binary-weighted mirror DAC trims the core current, because the input match follows gm, and a production procedure picks the code from the measured S11.
 
-This is release two. The circuit was reworked on the schematic for linearity and for a trim that is centred in its range, the trim procedure was built, and the core (both pairs, their capacitors and the trim DAC) was drawn in Magic. The amplifier's rows are judged with the core extracted from its layout.
+This is release three. The core (both pairs, their capacitors and the trim DAC) is drawn in Magic, and the amplifier's rows are judged with the core extracted from its layout. A Verilog-A model of the amplifier, fitted at each corner to the extracted core, carries the IIP3 row. doc/datasheet.rst is the datasheet, written as a user guide.
 
 ## Block diagram
 
@@ -52,7 +52,7 @@ DIR holds code00.s2p to code15.s2p, one 2-port Touchstone file (RI, MA or DB, an
 
 ## Results
 
-All figures are from one whole run of `signoff run signoff/initra.toml`, with the core (both pairs, their capacitors and the trim DAC) extracted from its layout with its wiring capacitance, and the buffer, bias network and inductors as schematic. Each figure is taken at the code that the trim procedure picked at that corner. The typical column is the tt corner (1.8 V, 27 C). The worst column is the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with mismatch where the row asks for it. The rows are those of the specification, and none is eased.
+All figures are from one whole run of `signoff run signoff/initra.toml --release`, with the core (both pairs, their capacitors and the trim DAC) extracted from its layout with its wiring capacitance, and the buffer, bias network and inductors as schematic. Each figure is taken at the code that the trim procedure picked at that corner. The typical column is the tt corner (1.8 V, 27 C). The worst column is the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with mismatch where the row asks for it. The rows are those of the specification, and none is eased.
 
 | Row | Limit | Typical | Worst, where | Source | Status |
 |---|---|---|---|---|---|
@@ -71,10 +71,12 @@ All figures are from one whole run of `signoff run signoff/initra.toml`, with th
 | function_tt | at least 10 dB | 15.85 dB | | extracted core | met |
 | function | at least 10 dB | 15.85 dB | 12.48 dB, ss_hot | extracted core | met |
 | power | at most 24 mW | 22.72 mW | | extracted core | met |
-| iip3 | at least -12 dBm | | | model | not measured: no model yet |
-| model_agreement | at most 1 dB | | | model | not measured: no model yet |
+| iip3 | at least -12 dBm | -8.99 dBm | -10.14 dBm, ss_cold | model | met |
+| model_agreement | at most 1 dB | 0.13 dB | 0.15 dB, ss_hot | model | met |
 
-The drawn core's own row, from one whole run of `signoff run signoff/initra_core.toml`, is met on the extracted layout:
+The source column says where a figure comes from: "extracted core" is the transistors with the core extracted, "extracted" the drawn core alone, and "model" the Verilog-A model fitted at that corner to the extracted core at the trim pick. doc/datasheet.rst gives every figure with its least, typical and greatest value.
+
+The drawn core's own row, from one whole run of `signoff run signoff/initra_core.toml --release`, is met on the extracted layout:
 
 | Row | Limit | Worst, where | Source | Status |
 |---|---|---|---|---|
@@ -95,7 +97,7 @@ No corner or sample picks code 0 or 15. ff_cold sits two codes from the end of t
 
 ### Linearity
 
-No row reads the transistors' IIP3 (the specification's row is on the model of release three), so the linearity bench runs outside the sign-off. These figures are from `make linearity`, on the extracted core at each pick, with two tones of -45 dBm at 3.98 and 4.02 GHz. The stage shares are referred to the input, from the rise of IM3 across each stage.
+The specification's IIP3 row is read from the model, so the transistors' linearity bench runs outside the sign-off. These figures are from `make linearity` (run in release two on the same circuit and layout), on the extracted core at each pick, with two tones of -45 dBm at 3.98 and 4.02 GHz. The stage shares are referred to the input, from the rise of IM3 across each stage.
 
 | Corner | Pick | IIP3 | CG share | CS share | Follower share | Gain |
 |---|---|---|---|---|---|---|
@@ -103,6 +105,10 @@ No row reads the transistors' IIP3 (the specification's row is on the model of r
 | ss_hot | 13 | -7.89 dBm | -1.24 dBm | -4.61 dBm | -2.87 dBm | 12.48 dB |
 | ss_cold | 6 | -10.16 dBm | -1.23 dBm | -6.64 dBm | -6.47 dBm | 15.85 dB |
 | ff_cold | 2 | -9.41 dBm | 2.81 dBm | -7.74 dBm | -3.57 dBm | 17.56 dB |
+
+### Behavioural model
+
+model/initra_lna.va is a differential Verilog-A model of the amplifier: an input conductance, capacitance and shunt inductance, a saturating transconductance with the cubic term of V_IP3, two tanks (f_L, Q_L and f_H, Q_H), an output resistance and capacitance, and input-referred white noise. `make build` compiles it with OpenVAF, and signoff/initra.toml loads it through [spice] osdi. The model bench fits it at each corner to the extracted core at the trim pick, then runs it for the iip3 and model_agreement rows. In the sign-off run its S21 at 4 GHz is within 0.10 to 0.15 dB of the transistors' and within 0.53 to 0.64 dB across the band, and its IIP3 at 4 GHz is within 0.02 dB of the transistors' two-tone figure at every corner. The datasheet gives its parameters, its fitted cards and the limits of its use, and `make model-sweeps` records its IIP3 and compression across the band in doc/model_sweeps.rst.
 
 ### Across the band at tt
 
@@ -122,11 +128,11 @@ At tt and code 8 the sparam and noise benches of that run give:
 | Supply current | 12.60 mA | function |
 | M1 current, and against its replica | 1.12 mA, 0.958 | function |
 
-![S21 and S11 at tt](doc/plots/s_parameters.png)
+![S21 and S11 at every corner](doc/plots/s_parameters.png)
 
-![Noise figure at tt](doc/plots/noise_figure.png)
+![Noise figure at every corner](doc/plots/noise_figure.png)
 
-The plots are made by scripts/plot_curves.py from the tt runs of the last sign-off (`make plots`, which needs matplotlib).
+The plots are made by scripts/plot_curves.py from every corner of the last sign-off run (`make plots`, which needs matplotlib). doc/datasheet.rst holds these and the model's curves.
 
 ### Headroom and the bias loop
 
@@ -138,13 +144,13 @@ The runs at the crossings of the ranges are in doc/crossings.rst.
 
 The project's sign-off is `signoff`, a tool that the project needs and that is installed on the design machines (`signoff help`). It judges every row of signoff/initra.limits.toml and signoff/initra_core.limits.toml, unchanged copies of the locked limits, on the benches of signoff/initra.toml (the amplifier) and signoff/initra_core.toml (the drawn core). Only a last line of SIGNOFF PASS is signed off.
 
-signoff/initra_core.toml ends with SIGNOFF PASS. signoff/initra.toml ends with SIGNOFF OPEN, because the Verilog-A model, its rows iip3 and model_agreement, its circuit fault and the datasheet belong to release three and stand in signoff/pending. Every other row is met.
+Both configurations end with SIGNOFF PASS under `signoff run --release`, and signoff/pending is empty. Every row of the specification is met at every corner.
 
-Three planted faults are in place. tests/faults/core_cascode_gate_open.patch leaves one reference cascode's gate unconnected in the layout script, and tests/faults/dac_bank_short.patch draws the 4-unit DAC bank of the schematic with three units. LVS of the drawn core must catch both.
+Three planted faults are in place. tests/faults/core_cascode_gate_open.patch leaves one reference cascode's gate unconnected in the layout script, and tests/faults/dac_bank_short.patch draws the 4-unit DAC bank of the schematic with three units. LVS of the drawn core must catch both. tests/faults/follower_sink_quarter.patch draws each follower sink with 15 of its 60 fingers, and the model's IIP3 must fall below its limit. In the sign-off run's fault check it fell to -16.5 to -19.9 dBm over the corners (-18.5 dBm at tt).
 
 ## Setting up and running
 
-The design machine needs the SKY130 kit under $PDK_ROOT, ngspice, Magic, tclsh, Python 3 with numpy and scikit-rf, and `signoff`. Two commands do all the work:
+The design machine needs the SKY130 kit under $PDK_ROOT, ngspice, Magic, OpenVAF (`openvaf`), tclsh, Python 3 with numpy and scikit-rf, and `signoff`. OpenVAF is not a Debian package, so `.ci/run` stops with a message where it is missing. Two commands do all the work:
 
 | Command | What it does |
 |---|---|
@@ -156,11 +162,13 @@ Other targets run what is too long for the sign-off, and you run them by hand:
 | Target | What it does |
 |---|---|
 | `make linearity` | The two-tone bench at every corner (about 40 s of one core a corner) |
+| `make model-sweeps` | IIP3 and 1 dB compression across the band, and the two-tone spectrum, from the model fitted at every corner (doc/model_sweeps.rst, about 8 minutes) |
+| `make datasheet-table` | Writes doc/datasheet_figures.rst from the last sign-off run |
 | `make headroom` | Power-up at codes 0 and 15 and a 10% step of iref at every corner |
 | `make crossings` | Each block's benches at the crossings of the ranges (doc/crossings.rst) |
 | `make pairs` | Types out the pair netlists from scripts/write_pairs.tcl |
 | `make layout-plot` | Redraws doc/plots/initra_core_layout.png |
-| `make plots` | Redraws the curves above (needs matplotlib) |
+| `make plots` | Redraws the datasheet's curves from the last sign-off run (needs matplotlib and scikit-rf) |
 
 `.ci/run` installs scikit-rf from PyPI (and ngspice, Magic and Tcl from Debian where they are missing), prints signoff/pending, then runs `make test`.
 
@@ -178,6 +186,7 @@ Every bench drives the inputs from a 100-ohm differential source with 100 fF of 
 | linearity | benches/linearity.tcl | Trim pick, IIP3 from two tones, IM3 and the fundamental at d1, d2 and the output, each stage's share |
 | headroom | benches/headroom.tcl | Vds - Vdsat of M1 and M2 after power-up at codes 0 and 15, M1's current, and vg1 after a 10% step of iref |
 | core_dac | benches/core_dac.sp, benches/dac_post.tcl | The extracted core's DAC alone: worst-code ratio error with mismatch |
+| model | benches/model.tcl | Trim pick, the transistors' S-parameters, stage responses, noise and two-tone IIP3 at two powers, the fitted model card, then the model's IIP3 at 4.00 and 4.01 GHz, its S21 at 4 GHz against the transistors', and S11 and NF of both at 3.1, 4.0 and 4.8 GHz |
 
 Headroom is printed as Vds - Vdsat. Vds comes from nets of initra_lna and Vdsat from the replica devices in initra_bias, so the same probes serve an extracted core. The linearity bench ramps two tones of -45 dBm each at 3.98 and 4.02 GHz in over 5 ns, reads IM3 by one-bin DFTs over the 50 ns from 10 to 60 ns, and refers IIP3 to the input from the larger IM3 product at the output. The measurements are in scripts/measure.tcl, scripts/stability.py and scripts/cm_poles.py, with their tests in tests/.
 
@@ -199,9 +208,14 @@ These follow from simulation, and each is in doc/design_notes.rst with its cause
 - The M2 gate is 6/7 of vdd from a res_high_po divider, not a PMOS-fed reference, because M2 keeps 0.9 V above Vdsat and the feed lost saturation at ss_hot.
 - The replica is 1/5 (ten fingers of M1 and of M2), because with five fingers its mismatch moved the trim pick by nearly two codes.
 - Cc is 650 fF, L1 13 nH with only a 10 fF MIM at d1 (the drawn core's wiring gives the rest), L2 4.5 nH and Ls 4 nH.
+- The model adds an input shunt inductance (the input is a parallel resonance of Ls with the gate and pad capacitance) and an output capacitance to the plan's conductance, capacitance and resistance. Its output inverts, as the amplifier's does.
+- The model's transconductance is (v_ip3/2) tanh(2 v / v_ip3), which has the plan's cubic term and saturates, because the bare cubic folds back above v_ip3/2.
+- The model bench reads the cubic term from two tones at 4.00 and 4.08 GHz at two powers 10 dB apart and requires IM3 to rise 3 dB a dB. Each tank is fitted to its own stage and a_0 to the mean of S21 in dB across the band.
 
 ## Documents
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/design_notes.rst: the design failures met, with cause and fix.
 - doc/crossings.rst: the runs at the crossings of the ranges.
+- doc/datasheet.rst: the datasheet, with its generated tables in doc/datasheet_figures.rst.
+- doc/model_sweeps.rst: the model's IIP3, compression and two-tone spectrum across the band (generated by `make model-sweeps`).

@@ -84,10 +84,7 @@ proc s21_phase_at {data reference freq} {
     if {$index < 0 || [lindex [dict get $reference freq] $index] != $freq} {
         error "no S21 point at $freq Hz in both runs"
     }
-    lassign [lindex [dict get $data s21] $index] re im
-    lassign [lindex [dict get $reference s21] $index] reference_re reference_im
-    set phase [expr {atan2($im * $reference_re - $re * $reference_im, $re * $reference_re + $im * $reference_im)}]
-    return [expr {$phase * 180.0 / acos(-1.0)}]
+    return [fit::phase [lindex [dict get $data s21] $index] [lindex [dict get $reference s21] $index]]
 }
 
 # Transistors at the pick
@@ -154,7 +151,7 @@ fixture::figure code $code %d
 
 # Print the band's worst S21 error, then S11 and NF beside the transistors'
 set s21_db {}
-foreach touchstone [list $s2p [dict get $model s2p]] {
+foreach touchstone [list [dict get $model s2p] $s2p] {
     lappend s21_db [lmap freq [dict get $s2p freq] {measure::s21_db_at $touchstone $freq}]
 }
 set worst [fit::worst [dict get $s2p freq] {*}$s21_db]

@@ -217,7 +217,7 @@ schematic unless a row says otherwise.
      - Misleads a system deck (pulse polarity)
      - The model's output is -a_0 times the high tank, the fit refuses
        transistors of the other polarity, and the model bench prints the phase
-       of the model's S21 against the transistors' at 4 GHz.
+       of the transistors' S21 against the model's at 4 GHz.
      - tests/model_fit.test model-8.13, ``s21_phase_error_deg`` of the model
        bench (-24 to -26 degrees)
    * - R3-3

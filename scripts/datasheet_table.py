@@ -40,7 +40,7 @@ OTHER_FIGURES = [
     ("model", "transistor_iip3_dbm", "IIP3 at 4.0 GHz, two tones at 4.00 and 4.08 GHz, mean of -42 and -32 dBm a tone", "dBm", "transistors"),
     ("model", "transistor_im3_slope", "IM3 rise from -42 to -32 dBm a tone, dB a dB", "", "transistors"),
     ("model", "model_s21_db", "Model S21 at 4.0 GHz", "dB", "model"),
-    ("model", "s21_phase_error_deg", "Phase of the model's S21 against the transistors' at 4.0 GHz", "degree", "model"),
+    ("model", "s21_phase_error_deg", "Phase of the transistors' S21 against the model's at 4.0 GHz", "degree", "model"),
     ("model", "transistor_s21_db", "S21 at 4.0 GHz at the model bench's pick", "dB", "transistors"),
     ("model", "s21_band_error_db", "Model S21 against the transistors, worst from 3.1 to 4.8 GHz", "dB", "model"),
 ]

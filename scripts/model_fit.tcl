@@ -587,7 +587,7 @@ proc fit::model {data fixture} {
         }
     }
     set freq [lindex $freqs $nearest]
-    set phase [Phase [lindex $s21 $nearest] [s21 $params $fixture $freq]]
+    set phase [phase [lindex $s21 $nearest] [s21 $params $fixture $freq]]
     if {abs($phase) > 90.0} {
         Fail $caller "S21 of the transistors is [format %.1f $phase] degrees from the model's at $freq Hz, so its polarity differs"
     }
@@ -604,7 +604,7 @@ proc fit::model {data fixture} {
 }
 
 # Phase of A against B in degrees, from -180 to 180
-proc fit::Phase {a b} {
+proc fit::phase {a b} {
     lassign [Product $a [list [lindex $b 0] [expr {-[lindex $b 1]}]]] re im
     return [expr {atan2($im, $re) * 180.0 / acos(-1.0)}]
 }

@@ -208,23 +208,23 @@ proc fixture::trim_pick {} {
     return [dict get $pick code]
 }
 
-# Two tones, available from 100 ohm, into a circuit whose input is rf_inp, rf_inn and
-# whose output is loaded by 100 ohm, then the tone amplitudes of each probe
+# Tones at FREQS, available from 100 ohm, into a circuit whose input is rf_inp, rf_inn
+# and whose output is loaded by 100 ohm; returns the wrdata table of the source and
+# each probe
 #   circuit: its lines, with any mixer and pad loads; probes: name and expression pairs
 #   levels: one {pin_dbm start stop} a power, each tone of pin_dbm and read from start
-#   to stop; the result is one dict of probes a level
-# Each level ramps in over 5 ns from the end of the window before it, or from time 0,
+#   to stop
+# Each level ramps in over RAMP from the end of the window before it, or from time 0,
 # and settles until its own window, because tones switched on at full amplitude leave
 # a slow differential tail at d1 (38 uV at 10 ns, halving every 5 ns) that leaks into
 # its IM3 bins.
-proc fixture::two_tone {name circuit f1 f2 levels step probes {heading ""}} {
+proc fixture::tone_run {name circuit freqs levels step probes {heading ""} {ramp 5e-9}} {
     variable dir
-    set ramp 5e-9
-    set omega1 [expr {2.0 * acos(-1.0) * $f1}]
-    set omega2 [expr {2.0 * acos(-1.0) * $f2}]
+    set sines [join [lmap freq $freqs {
+        string cat "sin(" [expr {2.0 * acos(-1.0) * $freq}] " * time)"
+    }] " + "]
     set probes [linsert $probes 0 source "v(source_p)-v(source_n)"]
     set saves [lsort -unique [regexp -all -inline {v\([^)]+\)} [dict values $probes]]]
-    set waves $name.txt
 
     # Build the envelope of emf steps, one tone's emf peak and differential
     set envelope {}
@@ -233,7 +233,7 @@ proc fixture::two_tone {name circuit f1 f2 levels step probes {heading ""}} {
     foreach level $levels {
         lassign $level pin_dbm start stop
         if {$start < $previous_stop + $ramp - 1e-15 || $stop <= $start} {
-            error "fixture::two_tone: level $level leaves no ramp after the window before it, or is empty"
+            error "fixture::tone_run: level $level leaves no ramp after the window before it, or is empty"
         }
         set emf [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $pin_dbm / 10.0))}]
         lappend envelope "[expr {$emf - $previous_emf}] * min(max((time - $previous_stop) / $ramp, 0), 1)"
@@ -245,7 +245,7 @@ proc fixture::two_tone {name circuit f1 f2 levels step probes {heading ""}} {
     set first [lindex $levels 0 1]
     simulate $name [join [list \
         $circuit \
-        "Btones source_p source_n v = ([join $envelope { + }]) * (sin($omega1 * time) + sin($omega2 * time))" \
+        "Btones source_p source_n v = ([join $envelope { + }]) * ($sines)" \
         "Rsource_p source_p rf_inp 50" \
         "Rsource_n source_n rf_inn 50" \
         "Rload rf_outp rf_outn 100" \
@@ -255,16 +255,20 @@ proc fixture::two_tone {name circuit f1 f2 levels step probes {heading ""}} {
         "set wr_singlescale" \
         "set wr_vecnames" \
         "tran $step $previous_stop [expr {$first - 100 * $step}] $step" \
-        "wrdata $waves [join [dict values $probes]]" \
+        "wrdata $name.txt [join [dict values $probes]]" \
         ".endc"] \n] $heading
+    return [measure::wrdata [file join $dir $name.txt] [dict keys $probes]]
+}
 
-    # Measure the tones at each probe in each window
-    set table [measure::wrdata [file join $dir $waves] [dict keys $probes]]
+# Two tones at F1 and F2 through tone_run, then the tone amplitudes of the source and
+# each probe, one dict of probes a level
+proc fixture::two_tone {name circuit f1 f2 levels step probes {heading ""}} {
+    set table [tone_run $name $circuit [list $f1 $f2] $levels $step $probes $heading]
     set result {}
     foreach level $levels {
         lassign $level pin_dbm start stop
         set tones [dict create]
-        foreach probe [dict keys $probes] {
+        foreach probe [lrange [dict keys $table] 1 end] {
             dict set tones $probe [measure::two_tone [dict get $table scale] [dict get $table $probe] $f1 $f2 $start $stop]
         }
         lappend result $tones

@@ -228,31 +228,12 @@ proc sweeps::label {freq} {
     return [string map {. g} [format %.1f [expr {$freq / 1e9}]]]
 }
 
-# Tones of PIN_DBM each at FREQS, available from 100 ohm, into the card in the model
-# bench's fixture, then the source and output waveforms from just before START to STOP
-# The tones ramp in over RAMP, because switched on at full amplitude they ring the
-# input network and both tanks into the first window.
+# Tones of PIN_DBM each at FREQS into the card in the model bench's fixture, ramped
+# in over RAMP, then the source and output waveforms from just before START to STOP
 proc sweeps::run_tones {name card freqs pin_dbm ramp start stop} {
     variable step
-    set emf [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $pin_dbm / 10.0))}]
-    set sines [join [lmap freq $freqs {
-        format "sin(%.17g * time)" [expr {2.0 * acos(-1.0) * $freq}]
-    }] " + "]
-    fixture::simulate $name [join [list \
-        [circuit $card] \
-        "Btones source_p source_n v = $emf * min(time / $ramp, 1) * ($sines)" \
-        "Rsource_p source_p rf_inp 50" \
-        "Rsource_n source_n rf_inn 50" \
-        "Rload rf_outp rf_outn 100" \
-        ".save v(rf_outn) v(rf_outp) v(source_n) v(source_p)" \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "tran $step $stop [expr {$start - 100 * $step}] $step" \
-        "wrdata $name.txt v(source_p)-v(source_n) v(rf_outp)-v(rf_outn)" \
-        ".endc"] \n] [dict get $card line]
-    return [measure::wrdata [file join $fixture::dir $name.txt] {source out}]
+    return [fixture::tone_run $name [circuit $card] $freqs [list [list $pin_dbm $start $stop]] $step \
+        {out "v(rf_outp)-v(rf_outn)"} [dict get $card line] $ramp]
 }
 
 # Gain in dB of one tone of PIN_DBM at FREQ

@@ -1,7 +1,8 @@
 # Initra UWB LNA
 
 CONFIG := signoff/initra.toml
-BENCHES := sparam noise stability dac function headroom
+BENCHES := sparam noise stability dac function headroom standby wake
+JOBS := $(shell nproc)
 CORNERS := tt ss_hot ss_cold ff_cold
 CIRCUITS := $(wildcard circuit/*.spice)
 # initra_core.spice includes its children itself
@@ -25,12 +26,9 @@ build/model/initra_lna.osdi: model/initra_lna.va
 	openvaf model/initra_lna.va -o $@
 	@test -s $@
 
-# Every bench at the typical corner, figures printed
-typical: build
-	@for bench in $(BENCHES); do \
-		echo "== $$bench at tt"; \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+# Every bench at the typical corner in one run over the machine's cores, figures printed
+typical: build layout
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS)
 
 # Headroom at codes 0 and 15 at every corner; no row reads it, so signoff run leaves it out
 headroom:
@@ -47,13 +45,11 @@ linearity:
 # Each block's benches at the crossings of the ranges, outside the sign-off; every
 # result is printed and recorded in doc/crossings.rst, failures too
 CROSSINGS := ss_cold_slow ff_hot_low ss_hot_rc_low ff_cold_rc_high
-CROSSING_BENCHES := sparam noise function linearity dac
+CROSSING_BENCHES := sparam noise function linearity dac standby wake
 crossings:
 	@status=0; for corner in $(CROSSINGS); do \
-		for bench in $(CROSSING_BENCHES); do \
-			signoff sim crossings/initra_crossings.toml $$bench --corner $$corner --samples 0 \
-				--out build/crossings/$$bench/$$corner || status=1; \
-		done; \
+		signoff sim crossings/initra_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+			-j $(JOBS) --out build/crossings/$$corner || status=1; \
 	done; exit $$status
 
 # IIP3 and P1dB across the band and the two-tone spectrum of the model fitted at every
@@ -91,7 +87,14 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-test: build layout check signoff
+# The project's tests run beside the sign-off, which leaves cores idle in its tails,
+# and their log is printed after it
+test: build layout
+	@echo "== tclsh tests/all.tcl, beside the sign-off, into build/check.log"
+	@tclsh tests/all.tcl > build/check.log 2>&1 & tests=$$!; \
+		status=0; $(MAKE) --no-print-directory signoff || status=1; \
+		wait $$tests || status=1; \
+		echo "== tclsh tests/all.tcl"; cat build/check.log; exit $$status
 
 # Datasheet curves from every corner of the last sign-off (needs matplotlib and scikit-rf)
 plots:

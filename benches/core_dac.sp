@@ -1,8 +1,12 @@
 * Initra drawn core trim DAC ratio
 
 * Extracted core alone, the pair ports grounded
-Xcore 0 0 0 0 0 0 0 0 0 0 0 0 iref trim3 trim2 trim1 trim0 itrim_pin ifix_pin vdd 0 initra_core
+Xcore 0 0 0 0 0 0 0 0 0 0 0 0 iref trim3 trim2 trim1 trim0 en en_n itrim_pin ifix_pin vdd 0 initra_core
 Vdd vdd 0 dc {vdd}
+
+* enabled, both polarities as the bias network's en buffer gives them
+Ven en 0 dc {vdd}
+Ven_n en_n 0 dc 0
 
 * Hold both outputs 0.6 V below the supply, where the PMOS flips of initra_bias put them
 * at code 8 in benches/dac.sp (1.21 V at tt, 1.04 V at ss_hot, 1.36 V at ff_cold).

@@ -2,11 +2,15 @@
 
 * DAC of the core loaded by the bias network, the pair ports grounded, currents read
 * through 0 V sources
-Xcore 0 0 0 0 0 0 0 0 0 0 0 0 iref trim3 trim2 trim1 trim0 itrim_pin ifix_pin vdd 0 initra_core
-Xbias itrim ifix gp gn g2p g2n vb3 s2 s2 vdd 0 initra_bias
+Xcore 0 0 0 0 0 0 0 0 0 0 0 0 iref trim3 trim2 trim1 trim0 en_buf en_n itrim_pin ifix_pin vdd 0 initra_core
+Xbias itrim ifix gp gn g2p g2n vb3 s2 s2 en en_buf en_n vdd 0 initra_bias
 Vitrim itrim itrim_pin dc 0
 Vifix ifix ifix_pin dc 0
 Vdd vdd 0 dc {vdd}
+
+* enabled through 1 kohm, as the code pins are driven
+Ven en_drive 0 dc {vdd}
+Ren en_drive en 1k
 
 * the bleed sinks' drains held where the core holds s2
 Vs2 s2 0 dc 0.6

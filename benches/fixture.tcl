@@ -56,11 +56,17 @@ proc fixture::code_alters {code} {
 }
 
 # The amplifier with its pads, reference current and mixer load
-#   supply and reference: source texts, for example "dc {vdd}" or PWL ramps
-proc fixture::dut {code {supply "dc {vdd}"} {reference "dc 50u"}} {
+#   supply, reference and enable: source texts, for example "dc {vdd}" or PWL ramps;
+#   en follows the supply unless told otherwise, through 1 kohm as the code pins are
+proc fixture::dut {code {supply "dc {vdd}"} {reference "dc 50u"} {enable ""}} {
+    if {$enable eq ""} {
+        set enable $supply
+    }
     return [join [list \
-        "Xdut rf_inp rf_inn rf_outp rf_outn trim3 trim2 trim1 trim0 iref vdd 0 initra_lna" \
+        "Xdut rf_inp rf_inn rf_outp rf_outn en trim3 trim2 trim1 trim0 iref vdd 0 initra_lna" \
         "Vdd vdd 0 $supply" \
+        "Ven en_drive 0 $enable" \
+        "Ren en_drive en 1k" \
         "Iref 0 iref_source $reference" \
         "Riref iref_source 0 1meg" \
         "Ciref iref_source 0 1p" \
@@ -114,6 +120,38 @@ proc fixture::headroom_terms {} {
     return [list \
         m1 "v(xdut.d1p) - v(rf_inp)" "${m1}\[vdsat\]" \
         m2 "v(xdut.d2p) - v(xdut.s2p)" "${m2}\[vdsat\]"]
+}
+
+# A net of the trim DAC inside the core, by the name that the netlist gives it
+# Extraction flattens the core and keeps the DAC's nets as xdac_NAME.
+proc fixture::dac_net {name} {
+    set handle [open $::env(SIGNOFF_NETLIST)]
+    set text [read $handle]
+    close $handle
+    if {[regexp -nocase -line {^\.subckt\s+initra_trim_dac\s} $text]} {
+        return "xdut.xcore.xdac.$name"
+    }
+    if {![regexp -nocase "\\sxdac_$name\\s" $text]} {
+        error "fixture: the extracted core has no net xdac_$name"
+    }
+    return "xdut.xcore.xdac_$name"
+}
+
+# Nodes that set a current, each with the rail or node that standby holds it at
+# The DAC's mirror gates stay biased, because the reference keeps sinking iref. The
+# flips' source floats just below vdd behind the open header.
+proc fixture::standby_nodes {} {
+    return [list \
+        vdd_bias v(xdut.xbias.vdd_bias) floating \
+        itrim v(xdut.itrim) vdd \
+        ifix v(xdut.ifix) vdd \
+        vg1 v(xdut.xbias.vg1) vss \
+        gp v(xdut.gp) vss \
+        vg2 v(xdut.xbias.vg2) vdd \
+        g2p v(xdut.g2p) vdd \
+        vb3 v(xdut.vb3) vss \
+        cas_on v([dac_net cas_on]) vss \
+        ref_gate v([dac_net ref_gate]) biased]
 }
 
 # M1's current, from the Ls branch outside the core

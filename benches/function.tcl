@@ -7,12 +7,15 @@ fixture::setup
 set code [fixture::trim_pick]
 
 # Power-up and tone timing
-# The DAC comes up late in the ramp at ss_hot and the 52 kohm gate feeds follow it,
-# so the tone waits 400 ns after the ramp
+# The supply current settles within 1% by 480 ns at every corner, so the tone waits
+# 300 ns after the ramp. A 12.5 ps step reads the gain 0.12 dB below a 4 ps step at
+# tt, because the trapezoidal rule reads the tanks as at 4.03 GHz, and takes a third
+# of the time.
 set ramp 200e-9
-set tone_start 600e-9
-set window_start 610e-9
-set stop 620e-9
+set tone_start 500e-9
+set window_start 510e-9
+set stop 520e-9
+set step 12.5e-12
 set frequency 4e9
 
 # A -40 dBm available tone from the 100-ohm source: emf of 8.94 mV peak
@@ -34,7 +37,8 @@ set log [fixture::simulate function [join [list \
     ".control" \
     "set wr_singlescale" \
     "set wr_vecnames" \
-    "tran 4p $stop 0 4p" \
+    "option klu" \
+    "tran $step $stop 0 $step" \
     "wrdata [file tail $waves] v(rf_outp)-v(rf_outn) v(source_p)-v(source_n)" \
     "wrdata [file tail $supply] -i(Vdd) v(vdd) i(Viref) v(iref)" \
     "let last = length(time) - 1" \

@@ -13,15 +13,21 @@ foreach code {0 15} {
         [fixture::dut $code "pwl(0 0 $ramp {vdd})" "pwl(0 0 $ramp 50u)"] \
         "Rsource rf_inp rf_inn 100" \
         "Rload rf_outp rf_outn 100" \
-        ".save $m1 [fixture::headroom_saves]" \
+        ".save $m1 v(vdd) v(xdut.xbias.vdd_bias) v(xdut.xbias.vg2_foot) [fixture::headroom_saves]" \
         ".control" \
         "tran 1n 800n" \
         "let last = length(time) - 1" \
         "let m1_id = $m1\[last\]" \
+        "let divider_drop = v(xdut.xbias.vg2_foot)\[last\]" \
         "print m1_id" \
+        "print divider_drop" \
+        "let header_drop = v(vdd)\[last\] - v(xdut.xbias.vdd_bias)\[last\]" \
+        "print header_drop" \
         [fixture::headroom_lines last] \
         ".endc"] \n]]
     fixture::figure m1_ma_code$code [expr {1e3 * [fixture::printed $log m1_id]}]
+    fixture::figure divider_drop_mv_code$code [expr {1e3 * [fixture::printed $log divider_drop]}]
+    fixture::figure header_drop_mv_code$code [expr {1e3 * [fixture::printed $log header_drop]}]
     foreach name {m1 m2} {
         fixture::figure headroom_${name}_code${code}_v [fixture::printed $log headroom_$name]
     }

@@ -6,8 +6,9 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 fixture::setup
 set code [fixture::trim_pick]
 
-# Two-port from 3.1 to 4.8 GHz, then the realised boost at 4 GHz
+# Two-port in band and from 1 to 12 GHz, then the realised boost at 4 GHz
 set touchstone [file join $fixture::dir pick.s2p]
+set wideband [file join $fixture::dir wide.s2p]
 set boost [file join $fixture::dir boost.txt]
 set stages [file join $fixture::dir stages.txt]
 set log [fixture::simulate sparam [join [list \
@@ -22,6 +23,9 @@ set log [fixture::simulate sparam [join [list \
     "sp lin 69 3.1e9 4.8e9" \
     "let Rbase = 100" \
     "wrs2p [file tail $touchstone]" \
+    "sp lin 221 1e9 12e9" \
+    "let Rbase = 100" \
+    "wrs2p [file tail $wideband]" \
     "ac lin 1 4e9 4e9" \
     "wrdata [file tail $boost] v(xdut.gp) v(rf_inp)" \
     "ac lin 141 1e9 8e9" \
@@ -50,6 +54,20 @@ foreach name {stage1 stage2} figure {f_l_ghz f_h_ghz} {
     set peak [measure::extremes [dict get $tanks scale] [dict get $tanks $name] 1e9 8e9]
     fixture::figure $figure [expr {[dict get $peak fmax_at] / 1e9}]
 }
+# Out of band and group delay, from the wideband sweep at the pick
+# The 50 MHz grid turns the phase by about 0.1 rad a point in band.
+set wide [measure::touchstone $wideband]
+fixture::figure s21_2g4_db [measure::s21_db_at $wide 2.4e9]
+set wlan [measure::band $wide 5.15e9 5.85e9]
+fixture::figure s21_wlan_min_db [dict get $wlan s21_min_db]
+fixture::figure s21_wlan_max_db [dict get $wlan s21_max_db]
+set edges [measure::band_edges $wide 3.0]
+fixture::figure band_lower_ghz [expr {[dict get $edges lower] / 1e9}]
+fixture::figure band_upper_ghz [expr {[dict get $edges upper] / 1e9}]
+set delay [measure::group_delay $wide 3.1e9 4.8e9]
+fixture::figure delay_min_ps [expr {1e12 * [dict get $delay min]}]
+fixture::figure delay_max_ps [expr {1e12 * [dict get $delay max]}]
+
 foreach name {m1 m2} {
     fixture::figure headroom_${name}_v [fixture::printed $log headroom_$name]
 }

@@ -30,7 +30,8 @@ set lines [list [fixture::dut 0] \
     "Vstep centre 0 dc 0 pwl(0 0 1n 0 1.02n 10m)" \
     "Rload rf_outp rf_outn 100" \
     ".save v(xdut.d2p) v(xdut.d2n)" \
-    ".control"]
+    ".control" \
+    "option klu"]
 set steps {}
 for {set code 0} {$code < 16} {incr code} {
     lappend lines {*}[fixture::code_alters $code]

@@ -1,17 +1,38 @@
 * Initra bias network
 
-.subckt initra_bias itrim ifix gp gn g2p g2n vb3 s2p s2n vdd vss
+.subckt initra_bias itrim ifix gp gn g2p g2n vb3 s2p s2n en en_buf en_n vdd vss
+
+* en buffer, one inverter for each polarity
+XIN1n en_n en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2
+XIN1p en_n en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN2n en_buf en_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN2p en_buf en_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Standby header of the PMOS flips
+* With the copies' drains clamped, the whole supply would sit across the lvt copies,
+* whose leakage reached 0.85 uA at ff and 85 C. Off, the header leaves the flips'
+* source to float just below vdd, and the copies, their gates at vdd, turn off
+* harder. It feeds the diodes and their copies alike, so its drop (under 10 mV at
+* code 15) enters no ratio. hvt, to keep its own leakage down at this width.
+XSH vdd_bias en_n vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=360 nf=36 ad=52.2 as=57.6 pd=432 ps=468
+
+* Standby pull-ups on the flips' gates
+* With the DAC off both diodes would drift up by leakage and leave their copies
+* half on. Held at vdd, the copies start off at the wake and come on as the DAC
+* pulls their gates down.
+XSP1 itrim en_buf vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP3 ifix en_buf vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS flips of the DAC currents
 * low Vt and W/L of 80 (160 on the ifix side): the DAC outputs sit near 0.8 V at ss_cold,
 * where a standard pfet leaves 50 mV
 * 1 um length so the copies track with 0.3 V less across them
-XMP1 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=80 nf=16 ad=23.2 as=23.2 pd=178.6 ps=178.6
-XMP3 ifix ifix vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=160 nf=32 ad=46.4 as=46.4 pd=357 ps=357
+XMP1 itrim itrim vdd_bias vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=80 nf=16 ad=23.2 as=23.2 pd=178.6 ps=178.6
+XMP3 ifix ifix vdd_bias vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=160 nf=32 ad=46.4 as=46.4 pd=357 ps=357
 
 * replica current, 4.5 times itrim
 * sets M1 near 1.1 mA at code 8, so the match's best current falls at codes 7 to 9 at tt
-XMP2 vg1 itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=360 nf=72 ad=104.4 as=104.4 pd=803.5 ps=803.5
+XMP2 vg1 itrim vdd_bias vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=360 nf=72 ad=104.4 as=104.4 pd=803.5 ps=803.5
 
 * replica of the half's DC path, 1/5
 * Ten fingers rather than five halve the spread that mismatch gives the trim pick.
@@ -54,12 +75,22 @@ XRG2b1 vg2_1 vg2_2 vss sky130_fd_pr__res_high_po w=0.35 l=13.6
 XRG2b2 vg2_2 vg2_3 vss sky130_fd_pr__res_high_po w=0.35 l=13.6
 XRG2b3 vg2_3 vg2_4 vss sky130_fd_pr__res_high_po w=0.35 l=13.6
 XRG2b4 vg2_4 vg2_5 vss sky130_fd_pr__res_high_po w=0.35 l=13.6
-XRG2b5 vg2_5 vss vss sky130_fd_pr__res_high_po w=0.35 l=13.6
+XRG2b5 vg2_5 vg2_foot vss sky130_fd_pr__res_high_po w=0.35 l=13.6
+* Divider switch at its ground end
+* W/L of 20 drops at most 5.3 mV (ss_hot), and moves vg2 by a seventh of that. With the
+* switch off the whole chain, and so every M2 gate, parks at vdd.
+XSG2 vg2_foot en_buf vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * buffer and bleed sink reference
-XMP5 vb3 ifix vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=160 nf=32 ad=46.4 as=46.4 pd=357 ps=357
+XMP5 vb3 ifix vdd_bias vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=160 nf=32 ad=46.4 as=46.4 pd=357 ps=357
 * one finger of the sinks, which are 60 (buffer) and 40 (bleed) of these
 XMB3 vb3 vb3 vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Standby clamps on the core and sink references
+* Unclamped, vb3 would decay through XMB3 in subthreshold and its 200 copies would
+* leave a 1/t tail of microamps for tens of microseconds.
+XSN1 vg1 en_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN3 vb3 en_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * M2 bleed sinks, 2 mA a side
 * M2 carries the M1 current and this one, so its IM3 and noise need no more M1 current,
@@ -90,4 +121,6 @@ cw_vg2_2 vg2_2 vss 5f
 cw_vg2_3 vg2_3 vss 5f
 cw_vg2_4 vg2_4 vss 5f
 cw_vg2_5 vg2_5 vss 5f
+cw_vg2_foot vg2_foot vss 5f
+cw_vdd_bias vdd_bias vss 20f
 .ends initra_bias

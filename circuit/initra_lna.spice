@@ -1,9 +1,9 @@
 * Initra UWB LNA
 
-.subckt initra_lna rf_inp rf_inn rf_outp rf_outn trim3 trim2 trim1 trim0 iref vdd vss
+.subckt initra_lna rf_inp rf_inn rf_outp rf_outn en trim3 trim2 trim1 trim0 iref vdd vss
 Xcore rf_inp rf_inn d1p d1n s2p s2n d2p d2n gp gn g2p g2n
-+ iref trim3 trim2 trim1 trim0 itrim ifix vdd vss initra_core
-Xbias itrim ifix gp gn g2p g2n vb3 s2p s2n vdd vss initra_bias
++ iref trim3 trim2 trim1 trim0 en_buf en_n itrim ifix vdd vss initra_core
+Xbias itrim ifix gp gn g2p g2n vb3 s2p s2n en en_buf en_n vdd vss initra_bias
 Xbuf d2p d2n rf_outp rf_outn vb3 vdd vss initra_buffer
 
 * input match, resonates the input capacitance near 3.9 GHz
@@ -41,6 +41,9 @@ cw_itrim itrim vss 5f
 cw_ifix ifix vss 5f
 cw_vb3 vb3 vss 5f
 cw_iref iref vss 5f
+cw_en en vss 5f
+cw_en_buf en_buf vss 5f
+cw_en_n en_n vss 5f
 cw_trim3 trim3 vss 5f
 cw_trim2 trim2 vss 5f
 cw_trim1 trim1 vss 5f

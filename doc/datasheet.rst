@@ -26,6 +26,7 @@ Block diagram
                            ^ gp/gn                     ^ g2p/g2n                         ^ vb3
                            |                           |                                 |
     iref, trim[3:0] --> [trim DAC] --itrim, ifix--> [bias: replica, 6/7 vdd divider, bleed sinks, feeds]
+                             ^ en_buf, en_n                 ^ en
 
 The drawn core holds both pairs, their capacitors and the trim DAC. The
 inductors (Ls, L1, L2), the buffer and the bias network stay outside it.
@@ -50,15 +51,19 @@ this order.
      - Differential RF input, 100 ohm
    * - rf_outp, rf_outn
      - output
-     - 0.5 to 1.1 V DC over the corners
+     - 0.37 to 0.78 V DC on, 1.07 to 1.50 V in standby
      - Source-follower outputs into 100 ohm differential and the mixer input
+   * - en
+     - input
+     - 1.8 V CMOS
+     - High for on, low for standby
    * - trim3 to trim0
      - input
      - 1.8 V CMOS, static
      - Bias trim code, trim3 is the MSB
    * - iref
      - input
-     - about 0.7 V
+     - 0.91 to 0.99 V, on and in standby
      - Reference current, 50 uA sourced into the pin
    * - vdd
      - supply
@@ -69,8 +74,9 @@ this order.
      - 0 V
      - Ground and substrate
 
-Do not force current into iref before vdd is up. The DAC's cascodes take their
-bias from vdd, and the pin has no clamp.
+The trim DAC takes its cascode bias from the reference itself, so the iref pin
+sinks its current at about 1 V whether en is high or low, and draws nothing from
+vdd. Keep the reference on through standby.
 
 Operating conditions
 --------------------
@@ -132,9 +138,9 @@ The main figures of that run, ``signoff run signoff/initra.toml --release``:
      - Greatest
      - Source
    * - S21, least across the band (dB)
-     - 11.75
-     - 14.57
-     - 15.50
+     - 11.76
+     - 14.55
+     - 15.48
      - extracted core
    * - S21 ripple across the band (dB)
      - 1.23
@@ -142,19 +148,19 @@ The main figures of that run, ``signoff run signoff/initra.toml --release``:
      - 2.75
      - extracted core
    * - S11, worst across the band (dB)
-     - -16.12
-     - -15.52
+     - -16.16
+     - -15.56
      - -15.00
      - extracted core
    * - Noise figure, worst across the band (dB)
-     - 3.03
-     - 3.83
-     - 4.79
+     - 3.04
+     - 3.84
+     - 4.80
      - extracted core
    * - IIP3 at 4.0 GHz (dBm)
-     - -10.14
-     - -8.99
-     - -7.75
+     - -10.16
+     - -9.02
+     - -7.76
      - model
    * - Model S21 at 4.0 GHz against the transistors (dB)
      - 0.10
@@ -162,9 +168,19 @@ The main figures of that run, ``signoff run signoff/initra.toml --release``:
      - 0.15
      - model
    * - Power at tt (mW)
-     - 
-     - 22.72
-     - 
+     -
+     - 22.65
+     -
+     - extracted core
+   * - Current from vdd in standby (uA)
+     - 0.002
+     - 0.005
+     - 0.009
+     - extracted core
+   * - Wake time (ns)
+     - 165
+     - 187
+     - 267
      - extracted core
 
 Production trim
@@ -198,23 +214,201 @@ with a message that names the file, and no code is picked.
      - 7 to 9
    * - ss_hot
      - 13
-     - 13
+     - 12 to 14
    * - ss_cold
      - 6
-     - 5 to 7
+     - 4 to 7
    * - ff_cold
      - 2
-     - 2 to 3
+     - 1 to 3
+
+Every bench that runs the procedure (sparam, noise, function, standby, wake and
+model) picked the same code at each corner of that run. The codes of the mismatch
+samples come from the sparam bench. No corner or sample picked code 0 or 15.
 
 Power and size
 --------------
 
-The core and bias draw 22.72 mW from vdd and iref at tt (12.6 mA from 1.8 V),
-settled, in the function bench. The drawn core is 330.8 by 132.7 um. The three
+The core and bias draw 22.65 mW from vdd and iref at tt (12.56 mA from 1.8 V),
+settled, in the function bench of that run. In standby they draw 0.002 to
+0.009 uA from vdd (see Power-down). The drawn core is 330.8 by 124.9 um. The three
 inductors of each half (Ls 4 nH, L1 13 nH, L2 4.5 nH, Q of 8 at 4 GHz), the buffer
 and the bias network are placed outside the core.
 
 .. image:: plots/initra_core_layout.png
+
+Power-down
+----------
+
+Pin en switches the amplifier between on (en high) and standby (en low). A
+duty-cycled receiver holds en low between its listening windows and raises it
+a wake time before each window opens. en is a 1.8 V CMOS input into an
+inverter of the bias network, which also drives the standby switches, so the
+pin needs no buffer of its own. Keep the trim pins at the code picked in
+production through standby.
+
+In standby every current source of the amplifier is off: the trim DAC's banks and
+its base and fixed sinks, the PMOS flips (under an hvt header that en opens), the
+replica, the bleed and follower sinks and the M2 gate divider. No current-setting
+node floats: the DAC outputs are held at vdd, the M1 gate reference and the
+follower bias at vss, and the divider's foot is open so the M2 gates go to vdd.
+The standby entry kicks them above vdd, and after the 250 ns of standby that the
+wake bench holds they are still 0.02 to 0.10 V above it; 10 us after en falls they
+sit at vdd (standby bench). No standby switch is in a signal path. The reference
+keeps flowing into the iref pin, which holds the DAC's cascode bias, so keep the
+reference source on through standby; the current from vdd below does not include
+it.
+
+The table gives the standby and wake figures of the standby and wake benches in
+the sign-off run ``signoff run signoff/initra.toml --release``, with the core
+extracted, at each corner's trim pick. The current in standby is the mean
+current from vdd from 5 to 10 us after en falls. The wake time runs from en
+crossing half of vdd, on a 100 ps edge through 1 kohm after 250 ns of standby,
+to the last time that the output's amplitude at 4.0 GHz (a -40 dBm tone, read
+in windows of four cycles) lies more than 1 dB from its value before standby.
+
+.. list-table:: Standby and wake at the trim pick
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Current from vdd in standby (uA, at most 1)
+     - 0.0046
+     - 0.0093
+     - 0.0023
+     - 0.0025
+   * - Current from vdd with en high (mA)
+     - 12.54
+     - 12.01
+     - 11.03
+     - 12.52
+   * - Wake time (ns, at most 1000)
+     - 187
+     - 267
+     - 259
+     - 165
+   * - Gain at 4.0 GHz before standby and 1 us after the wake (dB)
+     - 14.97, 14.97
+     - 11.77, 11.77
+     - 15.12, 15.13
+     - 16.50, 16.49
+   * - Output DC level with en high (V)
+     - 0.555
+     - 0.366
+     - 0.382
+     - 0.778
+   * - Output DC level in standby (V)
+     - 1.377
+     - 1.248
+     - 1.069
+     - 1.495
+   * - iref pin, on and in standby (V)
+     - 0.927
+     - 0.952
+     - 0.994
+     - 0.909
+   * - Supply current, peak at the wake over 1 ns windows (mA)
+     - 12.55
+     - 12.04
+     - 11.05
+     - 12.52
+   * - Supply current at the wake, overshoot of its settled value (%)
+     - 0.10
+     - 0.15
+     - 0.09
+     - 0.00
+   * - M1 current at the wake, overshoot (%)
+     - 0.51
+     - 0.91
+     - 0.55
+     - 0.01
+   * - M1 gate reference vg1 at the wake, overshoot (%)
+     - 1.26
+     - 1.26
+     - 0.96
+     - 0.25
+
+Use the figures this way:
+
+- Standby current. The amplifier draws nanoamps from vdd in standby at the
+  sign-off corners. At ff, 85 C and 1.62 V (the crossing ff_hot_low, doc/crossings.rst)
+  it draws 0.25 uA, the most of the corners run.
+- Wake time. Raise en at least 270 ns before the listening window opens. The
+  supply current comes back without overshoot of note (at most 0.15% over its
+  settled value), so the supply needs no more headroom at the wake than in the
+  on state. The plot below shows the output's envelope through the wake at
+  every corner.
+- Output level. In standby the follower sinks are off and the outputs rise to
+  1.07 to 1.50 V, against 0.37 to 0.78 V on. A DC-coupled mixer input sees that
+  step at each wake and each standby entry; couple it through capacitors where
+  the mixer cannot take it.
+- Reference. The iref pin sits at 0.91 to 0.99 V both on and in standby and
+  never above vdd, so a reference source needs a compliance of 1.0 V at the pin
+  at the sign-off corners.
+- Gain. The wake bench steps at 8 points a cycle, so its gain reads 0.6 to
+  1.0 dB below the function bench's. The wake time compares the gain with its own
+  value before standby in the same run, so that offset cancels.
+
+The benches do not measure how fast the amplifier enters standby: the current
+in standby is read from 5 us after en falls.
+
+Output envelope through a wake, against its value before standby, at each
+corner's trim pick:
+
+.. image:: plots/wake_envelope.png
+
+Out of band and group delay
+---------------------------
+
+The second stage peaks at 6.4 to 6.65 GHz, so the passband reaches into the
+5 GHz WLAN band, and an interferer there reaches the mixer with about the gain
+of the band. The sparam bench of the sign-off run reads these figures from one
+sweep of 1 to 12 GHz at each corner's trim pick. No row of the specification
+reads them.
+
+.. list-table:: Out of band and group delay at the trim pick
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S21 at 2.4 GHz (dB)
+     - 6.64
+     - 3.99
+     - 7.18
+     - 8.13
+   * - S21 from 5.15 to 5.85 GHz, least and greatest (dB)
+     - 13.32, 14.16
+     - 11.61, 11.87
+     - 14.97, 15.20
+     - 13.35, 14.73
+   * - S21 least from 3.1 to 4.8 GHz (dB), for comparison
+     - 14.55
+     - 11.76
+     - 14.98
+     - 15.48
+   * - Band edges 3 dB below the peak of S21 (GHz)
+     - 2.962, 5.774
+     - 2.892, 6.584
+     - 2.904, 6.651
+     - 3.007, 4.914
+   * - Group delay from 3.1 to 4.8 GHz, least and greatest (ps)
+     - 115.6, 280.3
+     - 119.4, 278.9
+     - 116.7, 274.5
+     - 111.8, 282.8
+
+At ss_hot the WLAN band sees as much gain as the UWB band's least. A receiver
+that must reject 5 GHz WLAN needs its own filter ahead of the mixer. The group
+delay varies by 158 to 171 ps across the band over the corners, less than one
+period (253 ps) of the band's centre frequency of 3.95 GHz.
 
 Curves
 ------
@@ -222,6 +416,10 @@ Curves
 S21 and S11 across the band at the trim pick, at every corner:
 
 .. image:: plots/s_parameters.png
+
+S21 from 1 to 12 GHz at the trim pick, with the 5 GHz WLAN band shaded:
+
+.. image:: plots/s21_wideband.png
 
 Noise figure across the band, source noise at 290 K:
 
@@ -249,8 +447,8 @@ in the sign-off run:
 
 ::
 
-    .model lna initra_lna g_in=9.583m c_in=242.5f l_in=7.097n a_0=42.04 f_l=3.364g q_l=1.985
-    + f_h=7.012g q_h=1.620 v_ip3=0.1614 r_out=154.0 c_out=45.18f e_n=0.7302n i_n=0
+    .model lna initra_lna g_in=9.566m c_in=241.5f l_in=7.112n a_0=42.00 f_l=3.364g q_l=1.988
+    + f_h=7.012g q_h=1.621 v_ip3=0.1610 r_out=154.3 c_out=45.00f e_n=0.7319n i_n=0
     Nlna rf_inp rf_inn rf_outp rf_outn lna
 
 .. list-table::
@@ -305,7 +503,7 @@ Use the model within these limits:
   end, gives the model's own IIP3 and 1 dB compression across the band and its
   two-tone spectrum (``make model-sweeps``). Its last run finished at every
   corner without a failure. The model's IIP3 lies 8.9 dB above its 1 dB
-  compression point, so at tt the model compresses by 1 dB at about -17.9 dBm.
+  compression point, so at tt the model compresses by 1 dB at about -18.0 dBm at 4.0 GHz.
 - Its S21 follows the transistors' within 0.15 dB at 4 GHz and within 0.64 dB
   across the band. Its input conductance is one constant, while the transistors'
   rises from 8.3 to 11.0 mS across the band, so the model's S11 is about 6 dB
@@ -313,6 +511,8 @@ Use the model within these limits:
 - Its noise is white, so its noise figure is flat where the transistors' rises
   towards the band edges.
 - Every pin sits at 0 V DC, held by 1 Mohm. Use the model AC-coupled.
+- It covers the on state only. It has no en pin, no standby and no wake, so
+  simulate a duty-cycled receiver's wake with the transistors.
 
 .. include:: datasheet_figures.rst
 

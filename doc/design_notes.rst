@@ -101,8 +101,9 @@ Headroom at ss_hot and code 15
 In release one, M1 kept 0.107 V above Vdsat and the PMOS feed of the M2 gate
 reference 0.091 V at ss_hot and code 15, against the plan's 0.15 V. Release two
 takes the M2 gate from a 6/7 divider of vdd, so the feed is gone, and runs M1 at
-about 1.1 mA at code 8. ``make headroom`` now gives M1 0.199 V at ss_hot and code
-15, and M2 at least 0.83 V at every corner and code, on the extracted core.
+about 1.1 mA at code 8. ``make headroom`` now gives M1 0.202 V at ss_hot and code
+15, and M2 at least 0.83 V at every corner and code, on the extracted core (its
+release-four run).
 
 Function bench measured before the bias settled
 -----------------------------------------------
@@ -362,3 +363,95 @@ The compile rule deletes build/model/initra_lna.osdi before OpenVAF writes it, s
 rebuild while ``make model-sweeps`` ran made eight of its runs fail with "Error
 opening osdi lib". The sweep script now loads its own copy of the compiled model.
 
+
+Release four
+------------
+
+The notes below were met while the power-down pin, its switches and the standby
+and wake benches were built.
+
+Flips leaking with their copies clamped
+---------------------------------------
+
+With en low, vg1 and vb3 are clamped to vss and the flips' gates are held at their
+sources, so the whole supply sat across XMP2 and XMP5. Their lvt leakage gave
+0.85 uA at ff_hot_low and 1.0 uA at ff, 85 C and 1.98 V in a standby transient on
+the schematic, against at most 28 nA at the four sign-off corners. Three fixes were
+tried:
+
+- A standard pfet in each copy's drain cut the leakage to 0.09 uA, but at code 15
+  it dropped 0.27 to 0.36 V and pushed XMP2 out of saturation. M1 then ran 10% low
+  at ss_cold.
+- Standard-Vt flips put itrim at 0.37 V at ss_cold and code 15, below the DAC
+  cascodes' compliance.
+- A header shared by the diodes and their copies leaves the flips' source to
+  float. With the gates tied to that source, standby drew 0.09 uA at ff_hot_low,
+  but the gates floated with it and lagged. After 250 ns of standby at ss_hot
+  itrim sat at 0.42 V under a source of 0.66 V, so the copies would have started
+  the wake 1.2 V on. With the gates held at vdd, the source floats below vdd (by
+  60 mV at ff and 85 C, by about 0.2 V after 250 ns at the slow corners), the
+  copies turn off harder, and the wake starts with them off.
+
+The header is an hvt pfet of W/L 2400, because a standard header of that width
+leaked more itself. It drops 2.4 to 6.6 mV at codes 0 and 15 (headroom bench),
+enters no ratio, and standby draws 0.25 uA at ff_hot_low on the extracted core
+(standby bench at the crossing) and 0.30 uA at ff, 85 C and 1.98 V on the
+schematic.
+
+Step control blind to the tone
+------------------------------
+
+A wake run with the step left to the truncation-error control (a 1 ns maximum) read
+the gain before standby as -71 dB. A -40 dBm tone riding on bias levels near 1 V is
+below the control's tolerance, so the steps stepped over it. A trtol of 1 still
+missed the window before standby and took longer than a fixed step. The wake bench
+uses a fixed step of 31.25 ps, 8 points a cycle. At that step its gain reads 0.6 to
+1.0 dB below the function bench's 12.5 ps step over the corners (14.97 against
+15.78 dB at tt in the sign-off run). The wake time compares the gain with its own
+value before standby in the same run, so the offset cancels, and the gain after the
+wake matches the gain before within 0.01 dB at every corner.
+
+Wake bench run time
+-------------------
+
+A first wake run of 3.3 us from power-up at a 25 ps step took 11 minutes of CPU a
+corner on the schematic. The bench now starts from the operating point with en
+high, sleeps for 250 ns and runs 1.06 us past the wake, at 8 points a cycle with
+KLU (14% off the matrix time), which is 43.5k steps. At tt on the extracted core
+it took 276 s of CPU with one other simulation on the machine. The release-three
+function bench, which its notes give as about 300 s, took 724 s of CPU alone on
+the same machine, so this machine is about 2.4 times slower than the one that the
+budgets were set on, and the wake bench is about 115 s there. Each time step costs
+about 4.7 ms on the extracted core against 2.8 ms on the schematic.
+
+Function bench run time
+-----------------------
+
+The function bench ran 620 ns at a 4 ps step. It now waits 300 ns after the ramp,
+which settles the supply current within 1% at every corner, and runs at 12.5 ps
+with KLU: 41.6k steps against 155k. The 12.5 ps step reads the gain 0.12 dB below
+a 4 ps step at tt, because the trapezoidal rule shifts the tanks as if the tone
+were at 4.03 GHz, and the transient gain stays within 0.1 dB of S21 at 4 GHz. The
+bench took 233 s of CPU at tt on this machine with one other simulation running,
+against 724 s for the old bench alone, so about 97 s on the machine of the
+budgets.
+
+Vectors joined by wrdata
+------------------------
+
+``wrdata FILE v(a)-v(b) -i(Vdd)`` wrote one column fewer than its header, because
+ngspice reads the space-separated minus as a subtraction and joins the two
+vectors. measure::wrdata refused the file. The benches form such vectors with
+``let`` first.
+
+M2 gates kicked above vdd at standby entry
+------------------------------------------
+
+When en falls, M1 turns off, d1 and s2 rise toward vdd, and Cb lifts the M2 gates
+with them. At tt g2p reached 2.22 V, 0.42 V above vdd, and decays through the
+52 kohm feeds and the divider's top resistor. After 250 ns of standby it sat 49 mV
+above vdd at tt and 0.02 to 0.10 V above it over the corners (wake bench, sign-off
+run), and at vdd 10 us after the edge (standby bench). No
+device sees more than the supply across its oxide, because M2's drain and source
+sit near vdd then. The wake bench waits 250 ns in standby, which brings every
+clamped node within a few millivolts of its rail and the M1 gates within 2 mV.

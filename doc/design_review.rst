@@ -8,7 +8,10 @@ sign-off run, with a two-tone run added on its schematic (DR-12 to DR-16), and t
 changed plan was read once more (DR-17 to DR-21). The Verilog-A model, its fit and
 its bench were then read by a reviewer who had no part in them, with the
 specification, the plan, the files and the model bench's runs at the four corners,
-and who worked each case with runs of their own (R3-1 to R3-6). Each row gives the failing case,
+and who worked each case with runs of their own (R3-1 to R3-6). The power-down plan
+of release four was read by one more reviewer, with the specification, the plan
+and the release-three netlists and benches (DR-22 to DR-24), and a wideband run of
+the release-three circuit added DR-25. Each row gives the failing case,
 its severity, the fix, and the run or test that covers it. Runs are named as you
 would start them from the project root, for example
 ``signoff sim signoff/initra.toml sparam --corner tt``. Figures are from the
@@ -77,7 +80,7 @@ schematic unless a row says otherwise.
        saturated feed remains (DR-18).
      - ``headroom_m1_v`` and ``headroom_m2_v`` of every bench, and ``make
        headroom``, which powers up at codes 0 and 15 at every corner. At code 15
-       M1 keeps 0.199 V at ss_hot and 0.247 V at ss_cold, and M2 at least 0.83 V
+       M1 keeps 0.202 V at ss_hot and 0.249 V at ss_cold, and M2 at least 0.83 V
    * - DR-8
      - A load resistor beside the port and gain read as vout/vemf misread S21
        by 3 and 6 dB.
@@ -86,8 +89,8 @@ schematic unless a row says otherwise.
        20 log10(2 vout/vemf), and the DAC ratio is taken against the current
        into the iref pin.
      - attenuator-4.1 in tests/figures.test (the function bench's method on
-       a matched 6.02 dB pad), and s21_4g_db against gain_db at tt (15.87 and
-       15.85 dB)
+       a matched 6.02 dB pad), and s21_4g_db against gain_db at tt (15.85 and
+       15.78 dB, sign-off run)
    * - DR-9
      - Without cascodes the DAC needs an Early voltage of 35 V at ss_cold, and
        6 um2 units give 3.9% at code 0.
@@ -154,9 +157,9 @@ schematic unless a row says otherwise.
        power-up showed settling.
      - Degrades margin
      - None needed: a 10% step of iref after settling moves vg1 with at most
-       3.0% overshoot.
+       0.10% overshoot (3.0% in release three).
      - ``vg1_overshoot_pct`` and ``vg1_settling_ns`` of ``make headroom`` at
-       every corner (at most 3.0% and 147 ns)
+       every corner (at most 0.10% and 132 ns)
    * - DR-16
      - bsim4v5.out, a model-check log of ngspice, was committed at the root.
      - Degrades the repository
@@ -169,7 +172,8 @@ schematic unless a row says otherwise.
      - Blocks power
      - The follower gets its linearity from overdrive, at 3 mA a side, and the
        core runs at the match's current.
-     - ``power_mw`` of the function bench at the tt pick: 22.72 mW
+     - ``power_mw`` of the function bench at the tt pick: 22.65 mW
+       (sign-off run)
    * - DR-18
      - More M2 overdrive needs more gate voltage, and the saturated PMOS feed
        of the M2 gate had 0.09 V at ss_hot and code 15.
@@ -254,3 +258,58 @@ schematic unless a row says otherwise.
      - None. The datasheet states that the model is for AC-coupled use.
      - Not applicable
 
+   * - DR-22
+     - The DAC's vcas branch drew about 6 uA from vdd, which alone breaks the
+       off current. Switched off, it would leave some 50 cascode gates to
+       recharge from one unit current (about 1.1 us at ss_cold and code 15), or
+       the 50 uA would charge the pin toward vdd and overdrive every mirror at
+       each wake.
+     - Blocks wake_time, or overshoots every bias current at the wake
+     - The cascode bias comes from the reference itself. A 4.4 kohm res_high_po
+       runs from the iref pin to the mirror gates, and every reference cascode
+       gate sits on the pin, 0.22 to 0.29 V above the mirror gates. The base,
+       fixed and switched banks take the pin voltage through an en pass gate
+       with a clamp (cas_on), and the vdd-fed branch is gone. The pin sinks
+       iref through standby at its on-state voltage.
+     - off_current and wake_time at every corner. The wake bench's peaks in
+       the sign-off run, with the core extracted (``iref_overshoot_pct`` 0,
+       ``vg1_overshoot_pct`` at most 1.3, ``m1_overshoot_pct`` at most 0.91,
+       ``idd_overshoot_pct`` at most 0.15), the iref step of ``make
+       headroom``, and both dac_ratio rows
+   * - DR-23
+     - A standby bench that powers up with en low never charges vb3, so it
+       reads leakage even with the vb3 clamp left out, while the part entered
+       from the on state leaves a 1/t tail of microamps.
+     - Degrades a margin (off_current could pass while the part misses it)
+     - The standby bench powers up with en high, drops en after 1 us and
+       averages the supply current from 5 to 10 us after the edge. The wake
+       bench also starts from the on state and compares the gain after the
+       wake with the gain before standby.
+     - The faults tests/faults/vb3_clamp_missing.patch and
+       tests/faults/divider_switch_tied_on.patch, each caught by off_current at
+       every corner in ``signoff run signoff/initra.toml``
+   * - DR-24
+     - A pfet header at the top of the M2 gate divider, counted in the ratio at
+       tt, would lower vg2 by about 30 mV at ss_hot and code 15.
+     - Degrades the M1 headroom margin
+     - An nfet of W/L 20 at the foot of the divider, driven by the buffered en.
+       It moves vg2 by a seventh of its drop, and the M2 gates park at vdd in
+       standby. The one switch at a top end, the hvt header of the PMOS flips,
+       feeds the diodes and their copies alike, so its drop enters no ratio.
+     - ``divider_drop_mv_code*`` (3.8 to 5.3 mV) and ``header_drop_mv_code*``
+       (2.4 to 6.6 mV) of ``make headroom`` at every corner with the core
+       extracted, and the headroom figures of every bench
+   * - DR-25
+     - The second stage peaks at 6.55 GHz (extracted core), so S21 from 5.15
+       to 5.85 GHz equals the in-band gain at the slow corners, and S21 at
+       2.4 GHz is only 8 to 10 dB below the band.
+     - No row is missed, but a receiver designer needs the figures to size the
+       filter ahead of the amplifier
+     - None in the amplifier. The sparam bench prints S21 at 2.4 GHz, its least
+       and greatest from 5.15 to 5.85 GHz, the 3 dB band edges and the group
+       delay's range in band from a 1 to 12 GHz sweep at the pick, and the
+       datasheet gives them at every corner.
+     - ``s21_2g4_db``, ``s21_wlan_min_db``, ``s21_wlan_max_db``,
+       ``band_lower_ghz``, ``band_upper_ghz``, ``delay_min_ps`` and
+       ``delay_max_ps`` of the sparam bench, and the datasheet's out-of-band
+       table

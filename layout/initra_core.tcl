@@ -222,30 +222,30 @@ cellname rename (UNNAMED) initra_core
 # ---------------------------------------------------------------
 
 # Order the columns about the centre, the reference units nearest it
-# (D dummy, R reference, B base, 0 to 3 switched banks, F fixed, X cascode bias replica)
-set dac_order DDFR3BFR2FR3BFR1FR3BFR2FR3BFR0XRFB3RF2RFB3RF1RFB3RF2RFB3RFDD
+# (D dummy, R reference, B base, 0 to 3 switched banks, F fixed)
+# The dummy beside bank 0 pairs it in the centre.
+set dac_order DDFR3BFR2FR3BFR1FR3BFR2FR3BFR0DRFB3RF2RFB3RF1RFB3RF2RFB3RFDD
 set groups {
     D {mid vss out vss gate vss}
-    R {mid ref_mid out iref gate vcas}
-    B {mid base_mid out itrim gate vcas}
+    R {mid ref_mid out ref_gate gate iref}
+    B {mid base_mid out itrim gate cas_on}
     0 {mid bank0_mid out itrim gate bank0_gate}
     1 {mid bank1_mid out itrim gate bank1_gate}
     2 {mid bank2_mid out itrim gate bank2_gate}
     3 {mid bank3_mid out itrim gate bank3_gate}
-    F {mid fix_mid out ifix gate vcas}
-    X {mid bias_p out vcas gate vcas}
+    F {mid fix_mid out ifix gate cas_on}
 }
 
 # Place the rows and channels, from the mirror row down
 set mirror_y 0.0
 set mirror_half [expr {[dict get $unit_mirror w] / 2.0}]
 set cascode_half [expr {[dict get $unit_cascode w] / 2.0}]
-channel dac_top [expr {$mirror_y + $mirror_half + 2.3}] {vss iref}
+channel dac_top [expr {$mirror_y + $mirror_half + 2.3}] {vss ref_gate}
 set bottom [channel dac_mid [expr {$mirror_y - $mirror_half - 1.5}] \
-    {vss ref_mid base_mid bank0_mid bank1_mid bank2_mid bank3_mid fix_mid bias_p bias_res}]
+    {vss ref_mid base_mid bank0_mid bank1_mid bank2_mid bank3_mid fix_mid}]
 set cascode_y [expr {$bottom - 1.1 - $cascode_half - 0.44}]
 set bottom [channel dac_low [expr {$cascode_y - $cascode_half - 1.5}] \
-    {vss iref itrim ifix vcas bank0_gate bank1_gate bank2_gate bank3_gate bias_p bias_res
+    {vss ref_gate iref itrim ifix cas_on bank0_gate bank1_gate bank2_gate bank3_gate en en_n
      vdd trim0 trim1 trim2 trim3 trim0_n trim1_n trim2_n trim3_n}]
 set periphery_top [expr {$bottom - 1.0}]
 
@@ -263,12 +263,11 @@ for {set i 0} {$i < $count} {incr i} {
     set strip [expr {$mirror_l / 2.0 + 0.145}]
     stub dac_mid vss [expr {$x - $strip}] [expr {$mirror_y - $mirror_half + 0.25}]
     stub dac_mid [dict get $nets mid] [expr {$x + $strip}] [expr {$mirror_y - $mirror_half + 0.25}]
-    stub dac_top [expr {$group eq "D" ? "vss" : "iref"}] $x [expr {$mirror_y + $mirror_half + 0.29}] across 1
+    stub dac_top [expr {$group eq "D" ? "vss" : "ref_gate"}] $x [expr {$mirror_y + $mirror_half + 0.29}] across 1
 
     device nfet_01v8 dac_cascode_$i $x $cascode_y {*}$unit_cascode nf 1 guard 0
     set strip [expr {$cascode_l / 2.0 + 0.145}]
-    set source [expr {$group eq "X" ? "bias_res" : [dict get $nets mid]}]
-    stub dac_mid $source [expr {$x - $strip}] [expr {$cascode_y + $cascode_half - 0.25}]
+    stub dac_mid [dict get $nets mid] [expr {$x - $strip}] [expr {$cascode_y + $cascode_half - 0.25}]
     stub dac_low [dict get $nets out] [expr {$x + $strip}] [expr {$cascode_y - $cascode_half + 0.25}]
     stub dac_low [dict get $nets gate] $x [expr {$cascode_y - $cascode_half - 0.29}] across 1
 }
@@ -285,14 +284,12 @@ foreach side {1 -1} name {dac_mid dac_low} {
 
 # Join the channels beside the array
 set x [expr {$dac_left - 4.3}]
-link iref $x dac_top dac_low
+link ref_gate $x dac_top dac_low
 link vss [expr {$x - 0.8}] dac_top dac_mid
 link vss [expr {$x - 0.8}] dac_mid dac_low
-link bias_p [expr {$x - 1.6}] dac_mid dac_low
-link bias_res [expr {$x - 2.4}] dac_mid dac_low
 
 # ---------------------------------------------------------------
-# Trim DAC periphery: cascode bias, code inverters and switches
+# Trim DAC periphery: enable switch, code inverters, bank switches and the gate resistor
 # ---------------------------------------------------------------
 
 # Place a guarded transistor centred at x below the channel, and drop its terminals up
@@ -350,7 +347,8 @@ proc bridge {left right well} {
 set logic_n {w 0.42 l 0.15}
 set logic_p {w 0.84 l 0.15}
 set pass_p {w 0.42 l 0.35}
-set bias_p {w 8 l 2.5}
+set enable_n {w 1 l 0.15}
+set enable_p {w 1 l 0.35}
 
 # Centre one device under each cascode column, between that column's stubs
 set column 0
@@ -359,37 +357,44 @@ proc slot {} {
     incr ::column
     return $x
 }
-set left [periphery pfet_01v8_lvt dac_bias_pdiode [slot] $periphery_top {vdd bias_p bias_p vdd} {*}$bias_p]
-set right [periphery pfet_01v8_lvt dac_bias_pmir [slot] $periphery_top {vdd vcas bias_p vdd} {*}$bias_p]
-bridge $left $right 1
+# Hand iref to cas_on while en is high and clamp cas_on to vss otherwise. The clamp's
+# ring ties the pass nfet's, and the pass pfet's ties the first inverter's.
+set left [periphery nfet_01v8 dac_off_en [slot] $periphery_top {vss cas_on en_n vss} {*}$logic_n]
+set right [periphery nfet_01v8 dac_pass_en_n [slot] $periphery_top {iref cas_on en vss} {*}$enable_n]
+bridge $left $right 0
+set enable [periphery pfet_01v8_lvt dac_pass_en_p [slot] $periphery_top {iref cas_on en_n vdd} {*}$enable_p]
 foreach bit {0 1 2 3} {
     set inverted trim${bit}_n
     set bank bank${bit}_gate
     set left [periphery pfet_01v8 dac_inv${bit}_p [slot] $periphery_top "vdd $inverted trim$bit vdd" {*}$logic_p]
-    set right [periphery pfet_01v8_lvt dac_pass${bit}_p [slot] $periphery_top "vcas $bank $inverted vdd" {*}$pass_p]
+    if {$bit == 0} {
+        bridge $enable $left 1
+    }
+    set right [periphery pfet_01v8_lvt dac_pass${bit}_p [slot] $periphery_top "cas_on $bank $inverted vdd" {*}$pass_p]
     bridge $left $right 1
     periphery nfet_01v8 dac_inv${bit}_n [slot] $periphery_top "vss $inverted trim$bit vss" {*}$logic_n
     set left [periphery nfet_01v8 dac_off${bit} [slot] $periphery_top "vss $bank $inverted vss" {*}$logic_n]
-    set right [periphery nfet_01v8 dac_pass${bit}_n [slot] $periphery_top "vcas $bank trim$bit vss" {*}$logic_n]
+    set right [periphery nfet_01v8 dac_pass${bit}_n [slot] $periphery_top "cas_on $bank trim$bit vss" {*}$logic_n]
     bridge $left $right 0
 }
-set x [expr {[slot] + 1.0}]
 
-# Lay the replica's 64 kohm resistor along the row, its guard ring strapped to the vss end
-set length 69
-dict set turn dac_bias_res 90
-set box [device res_high_po_0p35 dac_bias_res 0 0 w 0.35 l $length]
-lassign $box width height
-set x [expr {$x + $length / 2.0 + 1.0}]
+# Lay the 4.4 kohm gate resistor from iref to ref_gate along the row
+# Centred 3.7 um right of the next slot, its two ends and the tap at the middle of its
+# ring's upper side all land between the stubs that the cascode columns drop.
+set length 4.2
+dict set turn dac_ref_res 90
+lassign [device res_high_po_0p35 dac_ref_res 0 0 w 0.35 l $length] width height
+set x [expr {[slot] + 3.7}]
 set y [expr {$periphery_top - $height / 2.0}]
-select cell dac_bias_res
+select cell dac_ref_res
 move to [um [expr {$x - $width / 2.0}]] [um [expr {$periphery_top - $height}]]
 select clear
 set end [expr {$length / 2.0 + 1.0}]
-set ring_x [expr {$width / 2.0 - 0.265}]
-rect metal1 [expr {$x + $end}] [expr {$y - 0.115}] [expr {$x + $ring_x}] [expr {$y + 0.115}]
-mcon [expr {$x + $ring_x}] $y
-stub dac_low bias_res [expr {$x - $end}] $y
+stub dac_low iref [expr {$x - $end}] $y
+stub dac_low ref_gate [expr {$x + $end}] $y
+set ring_y [expr {$periphery_top - 0.265}]
+mcon $x $ring_y
+stub dac_low vss $x $ring_y
 
 # ---------------------------------------------------------------
 # Pairs: M1 common-centroid in the middle, each M2 in its own well
@@ -788,7 +793,7 @@ port_at gp metal3 0 [expr {$m1_y - 2.9}]
 port_at gn metal4 $gn_x [expr {$m1_y - 3.3}]
 port_at g2p metal4 -5.6 [expr {$m1_y + 33.0}]
 port_at g2n metal4 5.6 [expr {$m1_y + 33.0}]
-foreach net {iref trim3 trim2 trim1 trim0 itrim ifix vdd vss} {
+foreach net {iref trim3 trim2 trim1 trim0 en en_n itrim ifix vdd vss} {
     pin dac_low $net
 }
 

@@ -352,6 +352,121 @@ proc measure::s21_db_at {data freq} {
     return [expr {$db_lower + ($db_upper - $db_lower) * ($freq - $f_lower) / ($f_upper - $f_lower)}]
 }
 
+# Check S-parameter data and return the frequencies and the S21 pairs as numbers
+proc measure::Transfer {caller data} {
+    set freqs [Numbers $caller FREQ [CheckData $caller $data]]
+    if {[llength $freqs] < 2} {
+        Fail $caller "[llength $freqs] frequency point(s), at least 2 are needed"
+    }
+    set s21 {}
+    set index 0
+    foreach pair [dict get $data s21] {
+        if {[llength $pair] != 2} {
+            Fail $caller "S21 element $index is \"$pair\", not one complex value {re im}"
+        }
+        lassign $pair re im
+        lappend s21 [list [Number $caller "S21 element $index re" $re] [Number $caller "S21 element $index im" $im]]
+        incr index
+    }
+    return [list $freqs $s21]
+}
+
+# Walk from the peak in DIRECTION to the first point at or below LEVEL dB, interpolated in dB
+proc measure::Edge {caller freqs s21 peak direction level drop} {
+    set inner $peak
+    set inner_db [PowerDb $caller S21 [MagnitudeSquared [lindex $s21 $peak]] [lindex $freqs $peak]]
+    for {set index [expr {$peak + $direction}]} {$index >= 0 && $index < [llength $freqs]} {incr index $direction} {
+        set freq [lindex $freqs $index]
+        set db [PowerDb $caller S21 [MagnitudeSquared [lindex $s21 $index]] $freq]
+        if {$db <= $level} {
+            set inner_freq [lindex $freqs $inner]
+            return [expr {$inner_freq + ($level - $inner_db) / ($db - $inner_db) * ($freq - $inner_freq)}]
+        }
+        set inner $index
+        set inner_db $db
+    }
+    set side [expr {$direction < 0 ? "below" : "above"}]
+    Fail $caller "S21 does not fall $drop dB under its peak at [lindex $freqs $peak] Hz $side it, the sweep ends at [lindex $freqs $inner] Hz"
+}
+
+# Peak of |S21| and the frequencies either side where it has fallen DROP_DB
+proc measure::band_edges {data drop_db} {
+    set caller band_edges
+    lassign [Transfer $caller $data] freqs s21
+    set drop [Positive $caller DROP_DB $drop_db]
+
+    # Find the peak on |S21|^2, the first of equal ones
+    set peak_power -1.0
+    set index 0
+    foreach pair $s21 {
+        set power [MagnitudeSquared $pair]
+        if {$power > $peak_power} {
+            set peak_power $power
+            set peak $index
+        }
+        incr index
+    }
+    set peak_at [lindex $freqs $peak]
+    set peak_db [PowerDb $caller S21 $peak_power $peak_at]
+
+    # Walk down and up to the edges
+    set level [expr {$peak_db - $drop}]
+    set lower [Edge $caller $freqs $s21 $peak -1 $level $drop]
+    set upper [Edge $caller $freqs $s21 $peak 1 $level $drop]
+    return [dict create peak_db $peak_db peak_at $peak_at lower $lower upper $upper]
+}
+
+# Least and greatest group delay of S21 from FMIN to FMAX
+proc measure::group_delay {data fmin fmax} {
+    variable edge_tolerance
+    set caller group_delay
+    lassign [Transfer $caller $data] freqs s21
+    set fmin [Number $caller FMIN $fmin]
+    set fmax [Number $caller FMAX $fmax]
+    BandIndices $caller $freqs $fmin $fmax
+    set low [expr {$fmin - $edge_tolerance * $fmin}]
+    set high [expr {$fmax + $edge_tolerance * $fmax}]
+
+    # Take the phase of each point
+    set phases {}
+    foreach freq $freqs pair $s21 {
+        lassign $pair re im
+        if {$re == 0 && $im == 0} {
+            Fail $caller "S21 is zero at $freq Hz, so its phase is undefined"
+        }
+        lappend phases [expr {atan2($im, $re)}]
+    }
+
+    # Differentiate between neighbours, at the midpoints inside the band
+    # Each phase step is wrapped into -pi to pi, which holds only while the phase
+    # turns by less than half a turn from one point to the next.
+    set turn [expr {2.0 * acos(-1.0)}]
+    set count 0
+    foreach f_a [lrange $freqs 0 end-1] f_b [lrange $freqs 1 end] \
+            phase_a [lrange $phases 0 end-1] phase_b [lrange $phases 1 end] {
+        set middle [expr {0.5 * ($f_a + $f_b)}]
+        if {$middle < $low || $middle > $high} {
+            continue
+        }
+        set step [expr {$phase_b - $phase_a}]
+        set step [expr {$step - $turn * round($step / $turn)}]
+        set delay [expr {-$step / ($turn * ($f_b - $f_a))}]
+        if {$count == 0 || $delay < $least} {
+            set least $delay
+            set least_at $middle
+        }
+        if {$count == 0 || $delay > $most} {
+            set most $delay
+            set most_at $middle
+        }
+        incr count
+    }
+    if {$count < 2} {
+        Fail $caller "$count midpoint(s) from $fmin to $fmax Hz, at least 2 are needed"
+    }
+    return [dict create min $least min_at $least_at max $most max_at $most_at]
+}
+
 # Column files
 
 # The benches write wrdata with wr_singlescale and wr_vecnames set. The file then holds a header row
@@ -478,6 +593,22 @@ proc measure::Resample {times values grid} {
     return $result
 }
 
+# Amplitude of the component that runs CYCLES whole periods through the uniform
+# samples UNIFORM, from a one-bin DFT
+proc measure::OneBin {uniform cycles} {
+    set samples [llength $uniform]
+    set omega [expr {2.0 * acos(-1.0) * $cycles / $samples}]
+    set re 0.0
+    set im 0.0
+    set k 0
+    foreach value $uniform {
+        set re [expr {$re + $value * cos($omega * $k)}]
+        set im [expr {$im - $value * sin($omega * $k)}]
+        incr k
+    }
+    return [expr {2.0 * hypot($re, $im) / $samples}]
+}
+
 # Check a sampled waveform of at least LEAST points: numbers, one value a time, times rising
 proc measure::Trace {caller times values least} {
     set count [SameLength $caller TIMES $times VALUES $values]
@@ -505,6 +636,26 @@ proc measure::Window {caller times start_name start stop_name stop} {
         Fail $caller "window $start to $stop s is outside the data, $first to $last s"
     }
     return [list $start $stop]
+}
+
+# Integrate a sampled waveform from T0 to T1 by the trapezoid rule, interpolated at both ends
+proc measure::Integral {times values t0 t1} {
+    set points [list $t0]
+    set inside [Resample $times $values $t0]
+    foreach t $times v $values {
+        if {$t > $t0 && $t < $t1} {
+            lappend points $t
+            lappend inside $v
+        }
+    }
+    lappend points $t1
+    lappend inside [Resample $times $values $t1]
+    set area 0.0
+    foreach ta [lrange $points 0 end-1] tb [lrange $points 1 end] \
+            va [lrange $inside 0 end-1] vb [lrange $inside 1 end] {
+        set area [expr {$area + 0.5 * ($va + $vb) * ($tb - $ta)}]
+    }
+    return $area
 }
 
 proc measure::amplitude {times values freq tstart} {
@@ -543,16 +694,59 @@ proc measure::amplitude {times values freq tstart} {
     set uniform [Resample $times $values $grid]
 
     # One-bin DFT at the signal frequency
-    set re 0.0
-    set im 0.0
-    set omega [expr {2.0 * acos(-1.0) * $periods / $samples}]
-    set k 0
-    foreach value $uniform {
-        set re [expr {$re + $value * cos($omega * $k)}]
-        set im [expr {$im - $value * sin($omega * $k)}]
-        incr k
+    return [OneBin $uniform $periods]
+}
+
+# Time average of a waveform from T0 to T1
+proc measure::window_mean {times values t0 t1} {
+    set caller window_mean
+    lassign [Trace $caller $times $values 2] times values
+    lassign [Window $caller $times T0 $t0 T1 $t1] t0 t1
+    set t0 [expr {max($t0, [lindex $times 0])}]
+    set t1 [expr {min($t1, [lindex $times end])}]
+    return [expr {[Integral $times $values $t0 $t1] / ($t1 - $t0)}]
+}
+
+# Largest time average over back-to-back windows of WIDTH seconds from START to STOP
+# A ripple of whole periods of the window averages out, so the peak is that of the
+# level below it. The running integral is formed once, because the benches pass tens
+# of thousands of points.
+proc measure::window_peak {times values width start stop} {
+    set caller window_peak
+    lassign [Trace $caller $times $values 2] times values
+    set width [Positive $caller WIDTH $width]
+    lassign [Window $caller $times START $start STOP $stop] start stop
+    set count [expr {int(floor(($stop - $start) / $width + 1e-9))}]
+    if {$count < 1} {
+        Fail $caller "no whole window of $width s fits from $start to $stop s"
     }
-    return [expr {2.0 * hypot($re, $im) / $samples}]
+
+    # Integrate once, then read each window's area from the running integral
+    set running [list 0.0]
+    foreach ta [lrange $times 0 end-1] tb [lrange $times 1 end] \
+            va [lrange $values 0 end-1] vb [lrange $values 1 end] {
+        lappend running [expr {[lindex $running end] + 0.5 * ($va + $vb) * ($tb - $ta)}]
+    }
+    set peak -Inf
+    set below [RunningAt $times $values $running $start]
+    for {set k 1} {$k <= $count} {incr k} {
+        set above [RunningAt $times $values $running [expr {min($start + $k * $width, $stop)}]]
+        set peak [expr {max($peak, ($above - $below) / $width)}]
+        set below $above
+    }
+    return $peak
+}
+
+# Running integral at T, exact within the segment for a linear waveform
+proc measure::RunningAt {times values running t} {
+    set index [lsearch -sorted -real -bisect $times $t]
+    set index [expr {min(max($index, 0), [llength $times] - 2)}]
+    set ta [lindex $times $index]
+    set tb [lindex $times $index+1]
+    set va [lindex $values $index]
+    set vb [lindex $values $index+1]
+    set dt [expr {$t - $ta}]
+    return [expr {[lindex $running $index] + $va * $dt + 0.5 * ($vb - $va) / ($tb - $ta) * $dt * $dt}]
 }
 
 proc measure::gain_db {vout vemf} {
@@ -708,25 +902,10 @@ proc measure::mean_power {times ivdd vdd ipin vpin t0 t1} {
         lappend pin [expr {$vp * $ip}]
     }
 
-    # Integrate each term over the window, trapezoidal
+    # Integrate each term over the window
     set energies {}
     foreach power [list $supply $pin] {
-        set inside {}
-        set points {}
-        foreach t $times p $power {
-            if {$t > $t0 && $t < $t1} {
-                lappend points $t
-                lappend inside $p
-            }
-        }
-        set points [list $t0 {*}$points $t1]
-        set inside [list {*}[Resample $times $power $t0] {*}$inside {*}[Resample $times $power $t1]]
-        set energy 0.0
-        foreach ta [lrange $points 0 end-1] tb [lrange $points 1 end] \
-                pa [lrange $inside 0 end-1] pb [lrange $inside 1 end] {
-            set energy [expr {$energy + 0.5 * ($pa + $pb) * ($tb - $ta)}]
-        }
-        lappend energies $energy
+        lappend energies [Integral $times $power $t0 $t1]
     }
 
     # A negative mean means a current was passed with the simulator's sign.
@@ -809,26 +988,6 @@ proc measure::value_at {freqs values freq} {
     return [expr {$v_lower + ($v_upper - $v_lower) * ($freq - $f_lower) / ($f_upper - $f_lower)}]
 }
 
-# Noise-factor term of some output-noise densities against the source's own, at one frequency
-proc measure::noise_factor_term {densities sources} {
-    set caller noise_factor_term
-    if {[llength $densities] == 0 || [llength $sources] == 0} {
-        Fail $caller "no densities given"
-    }
-    set source 0.0
-    foreach value [Numbers $caller SOURCES $sources] {
-        set source [expr {$source + $value ** 2}]
-    }
-    if {$source <= 0} {
-        Fail $caller "the source makes no noise, so no term can be read"
-    }
-    set total 0.0
-    foreach value [Numbers $caller DENSITIES $densities] {
-        set total [expr {$total + $value ** 2}]
-    }
-    return [expr {$total / $source}]
-}
-
 # Two-tone intermodulation
 
 # Amplitudes at F1, F2, 2F1-F2 and 2F2-F1 by one-bin DFTs over exactly TSTART to TSTOP
@@ -880,16 +1039,7 @@ proc measure::two_tone {times values f1 f2 tstart tstop} {
     # Take a one-bin DFT at each tone
     set result [dict create]
     foreach name [dict keys $tones] whole $cycles {
-        set omega [expr {2.0 * acos(-1.0) * $whole / $samples}]
-        set re 0.0
-        set im 0.0
-        set k 0
-        foreach value $uniform {
-            set re [expr {$re + $value * cos($omega * $k)}]
-            set im [expr {$im - $value * sin($omega * $k)}]
-            incr k
-        }
-        dict set result $name [expr {2.0 * hypot($re, $im) / $samples}]
+        dict set result $name [OneBin $uniform $whole]
     }
     return $result
 }
@@ -1036,6 +1186,127 @@ proc measure::step_response {times values tstep pre {band 0.02}} {
     set settle [expr {$inside - $tstep}]
     return [dict create initial $initial final $final step $step \
         overshoot_pct [expr {100.0 * $peak / abs($step)}] settling $settle]
+}
+
+# Envelope and settling
+
+# Amplitude at FREQ of each back-to-back window of CYCLES periods from START, as
+# many as fit before STOP, with the window centres
+proc measure::envelope {times values freq cycles start stop} {
+    set caller envelope
+    lassign [Trace $caller $times $values 2] times values
+    set freq [Positive $caller FREQ $freq]
+    if {![regexp {^[0-9]+$} $cycles] || [scan $cycles %d] < 1} {
+        Fail $caller "CYCLES \"$cycles\" is not a whole number of periods"
+    }
+    set cycles [scan $cycles %d]
+    lassign [Window $caller $times START $start STOP $stop] start stop
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set width [expr {$cycles / $freq}]
+    set count [expr {int(floor(($stop - $start) / $width + 1e-6))}]
+    if {$count < 1} {
+        Fail $caller "no window of $cycles period(s) of $freq Hz ($width s) fits from $start to $stop s"
+    }
+
+    set centres {}
+    set amplitudes {}
+    set lower 0
+    set final [expr {[llength $times] - 1}]
+    for {set window 0} {$window < $count} {incr window} {
+        set begin [expr {$start + $window * $width}]
+        set end [expr {$begin + $width}]
+
+        # Cut out the points that span the window
+        while {$lower < $final - 1 && [lindex $times $lower+1] <= $begin} {
+            incr lower
+        }
+        set upper [expr {$lower + 1}]
+        while {$upper < $final && [lindex $times $upper] < $end} {
+            incr upper
+        }
+        set part_times [lrange $times $lower $upper]
+        set part_values [lrange $values $lower $upper]
+
+        # Resample at 64 points a period or as densely as the data
+        set per_period [expr {max(64, int(ceil(double($upper - $lower) / $cycles)))}]
+        set samples [expr {$cycles * $per_period}]
+        set step [expr {$width / $samples}]
+        set grid {}
+        for {set k 0} {$k < $samples} {incr k} {
+            lappend grid [expr {min(max($begin + $k * $step, $first), $last)}]
+        }
+        set uniform [Resample $part_times $part_values $grid]
+
+        # Take a one-bin DFT at FREQ
+        lappend centres [expr {$begin + 0.5 * $width}]
+        lappend amplitudes [OneBin $uniform $cycles]
+    }
+    return [dict create time $centres amplitude $amplitudes]
+}
+
+# Time after EDGE until an envelope stays within BAND_DB of REFERENCE. Each window
+# ends half the window spacing after its centre, and only windows that start at or
+# after EDGE count. An envelope still outside at its last window has not settled and
+# reports its own length after EDGE.
+proc measure::settling {times amplitudes reference band_db edge} {
+    variable edge_tolerance
+    set caller settling
+    set count [SameLength $caller TIMES $times AMPLITUDES $amplitudes]
+    if {$count < 2} {
+        Fail $caller "$count window(s), at least 2 are needed"
+    }
+    set times [Numbers $caller TIMES $times]
+    set amplitudes [Numbers $caller AMPLITUDES $amplitudes]
+    Increasing $caller TIMES $times
+    set reference [Positive $caller REFERENCE $reference]
+    set band [Positive $caller BAND_DB $band_db]
+    set edge [Number $caller EDGE $edge]
+
+    # Check that the windows are evenly spaced
+    set spacing [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
+    foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
+        if {abs($later - $earlier - $spacing) > 1e-6 * $spacing} {
+            Fail $caller "window centres $earlier and $later s are not $spacing s apart, as the others are"
+        }
+    }
+    set half [expr {0.5 * $spacing}]
+    set begin [expr {[lindex $times 0] - $half}]
+    set finish [expr {[lindex $times end] + $half}]
+    set slack [expr {$edge_tolerance * $spacing}]
+    if {$edge < $begin - $slack || $edge > $finish + $slack} {
+        Fail $caller "EDGE $edge s is outside the data, $begin to $finish s"
+    }
+
+    # Find the last window after the edge outside the band
+    set low [expr {$reference * pow(10.0, -$band / 20.0)}]
+    set high [expr {$reference * pow(10.0, $band / 20.0)}]
+    set after 0
+    set outside {}
+    foreach t $times amplitude $amplitudes {
+        if {$amplitude < 0} {
+            Fail $caller "amplitude $amplitude at $t s is negative"
+        }
+        if {$t - $half < $edge - $slack} {
+            continue
+        }
+        incr after
+        if {$amplitude < $low || $amplitude > $high} {
+            set outside $t
+        }
+    }
+    if {$after < 2} {
+        Fail $caller "$after window(s) start after EDGE $edge s, at least 2 are needed"
+    }
+
+    set length [expr {$finish - $edge}]
+    if {$outside eq {}} {
+        return [dict create time 0.0 settled 1 length $length]
+    }
+    if {$outside == [lindex $times end]} {
+        return [dict create time $length settled 0 length $length]
+    }
+    return [dict create time [expr {$outside + $half - $edge}] settled 1 length $length]
 }
 
 # Noise listing

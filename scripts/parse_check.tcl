@@ -23,8 +23,9 @@ foreach file $argv {
     puts "reading $file"
     puts $handle ".include \"[file normalize $file]\""
 }
-puts $handle {Xdut rf_inp rf_inn rf_outp rf_outn trim3 trim2 trim1 trim0 iref vdd 0 initra_lna
+puts $handle {Xdut rf_inp rf_inn rf_outp rf_outn en trim3 trim2 trim1 trim0 iref vdd 0 initra_lna
 Vdd vdd 0 dc {vdd}
+Ven en 0 dc {vdd}
 Iref 0 iref 50u
 Vtrim3 trim3 0 dc {vdd}
 Vtrim2 trim2 0 dc 0

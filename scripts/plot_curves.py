@@ -18,6 +18,8 @@ RUNS = ROOT / "build" / "signoff" / "initra" / "spec"
 OUT = ROOT / "doc" / "plots"
 
 BAND = (3.1e9, 4.8e9)
+WIDE = (1e9, 12e9)
+WLAN = (5.15e9, 5.85e9)
 BOLTZMANN = 1.380649e-23
 PORT_OHMS = 100.0
 TYPICAL = "tt"
@@ -84,6 +86,21 @@ def read_touchstone(path):
     s21 = 20 * np.log10(np.abs(network.s[inside, 1, 0]))
     s11 = 20 * np.log10(np.abs(network.s[inside, 0, 0]))
     return frequency[inside], s21, s11
+
+
+# Read S21 of a Touchstone file over its whole sweep
+def read_wideband(path):
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:
+        raise InputError(f"{shown(path)}: not a readable Touchstone file ({error})") from error
+    if network.nports != 2 or not np.allclose(network.z0, PORT_OHMS):
+        raise InputError(f"{shown(path)}: not a 2-port at {PORT_OHMS:g} ohm")
+    if not np.all(np.isfinite(network.s)):
+        raise InputError(f"{shown(path)}: holds a value that is not finite")
+    if network.f[0] > WIDE[0] * (1 + 1e-9) or network.f[-1] < WIDE[1] * (1 - 1e-9):
+        raise InputError(f"{shown(path)}: covers {network.f[0]:g} to {network.f[-1]:g} Hz, not {WIDE[0]:g} to {WIDE[1]:g}")
+    return network.f, 20 * np.log10(np.abs(network.s[:, 1, 0]))
 
 
 # Read an ngspice wrdata file with a header row
@@ -174,6 +191,37 @@ def draw_s_parameters(runs, corners, limits, out):
     save(figure, axis, out, "s_parameters.png", "S-parameters at the trim pick, extracted core")
 
 
+def draw_wideband(runs, corners, limits, out):
+    figure, axis = figure_axes()
+    for index, corner in enumerate(corners):
+        frequency, s21 = read_wideband(runs / "sparam" / corner / "wide.s2p")
+        axis.plot(frequency / 1e9, s21, color=f"C{index}", label=corner)
+        print(f"  {corner}: S21 peaks at {s21.max():.2f} dB, {frequency[np.argmax(s21)] / 1e9:.2f} GHz")
+    for edge in BAND:
+        axis.axvline(edge / 1e9, color="black", linestyle=":", linewidth=0.8)
+    axis.axvspan(WLAN[0] / 1e9, WLAN[1] / 1e9, color="grey", alpha=0.2, linewidth=0)
+    axis.set_xlim(WIDE[0] / 1e9, WIDE[1] / 1e9)
+    axis.set_xlabel("Frequency (GHz)", fontsize=8)
+    axis.set_ylabel("S21 (dB)", fontsize=8)
+    axis.legend(fontsize=7, ncol=len(corners), loc="lower center")
+    save(figure, axis, out, "s21_wideband.png", "S21 from 1 to 12 GHz at the trim pick, 5 GHz WLAN shaded")
+
+
+def draw_wake(runs, corners, limits, out):
+    figure, axis = figure_axes()
+    for index, corner in enumerate(corners):
+        data = read_wrdata(runs / "wake" / corner / "envelope.txt", 2)
+        axis.plot(data[:, 0] * 1e9, data[:, 1], color=f"C{index}", label=corner)
+    for level in (-1.0, 1.0):
+        axis.axhline(level, color="black", linestyle=":", linewidth=0.8)
+    axis.set_xlim(0, 600)
+    axis.set_ylim(-20, 3)
+    axis.set_xlabel("Time after en crosses vdd/2 (ns)", fontsize=8)
+    axis.set_ylabel("Output amplitude against before standby (dB)", fontsize=8)
+    axis.legend(fontsize=7, ncol=len(corners), loc="lower right")
+    save(figure, axis, out, "wake_envelope.png", "Output envelope through a wake, 4.0 GHz at -40 dBm, extracted core")
+
+
 def draw_noise_figure(runs, corners, limits, out):
     figure, axis = figure_axes()
     for index, corner in enumerate(corners):
@@ -261,7 +309,9 @@ def draw_two_tone(runs, corners, limits, out):
 
 FIGURES = (
     ("s_parameters.png", draw_s_parameters, lambda corner: [f"sparam/{corner}/pick.s2p"]),
+    ("s21_wideband.png", draw_wideband, lambda corner: [f"sparam/{corner}/wide.s2p"]),
     ("noise_figure.png", draw_noise_figure, lambda corner: [f"noise/{corner}/noise.txt"]),
+    ("wake_envelope.png", draw_wake, lambda corner: [f"wake/{corner}/envelope.txt"]),
     ("model_agreement.png", draw_model_agreement,
      lambda corner: [f"model/{corner}/transistors.s2p", f"model/{corner}/model.s2p"]),
     ("model_two_tone.png", draw_two_tone,

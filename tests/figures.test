@@ -93,23 +93,6 @@ test value-3.6 {a garbled value is refused} -body {
     measure::value_at {1 2 3} {10 x 40} 2
 } -returnCodes error -match glob -result {*not a number*}
 
-# Noise-factor terms
-test term-5.1 {densities add in power, against the source's power} -body {
-    measure::noise_factor_term {3e-10 4e-10} {1e-9}
-} -match close -result 0.25
-
-test term-5.2 {two source resistors add in power too} -body {
-    measure::noise_factor_term {1e-9} {1e-9 1e-9}
-} -match close -result 0.5
-
-test term-5.3 {a silent source is refused} -body {
-    measure::noise_factor_term {1e-9} {0 0}
-} -returnCodes error -match glob -result {*makes no noise*}
-
-test term-5.4 {a garbled density is refused} -body {
-    measure::noise_factor_term {1e-9x} {1e-9}
-} -returnCodes error -match glob -result {*not a number*}
-
 # Gain of the function bench's method on a known 6.02 dB pad
 test attenuator-4.1 {transient gain of a matched 6.02 dB pad reads -6.02 dB} -body {
     set folder [file join $here .. build tests attenuator]

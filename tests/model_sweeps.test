@@ -210,6 +210,35 @@ test sweeps-5.5 {an unknown corner fails the script before any run} -body {
     exec [info nameofexecutable] [file join $root scripts model_sweeps.tcl] nocorner
 } -returnCodes error -match glob -result {*unknown corner "nocorner"*}
 
+# Whole pages, byte for byte against the reference pages
+set mixed [dict replace $good bench_iip3 -8.86 spectrum [dict create \
+    -40.0 [dict replace [Levels -193.5] floor -Inf] -30.0 [Levels -183.0]]]
+set clean [dict replace $good code "" spectrum [dict create \
+    -40.0 [Levels -193.5] -30.0 [Levels -190.0] -20.0 [Levels -185.0]]]
+set broken [dict create corner ss_cold bench_iip3 -9.12 \
+    failures [list "P1dB at 3.1 GHz, ss_cold: the run\nstopped early" "card missing"]]
+
+proc Page {name} {
+    set handle [open [file join $::cases document_$name.rst] r]
+    fconfigure $handle -translation lf
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+foreach {number name corners results} [list \
+    6 mixed {tt ss_hot ss_cold} [dict create tt $mixed ss_hot $partial ss_cold $none] \
+    7 clean {tt} [dict create tt $clean] \
+    8 broken {ss_cold ss_hot} [dict create ss_cold $broken ss_hot $partial] \
+] {
+    test sweeps-5.$number "the $name page matches document_$name.rst byte for byte" -body {
+        set text [sweeps::Document $corners $results]
+        set expected [Page $name]
+        puts "$name page: [string length $text] characters, [string length $expected] expected"
+        expr {$text eq $expected}
+    } -result 1
+}
+
 # Compiled model through the sweep code
 set osdi [file join $root build model initra_lna.osdi]
 set work [file join $root build tests model_sweeps]

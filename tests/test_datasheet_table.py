@@ -248,10 +248,10 @@ class OtherFigures(unittest.TestCase):
 
     def test_listed_figures(self):
         """Every listed figure of the whole amplifier has a unit and a known source and bench."""
-        benches = {"sparam", "noise", "function", "stability", "model"}
+        benches = {"sparam", "noise", "function", "stability", "model", "standby", "wake"}
         names = [(bench, name) for bench, name, *_ in datasheet_table.OTHER_FIGURES]
         self.assertEqual(len(names), len(set(names)))
-        self.assertEqual(len(names), 30)
+        self.assertEqual(len(names), 49)
         for bench, name, about, unit, source in datasheet_table.OTHER_FIGURES:
             self.assertIn(bench, benches)
             self.assertIn(source, ("transistors", "model"))

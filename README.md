@@ -4,7 +4,7 @@ Initra is a fully differential low-noise amplifier for UWB band group 1 (3.1 to 
 
 Each half is a common-gate input stage whose gate is driven from the opposite input through a coupling capacitor Cc. The cross-coupling boosts the input transconductance by about 1.8, so the match needs less current and the channel noise of the input device falls by the same factor. A common-source stage is stacked on the input stage and reuses its current, and a bleed sink under each common-source device adds current that the match does not want in the input device. The first stage resonates low in the band (f_L) and the second high (f_H), so the cascade is flat. A source follower drives the output. A 4-bit binary-weighted mirror DAC trims the core current, because the input match follows gm, and a production procedure picks the code from the measured S11.
 
-This is release three. The core (both pairs, their capacitors and the trim DAC) is drawn in Magic, and the amplifier's rows are judged with the core extracted from its layout. A Verilog-A model of the amplifier, fitted at each corner to the extracted core, carries the IIP3 row. doc/datasheet.rst is the datasheet, written as a user guide.
+This is release four. Pin en puts the amplifier in standby between the listening windows of a duty-cycled receiver, where it draws nanoamps from vdd, and brings it back to its trimmed gain within 270 ns. The core (both pairs, their capacitors and the trim DAC) is drawn in Magic, and the amplifier's rows are judged with the core extracted from its layout. A Verilog-A model of the amplifier, fitted at each corner to the extracted core, carries the IIP3 row. doc/datasheet.rst is the datasheet, written as a user guide.
 
 ## Block diagram
 
@@ -14,6 +14,8 @@ This is release three. The core (both pairs, their capacitors and the trim DAC) 
                         ^ gp/gn                       ^ g2p/g2n   | s2p/s2n             ^ vb3         100 ohm || Cmix
                         |                             |           v                     |
  iref, trim[3:0] --> [trim_dac] --itrim, ifix--> [bias: PMOS flips, 1/5 replica, 6/7 vdd divider, bleed sinks, feeds]
+                          ^ en_buf, en_n                 ^ en
+                          +------------------------------+  (en buffer and standby switches in the bias network)
                                                    vdd --Rcm-- vcm (both L2)
 ```
 
@@ -26,19 +28,20 @@ The subcircuit `initra_lna` in circuit/initra_lna.spice takes its ports in this 
 | Pin | Direction | Level | Description |
 |---|---|---|---|
 | rf_inp, rf_inn | input | about 0.02 V DC through Ls | Differential RF input, 100 ohm |
-| rf_outp, rf_outn | output | 0.5 to 1.1 V DC over the corners | Source-follower outputs into 100 ohm differential and the mixer input |
+| rf_outp, rf_outn | output | 0.37 to 0.78 V DC on, 1.07 to 1.50 V in standby, over the corners | Source-follower outputs into 100 ohm differential and the mixer input |
+| en | input | 1.8 V CMOS | High for on, low for standby |
 | trim3, trim2, trim1, trim0 | input | 1.8 V CMOS, static | Bias trim code, trim3 is the MSB, picked in production |
-| iref | input | about 0.7 V | Reference current, 50 uA sourced into the pin |
+| iref | input | 0.91 to 0.99 V, on and in standby | Reference current, 50 uA sourced into the pin |
 | vdd | supply | 1.62 to 1.98 V | Single supply |
 | vss | ground | 0 V | Ground and substrate |
 
 You instantiate it as
 
 ```
-Xlna rf_inp rf_inn rf_outp rf_outn trim3 trim2 trim1 trim0 iref vdd vss initra_lna
+Xlna rf_inp rf_inn rf_outp rf_outn en trim3 trim2 trim1 trim0 iref vdd vss initra_lna
 ```
 
-after including the files of circuit/ and the kit's models. The inductors are lumped models with a series loss that gives Q of 8 at 4 GHz (circuit/initra_inductor.spice). The reference current source must not force current into iref before vdd is up, because the DAC's cascode bias comes from vdd and the pin has no clamp. A source powered from the same supply, as in the benches, is fine.
+after including the files of circuit/ and the kit's models. The inductors are lumped models with a series loss that gives Q of 8 at 4 GHz (circuit/initra_inductor.spice). The trim DAC takes its cascode bias from the reference itself, so the iref pin sinks its current at about 1 V whether en is high or low, and needs nothing from vdd. The benches still ramp the reference with the supply.
 
 ## Production trim
 
@@ -56,22 +59,24 @@ All figures are from one whole run of `signoff run signoff/initra.toml --release
 
 | Row | Limit | Typical | Worst, where | Source | Status |
 |---|---|---|---|---|---|
-| s21_min | at least 10 dB | 14.57 dB | 11.75 dB, ss_hot | extracted core | met |
+| s21_min | at least 10 dB | 14.55 dB | 11.76 dB, ss_hot | extracted core | met |
 | s21_ripple | at most 3 dB | 1.88 dB | 2.75 dB, ff_cold | extracted core | met |
-| s11_max | at most -8 dB | -15.52 dB | -15.00 dB, ss_hot | extracted core | met |
-| s21_mismatch (5 samples a corner) | at least 10 dB | 14.37 dB (worst tt sample) | 11.46 dB, ss_hot | extracted core | met |
-| s11_mismatch (5 samples a corner) | at most -8 dB | -15.35 dB (worst tt sample) | -14.61 dB, ss_hot | extracted core | met |
-| s11_trimmed (stretch) | at most -10 dB | -15.52 dB | -15.00 dB, ss_hot | extracted core | met |
-| nf_max | at most 5.0 dB | 3.83 dB | 4.79 dB, ss_hot | extracted core | met |
-| nf_typical (stretch) | at most 4 dB | 3.83 dB | | extracted core | met |
+| s11_max | at most -8 dB | -15.56 dB | -15.00 dB, ss_hot | extracted core | met |
+| s21_mismatch (5 samples a corner) | at least 10 dB | 14.39 dB (worst tt sample) | 11.55 dB, ss_hot | extracted core | met |
+| s11_mismatch (5 samples a corner) | at most -8 dB | -15.45 dB (worst tt sample) | -14.77 dB, ss_hot | extracted core | met |
+| s11_trimmed (stretch) | at most -10 dB | -15.56 dB | -15.00 dB, ss_hot | extracted core | met |
+| nf_max | at most 5.0 dB | 3.84 dB | 4.80 dB, ss_hot | extracted core | met |
+| nf_typical (stretch) | at most 4 dB | 3.84 dB | | extracted core | met |
 | mu, 16 codes, 10 MHz to 20 GHz | above 1 | 1.39 | 1.24, ss_hot | extracted core | met |
 | mu_prime, 16 codes, 10 MHz to 20 GHz | above 1 | 1.33 | 1.27, ss_hot | extracted core | met |
 | cm_poles, 16 codes | 0 | 0 | 0 | extracted core | met |
-| dac_ratio (20 samples a corner) | at most 4% | 1.30% (worst tt sample) | 1.57%, ss_cold | extracted core | met |
-| function_tt | at least 10 dB | 15.85 dB | | extracted core | met |
-| function | at least 10 dB | 15.85 dB | 12.48 dB, ss_hot | extracted core | met |
-| power | at most 24 mW | 22.72 mW | | extracted core | met |
-| iip3 | at least -12 dBm | -8.99 dBm | -10.14 dBm, ss_cold | model | met |
+| dac_ratio (20 samples a corner) | at most 4% | 1.01% (worst tt sample) | 1.21%, ss_cold | extracted core | met |
+| function_tt | at least 10 dB | 15.78 dB | | extracted core | met |
+| function | at least 10 dB | 15.78 dB | 12.36 dB, ss_hot | extracted core | met |
+| power | at most 24 mW | 22.65 mW | | extracted core | met |
+| off_current | at most 1 uA | 0.005 uA | 0.009 uA, ss_hot | extracted core | met |
+| wake_time | at most 1000 ns | 187 ns | 267 ns, ss_hot | extracted core | met |
+| iip3 | at least -12 dBm | -9.02 dBm | -10.16 dBm, ss_cold | model | met |
 | model_agreement | at most 1 dB | 0.13 dB | 0.15 dB, ss_hot | model | met |
 
 The source column says where a figure comes from: "extracted core" is the transistors with the core extracted, "extracted" the drawn core alone, and "model" the Verilog-A model fitted at that corner to the extracted core at the trim pick. doc/datasheet.rst gives every figure with its least, typical and greatest value.
@@ -84,31 +89,31 @@ The drawn core's own row, from one whole run of `signoff run signoff/initra_core
 
 ### Trim picks
 
-The sparam, noise, function and linearity benches each run the procedure on their own 16 Touchstone files, and all four picked the same code at each corner of that run.
+The sparam, noise, function, standby, wake and model benches each run the procedure on their own 16 Touchstone files, and all six picked the same code at each corner of that run.
 
 | Corner | Pick | Picks of the 5 mismatch samples (sparam) | M1 current at the pick |
 |---|---|---|---|
 | tt | 8 | 7 to 9 | 1.12 mA |
-| ss_hot | 13 | 13 | 1.43 mA |
-| ss_cold | 6 | 5 to 7 | 0.90 mA |
-| ff_cold | 2 | 2 to 3 | 0.82 mA |
+| ss_hot | 13 | 12 to 14 | 1.40 mA |
+| ss_cold | 6 | 4 to 7 | 0.87 mA |
+| ff_cold | 2 | 1 to 3 | 0.82 mA |
 
-No corner or sample picks code 0 or 15. ff_cold sits two codes from the end of the range, and ss_hot two from the other end.
+No corner or sample picks code 0 or 15. ff_cold sits two codes from the end of the range and ss_hot two from the other end, and their samples reach codes 1 and 14.
 
 ### Linearity
 
-The specification's IIP3 row is read from the model, so the transistors' linearity bench runs outside the sign-off. These figures are from `make linearity` (run in release two on the same circuit and layout), on the extracted core at each pick, with two tones of -45 dBm at 3.98 and 4.02 GHz. The stage shares are referred to the input, from the rise of IM3 across each stage.
+The specification's IIP3 row is read from the model, so the transistors' linearity bench runs outside the sign-off. These figures are from the last run of `make linearity`, on the release-four circuit with the core extracted, at each pick, with two tones of -45 dBm at 3.98 and 4.02 GHz. The stage shares are referred to the input, from the rise of IM3 across each stage.
 
 | Corner | Pick | IIP3 | CG share | CS share | Follower share | Gain |
 |---|---|---|---|---|---|---|
-| tt | 8 | -8.93 dBm | 0.17 dBm | -6.53 dBm | -3.73 dBm | 15.86 dB |
-| ss_hot | 13 | -7.89 dBm | -1.24 dBm | -4.61 dBm | -2.87 dBm | 12.48 dB |
-| ss_cold | 6 | -10.16 dBm | -1.23 dBm | -6.64 dBm | -6.47 dBm | 15.85 dB |
-| ff_cold | 2 | -9.41 dBm | 2.81 dBm | -7.74 dBm | -3.57 dBm | 17.56 dB |
+| tt | 8 | -8.96 dBm | 0.18 dBm | -6.56 dBm | -3.76 dBm | 15.84 dB |
+| ss_hot | 13 | -7.91 dBm | -1.11 dBm | -4.65 dBm | -2.94 dBm | 12.48 dB |
+| ss_cold | 6 | -10.17 dBm | -1.18 dBm | -6.69 dBm | -6.46 dBm | 15.83 dB |
+| ff_cold | 2 | -9.45 dBm | 2.88 dBm | -7.77 dBm | -3.63 dBm | 17.54 dB |
 
 ### Behavioural model
 
-model/initra_lna.va is a differential Verilog-A model of the amplifier: an input conductance, capacitance and shunt inductance, a saturating transconductance with the cubic term of V_IP3, two tanks (f_L, Q_L and f_H, Q_H), an output resistance and capacitance, and input-referred white noise. `make build` compiles it with OpenVAF, and signoff/initra.toml loads it through [spice] osdi. The model bench fits it at each corner to the extracted core at the trim pick, then runs it for the iip3 and model_agreement rows. In the sign-off run its S21 at 4 GHz is within 0.10 to 0.15 dB of the transistors' and within 0.53 to 0.64 dB across the band, and its IIP3 at 4 GHz is within 0.02 dB of the transistors' two-tone figure at every corner. The datasheet gives its parameters, its fitted cards and the limits of its use, and `make model-sweeps` records its IIP3 and compression across the band in doc/model_sweeps.rst.
+model/initra_lna.va is a differential Verilog-A model of the amplifier: an input conductance, capacitance and shunt inductance, a saturating transconductance with the cubic term of V_IP3, two tanks (f_L, Q_L and f_H, Q_H), an output resistance and capacitance, and input-referred white noise. `make build` compiles it with OpenVAF, and signoff/initra.toml loads it through [spice] osdi. The model bench fits it at each corner to the extracted core at the trim pick, then runs it for the iip3 and model_agreement rows. In the sign-off run its S21 at 4 GHz is within 0.10 to 0.15 dB of the transistors' and within 0.53 to 0.64 dB across the band, and its IIP3 at 4 GHz is within 0.02 dB of the transistors' two-tone figure at every corner. The datasheet gives its parameters, its fitted cards and the limits of its use, and `make model-sweeps` records its IIP3 and compression across the band in doc/model_sweeps.rst. The model covers the on state only: it has no en pin, no standby and no wake, so simulate a duty-cycled receiver's wake with the transistors.
 
 ### Across the band at tt
 
@@ -116,17 +121,17 @@ At tt and code 8 the sparam and noise benches of that run give:
 
 | Frequency (GHz) | 3.1 | 3.5 | 3.95 | 4.4 | 4.8 |
 |---|---|---|---|---|---|
-| S21 (dB) | 14.70 | 16.42 | 15.96 | 15.13 | 14.57 |
-| NF (dB) | 3.83 | 3.54 | 3.50 | 3.62 | 3.81 |
+| S21 (dB) | 14.69 | 16.40 | 15.94 | 15.11 | 14.55 |
+| NF (dB) | 3.84 | 3.55 | 3.51 | 3.63 | 3.81 |
 
 | Figure | Value at tt | Bench |
 |---|---|---|
 | Realised boost \|vgs1/vin\| at 4 GHz | 1.80 | sparam |
 | f_L (peak of the first stage) | 3.35 GHz | sparam |
 | f_H (peak of the second stage) | 6.55 GHz | sparam |
-| Transient gain at 4 GHz against S21 at 4 GHz | 15.85 dB against 15.87 dB | function, sparam |
-| Supply current | 12.60 mA | function |
-| M1 current, and against its replica | 1.12 mA, 0.958 | function |
+| Transient gain at 4 GHz against S21 at 4 GHz | 15.78 dB against 15.85 dB | function, sparam |
+| Supply current | 12.56 mA | function |
+| M1 current, and against its replica | 1.12 mA, 0.959 | function |
 
 ![S21 and S11 at every corner](doc/plots/s_parameters.png)
 
@@ -134,9 +139,42 @@ At tt and code 8 the sparam and noise benches of that run give:
 
 The plots are made by scripts/plot_curves.py from every corner of the last sign-off run (`make plots`, which needs matplotlib). doc/datasheet.rst holds these and the model's curves.
 
+### Power-down
+
+Hold en low between listening windows and raise it at least 270 ns before a window opens. In standby every current source is off (the DAC's banks, base and fixed sinks, the PMOS flips under their hvt header, the replica, the bleed and follower sinks and the M2 gate divider), and every current-setting node is held at a rail. Keep the reference on: the iref pin goes on sinking its 50 uA, which holds the DAC's cascode bias, and the current from vdd below leaves it out. The standby and wake benches of the sign-off run give, with the core extracted, at each corner's trim pick:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Current from vdd in standby, 5 to 10 us after en falls (uA, at most 1) | 0.0046 | 0.0093 | 0.0023 | 0.0025 |
+| Wake time (ns, at most 1000) | 187 | 267 | 259 | 165 |
+| Gain at 4.0 GHz before standby and 1 us after the wake (dB) | 14.97, 14.97 | 11.77, 11.77 | 15.12, 15.13 | 16.50, 16.49 |
+| Output DC level, en high and in standby (V) | 0.555, 1.377 | 0.366, 1.248 | 0.382, 1.069 | 0.778, 1.495 |
+| iref pin, en high and in standby (V) | 0.927, 0.927 | 0.952, 0.952 | 0.994, 0.994 | 0.909, 0.909 |
+| Supply current with en high, and its peak at the wake (mA) | 12.54, 12.55 | 12.01, 12.04 | 11.03, 11.05 | 12.52, 12.52 |
+
+The wake time runs from en crossing half of vdd (a 100 ps edge through 1 kohm, after 250 ns of standby) to the last time that the output's amplitude at 4.0 GHz, a -40 dBm tone read in windows of four cycles, lies more than 1 dB from its value before standby. The wake bench steps at 8 points a cycle, so its gain reads 0.6 to 1.0 dB below the function bench's; the wake time compares the gain with its own value before standby, so that offset cancels. The supply current overshoots its settled value by at most 0.15% at the wake, M1's current by at most 0.91% and vg1 by at most 1.26%, and the iref pin does not move. In standby the follower sinks are off and the outputs rise by 0.7 to 0.9 V, so couple a mixer that cannot take that step through capacitors. The iref pin stays at 0.91 to 0.99 V in both states, never above vdd, so the reference source needs a compliance of 1.0 V at the pin. At the crossing ff_hot_low (ff, 85 C, 1.62 V) standby draws 0.25 uA (doc/crossings.rst). How fast the part enters standby is not measured: the benches read the current from 5 us after en falls.
+
+![Output envelope through a wake](doc/plots/wake_envelope.png)
+
+### Out of band and group delay
+
+The second stage peaks at 6.4 to 6.65 GHz, so the passband reaches into the 5 GHz WLAN band. The sparam bench of the sign-off run reads these figures from one sweep of 1 to 12 GHz at each corner's trim pick, and no row reads them:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| S21 at 2.4 GHz (dB) | 6.64 | 3.99 | 7.18 | 8.13 |
+| S21 from 5.15 to 5.85 GHz, least and greatest (dB) | 13.32, 14.16 | 11.61, 11.87 | 14.97, 15.20 | 13.35, 14.73 |
+| S21 least from 3.1 to 4.8 GHz (dB) | 14.55 | 11.76 | 14.98 | 15.48 |
+| 3 dB band edges (GHz) | 2.962, 5.774 | 2.892, 6.584 | 2.904, 6.651 | 3.007, 4.914 |
+| Group delay from 3.1 to 4.8 GHz, least and greatest (ps) | 115.6, 280.3 | 119.4, 278.9 | 116.7, 274.5 | 111.8, 282.8 |
+
+At ss_hot the WLAN band sees as much gain as the least in band, so a receiver that must reject 5 GHz WLAN needs its own filter.
+
+![S21 from 1 to 12 GHz](doc/plots/s21_wideband.png)
+
 ### Headroom and the bias loop
 
-`make headroom` powers the amplifier up at codes 0 and 15 at every corner. The least margin above Vdsat is M1's at ss_hot and code 15, 0.199 V, and M2 keeps at least 0.83 V everywhere. A 10% step of iref after settling moves the M1 gate reference vg1 by 10 to 14 mV, with at most 3.0% overshoot (ss_cold) and 147 ns of settling to 2% (ss_hot).
+`make headroom` powers the amplifier up at codes 0 and 15 at every corner, with the core extracted. In its last run the least margin above Vdsat is M1's at ss_hot and code 15, 0.202 V, and M2 keeps at least 0.83 V everywhere. The switch at the foot of the M2 gate divider drops 3.8 to 5.3 mV and the flips' header 2.4 to 6.6 mV. A 10% step of iref after settling moves the M1 gate reference vg1 by 9.7 to 14.3 mV, with at most 0.10% overshoot (ss_cold) and 132 ns of settling to 2% (ss_hot).
 
 The runs at the crossings of the ranges are in doc/crossings.rst.
 
@@ -146,7 +184,7 @@ The project's sign-off is `signoff`, a tool that the project needs and that is i
 
 Both configurations end with SIGNOFF PASS under `signoff run --release`, and signoff/pending is empty. Every row of the specification is met at every corner.
 
-Three planted faults are in place. tests/faults/core_cascode_gate_open.patch leaves one reference cascode's gate unconnected in the layout script, and tests/faults/dac_bank_short.patch draws the 4-unit DAC bank of the schematic with three units. LVS of the drawn core must catch both. tests/faults/follower_sink_quarter.patch draws each follower sink with 15 of its 60 fingers, and the model's IIP3 must fall below its limit. In the sign-off run's fault check it fell to -16.5 to -19.9 dBm over the corners (-18.5 dBm at tt).
+Five planted faults are in place, and the sign-off run caught each at every corner. tests/faults/core_cascode_gate_open.patch leaves one reference cascode's gate unconnected in the layout script, and tests/faults/dac_bank_short.patch draws the 4-unit DAC bank of the schematic with three units. LVS of the drawn core must catch both, and did. tests/faults/follower_sink_quarter.patch draws each follower sink with 15 of its 60 fingers, and the model's IIP3 must fall below its limit: it fell to -16.55 to -19.9 dBm over the corners (-18.5 dBm at tt). tests/faults/divider_switch_tied_on.patch ties the gate of the M2 gate divider's switch to vdd, and tests/faults/vb3_clamp_missing.patch leaves out the follower bias clamp while its feed is still switched off. Both must break off_current: standby drew 14.0 to 22.7 uA (17.7 uA at tt) with the divider on, and 3.8 to 6.2 uA (4.9 uA at tt) without the clamp.
 
 ## Setting up and running
 
@@ -154,18 +192,18 @@ The design machine needs the SKY130 kit under $PDK_ROOT, ngspice, Magic, OpenVAF
 
 | Command | What it does |
 |---|---|
-| `make typical` | The main job: every bench at the typical corner, with its figures printed |
-| `make test` | The tests: the netlist check, the layout, the project's own tests (`tclsh tests/all.tcl`), then `signoff run` on every configuration in signoff/ |
+| `make typical` | The main job: every bench at the typical corner, in one `signoff sim` run over the machine's cores, with its figures printed |
+| `make test` | The tests: the netlist check and the layout, then the project's own tests (`tclsh tests/all.tcl`) beside `signoff run` on every configuration in signoff/, with the tests' log printed at the end |
 
 Other targets run what is too long for the sign-off, and you run them by hand:
 
 | Target | What it does |
 |---|---|
-| `make linearity` | The two-tone bench at every corner (about 40 s of one core a corner) |
-| `make model-sweeps` | IIP3 and 1 dB compression across the band, and the two-tone spectrum, from the model fitted at every corner (doc/model_sweeps.rst, about 8 minutes) |
+| `make linearity` | The two-tone bench at every corner, one corner after another (its last run took 7 to 10 minutes a corner with other runs beside it) |
+| `make model-sweeps` | IIP3 and 1 dB compression across the band, and the two-tone spectrum, from the model fitted at every corner (doc/model_sweeps.rst; its last run took 23 minutes with other runs beside it) |
 | `make datasheet-table` | Writes doc/datasheet_figures.rst from the last sign-off run |
 | `make headroom` | Power-up at codes 0 and 15 and a 10% step of iref at every corner |
-| `make crossings` | Each block's benches at the crossings of the ranges (doc/crossings.rst) |
+| `make crossings` | Each block's benches, the power-down's too, at the crossings of the ranges (doc/crossings.rst) |
 | `make pairs` | Types out the pair netlists from scripts/write_pairs.tcl |
 | `make layout-plot` | Redraws doc/plots/initra_core_layout.png |
 | `make plots` | Redraws the datasheet's curves from the last sign-off run (needs matplotlib and scikit-rf) |
@@ -174,17 +212,19 @@ Other targets run what is too long for the sign-off, and you run them by hand:
 
 ## Benches
 
-Every bench drives the inputs from a 100-ohm differential source with 100 fF of pad a side, feeds iref from a 50 uA source with 1 Mohm and 1 pF beside it, drives the code pins through 1 kohm, and loads the outputs with 150 fF a side. In the S-parameter runs the 100-ohm differential port is the only termination. Elsewhere a 100-ohm resistor loads the outputs.
+Every bench drives the inputs from a 100-ohm differential source with 100 fF of pad a side, feeds iref from a 50 uA source with 1 Mohm and 1 pF beside it, drives en and the code pins through 1 kohm, and loads the outputs with 150 fF a side. en follows the supply unless the bench switches it. In the S-parameter runs the 100-ohm differential port is the only termination. Elsewhere a 100-ohm resistor loads the outputs.
 
 | Bench | File | Figures |
 |---|---|---|
-| sparam | benches/sparam.tcl | Trim pick, S21 minimum and ripple, worst S11, S21 at 4 GHz and at five frequencies, realised boost, f_L, f_H, headroom |
+| sparam | benches/sparam.tcl | Trim pick, S21 minimum and ripple, worst S11, S21 at 4 GHz and at five frequencies, realised boost, f_L, f_H, headroom, and from a 1 to 12 GHz sweep S21 at 2.4 GHz and from 5.15 to 5.85 GHz, the 3 dB band edges and the group delay's range in band |
 | noise | benches/noise.tcl | Trim pick, NF maximum and minimum, NF at five frequencies, headroom, and the noise-factor terms by group at 4.8 GHz in the log |
 | stability | benches/stability.tcl | mu and mu' over 16 codes with scikit-rf, common-mode poles and step decay over 16 codes |
 | dac | benches/dac.sp, benches/dac_post.tcl | Worst-code ratio error of itrim and of ifix, lowest itrim pin voltage |
 | function | benches/function.tcl | Trim pick, transient gain at 4 GHz from power-up, power, supply current, M1 against its replica, headroom |
 | linearity | benches/linearity.tcl | Trim pick, IIP3 from two tones, IM3 and the fundamental at d1, d2 and the output, each stage's share |
-| headroom | benches/headroom.tcl | Vds - Vdsat of M1 and M2 after power-up at codes 0 and 15, M1's current, and vg1 after a 10% step of iref |
+| headroom | benches/headroom.tcl | Vds - Vdsat of M1 and M2 after power-up at codes 0 and 15, M1's current, the drops across the divider's switch and the flips' header, and vg1 after a 10% step of iref |
+| standby | benches/standby.tcl | Trim pick, current from vdd from 5 to 10 us after en falls, supply current before the edge, the iref pin and the output DC level on and in standby, each current-setting node at the end |
+| wake | benches/wake.tcl | Trim pick, gain at 4.0 GHz before standby and at the end, wake time, each current-setting node before the wake, peaks and overshoot of the iref pin, vg1, M1's current and the supply current at the wake |
 | core_dac | benches/core_dac.sp, benches/dac_post.tcl | The extracted core's DAC alone: worst-code ratio error with mismatch |
 | model | benches/model.tcl | Trim pick, the transistors' S-parameters, stage responses, noise and two-tone IIP3 at two powers, the fitted model card, then the model's IIP3 at 4.00 and 4.01 GHz, its S21 at 4 GHz against the transistors', and S11 and NF of both at 3.1, 4.0 and 4.8 GHz |
 
@@ -194,7 +234,7 @@ The common-mode poles come from a matrix-pencil fit of the common-mode step resp
 
 ## Drawn core
 
-layout/initra_core.tcl places the kit's device generators and wires them in one Magic run (`make layout`, into build/layout/). M1a and M1b are interdigitated common-centroid, each M2 sits in its own deep n-well mirrored about the centre line, the capacitors are mirrored, and the DAC units form one common-centroid row around the reference units with dummies at both ends. The core is 330.8 by 132.7 um. Each pair is strapped with its drains to one side and its sources to the other, and every RF net runs point to point to the capacitors beside its devices, so the RF nets carry 17 to 29 fF of wiring.
+layout/initra_core.tcl places the kit's device generators and wires them in one Magic run (`make layout`, into build/layout/). M1a and M1b are interdigitated common-centroid, each M2 sits in its own deep n-well mirrored about the centre line, the capacitors are mirrored, and the DAC units form one common-centroid row around the reference units with dummies at both ends. The reference's 4.4 kohm cascode resistor and the en pass gate of the cascode bias sit in the DAC's periphery. The core is 330.8 by 124.9 um. Each pair is strapped with its drains to one side and its sources to the other, and every RF net runs point to point to the capacitors beside its devices, so the RF nets carry 17 to 29 fF of wiring.
 
 ![Drawn core](doc/plots/initra_core_layout.png)
 
@@ -211,6 +251,9 @@ These follow from simulation, and each is in doc/design_notes.rst with its cause
 - The model adds an input shunt inductance (the input is a parallel resonance of Ls with the gate and pad capacitance) and an output capacitance to the plan's conductance, capacitance and resistance. Its output inverts, as the amplifier's does.
 - The model's transconductance is (v_ip3/2) tanh(2 v / v_ip3), which has the plan's cubic term and saturates, because the bare cubic folds back above v_ip3/2.
 - The model bench reads the cubic term from two tones at 4.00 and 4.08 GHz at two powers 10 dB apart and requires IM3 to rise 3 dB a dB. Each tank is fitted to its own stage and a_0 to the mean of S21 in dB across the band.
+- The PMOS flips of the bias network sit under an hvt header that en opens, and their gates are pulled to vdd in standby. The plan's switches alone left the whole supply across the lvt copies, whose leakage reached 0.85 uA at ff and 85 C. The header is the one switch at a top end. It feeds the diodes and their copies alike, so its drop of at most 6.6 mV enters no ratio.
+- The wake bench starts from the operating point with en high, the settled on state, rather than from a power-up, because at the tone's step a power-up would take a quarter of the bench's time. The function bench still starts from power-up.
+- The function bench steps at 12.5 ps with KLU and reads its tone 300 ns after the ramp, which cuts its steps from 155k to 42k. Its gain reads 0.12 dB below a 4 ps step at tt and within 0.1 dB of S21 at 4 GHz.
 
 ## Documents
 

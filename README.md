@@ -192,7 +192,7 @@ The design machine needs the SKY130 kit under $PDK_ROOT, ngspice, Magic, OpenVAF
 
 | Command | What it does |
 |---|---|
-| `make typical` | The main job: every bench at the typical corner, in one `signoff sim` run over the machine's cores, with its figures printed |
+| `make typical` | The main job: the benches sparam, noise, stability, dac, function, headroom, standby and wake at the typical corner, in one `signoff sim` run over the machine's cores, with their figures and the rows they judge printed (4 minutes on the 8 cores of the design machine). The linearity and model benches take longer and run in `make linearity` and the sign-off |
 | `make test` | The tests: the netlist check and the layout, then the project's own tests (`tclsh tests/all.tcl`) beside `signoff run` on every configuration in signoff/, with the tests' log printed at the end |
 
 Other targets run what is too long for the sign-off, and you run them by hand:
@@ -208,7 +208,7 @@ Other targets run what is too long for the sign-off, and you run them by hand:
 | `make layout-plot` | Redraws doc/plots/initra_core_layout.png |
 | `make plots` | Redraws the datasheet's curves from the last sign-off run (needs matplotlib and scikit-rf) |
 
-`.ci/run` installs scikit-rf from PyPI (and ngspice, Magic and Tcl from Debian where they are missing), prints signoff/pending, then runs `make test`.
+`.ci/run` installs scikit-rf from PyPI (and ngspice, Magic and Tcl from Debian where they are missing), prints signoff/pending, then runs `make test`. On a clean clone with an empty HOME it passed in 27 minutes on the 8 cores of the design machine, 145 minutes of CPU, so a machine with fewer cores takes longer in proportion.
 
 ## Benches
 

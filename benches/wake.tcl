@@ -11,8 +11,8 @@ set code [fixture::trim_pick]
 # a power-up at this step would take a quarter of the bench's time. Eight points a
 # cycle read the envelope well, and the gain after the wake is judged against the gain
 # before standby in the same run, so the step's own error cancels. KLU takes 14% off
-# the matrix time here. 250 ns of standby put every clamped node within a few
-# millivolts of its rail, and the M1 gates within 2 mV of theirs.
+# the matrix time here. 250 ns of standby put every clamped node within a millivolt
+# of its rail at the sign-off corners, and the M1 gates within 11 mV of vss.
 set tone_start 0.0
 set before_start 20e-9
 set sleep 50e-9

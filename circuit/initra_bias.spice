@@ -3,6 +3,8 @@
 .subckt initra_bias itrim ifix gp gn g2p g2n vb3 s2p s2n en en_buf en_n vdd vss
 
 * en buffer, one inverter for each polarity
+* Near minimum size, as they carry only the switches' gate charge: the first drives
+* the header's gate, the second, twice as wide, the en_buf gates here and in the DAC.
 XIN1n en_n en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2
 XIN1p en_n en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN2n en_buf en_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -19,7 +21,8 @@ XSH vdd_bias en_n vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=360 nf=36 ad=52.2
 * Standby pull-ups on the flips' gates
 * With the DAC off both diodes would drift up by leakage and leave their copies
 * half on. Held at vdd, the copies start off at the wake and come on as the DAC
-* pulls their gates down.
+* pulls their gates down. 1 um: they carry only leakage, and hold both gates at vdd
+* after the 250 ns of standby that the wake bench holds.
 XSP1 itrim en_buf vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP3 ifix en_buf vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -89,6 +92,8 @@ XMB3 vb3 vb3 vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.5
 * Standby clamps on the core and sink references
 * Unclamped, vb3 would decay through XMB3 in subthreshold and its 200 copies would
 * leave a 1/t tail of microamps for tens of microseconds.
+* 1 um: they carry only leakage, and hold vg1 and vb3 within 0.5 mV of vss after the
+* 250 ns of standby that the wake bench holds.
 XSN1 vg1 en_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN3 vb3 en_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -135,7 +135,7 @@ Xref_res iref ref_gate vss sky130_fd_pr__res_high_po w=0.35 l=4.2
 * Hand the cascode bias to every bank while en is high, clamp it to vss otherwise
 Xpass_en_n cas_on en iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges about 6 pF of cascode gates in a few ns, no DC
 Xpass_en_p cas_on en_n iref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, for the pin near 1 V at ss_cold
-Xoff_en cas_on en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2
+Xoff_en cas_on en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 $ minimum width: carries only leakage, holds cas_on at vss in standby
 
 * Steer the cascode bias or vss onto bank 0
 Xinv0_n trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 $ static logic, minimum size

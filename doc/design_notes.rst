@@ -454,4 +454,5 @@ above vdd at tt and 0.02 to 0.10 V above it over the corners (wake bench, sign-o
 run), and at vdd 10 us after the edge (standby bench). No
 device sees more than the supply across its oxide, because M2's drain and source
 sit near vdd then. The wake bench waits 250 ns in standby, which brings every
-clamped node within a few millivolts of its rail and the M1 gates within 2 mV.
+clamped node within a millivolt of its rail and the M1 gates within 11 mV of vss
+(ss_cold) at the sign-off corners.

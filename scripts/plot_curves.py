@@ -67,8 +67,8 @@ def read_limits(path):
     return corners, limits
 
 
-# Read a Touchstone file over the band
-def read_touchstone(path):
+# Read a Touchstone file over SPAN, the band unless told otherwise
+def read_touchstone(path, span=BAND):
     try:
         network = skrf.Network(str(path))
     except Exception as error:
@@ -78,29 +78,14 @@ def read_touchstone(path):
     if not np.allclose(network.z0, PORT_OHMS):
         raise InputError(f"{shown(path)}: reference is not {PORT_OHMS:g} ohm")
     frequency = network.f
-    if frequency[0] > BAND[0] * (1 + 1e-9) or frequency[-1] < BAND[1] * (1 - 1e-9):
-        raise InputError(f"{shown(path)}: covers {frequency[0]:g} to {frequency[-1]:g} Hz, not the band")
+    if frequency[0] > span[0] * (1 + 1e-9) or frequency[-1] < span[1] * (1 - 1e-9):
+        raise InputError(f"{shown(path)}: covers {frequency[0]:g} to {frequency[-1]:g} Hz, not {span[0]:g} to {span[1]:g}")
     if not np.all(np.isfinite(network.s)):
         raise InputError(f"{shown(path)}: holds a value that is not finite")
-    inside = (frequency >= BAND[0] * (1 - 1e-9)) & (frequency <= BAND[1] * (1 + 1e-9))
+    inside = (frequency >= span[0] * (1 - 1e-9)) & (frequency <= span[1] * (1 + 1e-9))
     s21 = 20 * np.log10(np.abs(network.s[inside, 1, 0]))
     s11 = 20 * np.log10(np.abs(network.s[inside, 0, 0]))
     return frequency[inside], s21, s11
-
-
-# Read S21 of a Touchstone file over its whole sweep
-def read_wideband(path):
-    try:
-        network = skrf.Network(str(path))
-    except Exception as error:
-        raise InputError(f"{shown(path)}: not a readable Touchstone file ({error})") from error
-    if network.nports != 2 or not np.allclose(network.z0, PORT_OHMS):
-        raise InputError(f"{shown(path)}: not a 2-port at {PORT_OHMS:g} ohm")
-    if not np.all(np.isfinite(network.s)):
-        raise InputError(f"{shown(path)}: holds a value that is not finite")
-    if network.f[0] > WIDE[0] * (1 + 1e-9) or network.f[-1] < WIDE[1] * (1 - 1e-9):
-        raise InputError(f"{shown(path)}: covers {network.f[0]:g} to {network.f[-1]:g} Hz, not {WIDE[0]:g} to {WIDE[1]:g}")
-    return network.f, 20 * np.log10(np.abs(network.s[:, 1, 0]))
 
 
 # Read an ngspice wrdata file with a header row
@@ -194,7 +179,7 @@ def draw_s_parameters(runs, corners, limits, out):
 def draw_wideband(runs, corners, limits, out):
     figure, axis = figure_axes()
     for index, corner in enumerate(corners):
-        frequency, s21 = read_wideband(runs / "sparam" / corner / "wide.s2p")
+        frequency, s21, _ = read_touchstone(runs / "sparam" / corner / "wide.s2p", WIDE)
         axis.plot(frequency / 1e9, s21, color=f"C{index}", label=corner)
         print(f"  {corner}: S21 peaks at {s21.max():.2f} dB, {frequency[np.argmax(s21)] / 1e9:.2f} GHz")
     for edge in BAND:

@@ -54,27 +54,30 @@ crossings:
 
 # IIP3 and P1dB across the band and the two-tone spectrum of the model fitted at every
 # corner; no row reads them, so signoff run leaves them out. Recorded in doc/model_sweeps.rst
-model-sweeps: build/model/initra_lna.osdi build/layout/initra_core.gds
+model-sweeps: build/model/initra_lna.osdi layout
 	tclsh scripts/model_sweeps.tcl
 
 # Type out the pair netlists from their size table
 pairs:
 	tclsh scripts/write_pairs.tcl
 
-# Drawn core from the kit's device generators; Magic's log goes beside the GDS
-layout: build/layout/initra_core.gds
+# Drawn blocks from the kit's device generators; each Magic log goes beside its GDS
+BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/initra_*.tcl))
+layout: $(BLOCKS:%=build/layout/%.gds)
 
-build/layout/initra_core.gds: layout/initra_core.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/initra_core.tcl < /dev/null > build/layout/initra_core.log 2>&1 \
-		|| { tail -n 20 build/layout/initra_core.log; exit 1; }
+		layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 \
+		|| { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@
 
-# Picture of the drawn core for the documents
+# Pictures of the drawn blocks for the documents
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/initra_core.gds doc/plots/initra_core_layout.png
+	@for block in $(BLOCKS); do \
+		$(PYTHON_EXE) layout/plot_layout.py build/layout/$$block.gds doc/plots/$${block}_layout.png || exit 1; \
+	done
 
 # The project's own tests
 check:

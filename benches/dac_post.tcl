@@ -1,6 +1,7 @@
 # Initra trim DAC figures
 
-source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts measure columns.tcl]
+source [file join [file dirname [info script]] .. scripts measure currents.tcl]
 
 # Read the 16-code sweep that the deck wrote
 if {![info exists ::env(SIGNOFF_DIR)]} {

@@ -109,17 +109,39 @@ proc fixture::noise_ports {{temp ""}} {
 }
 
 # Headroom probes
-# Vds comes from nets of initra_lna and Vdsat from the replicas in initra_bias, which
-# stays schematic, because an extracted core is flattened and its devices renumbered.
-# The M1 replica runs at M1's current density. The M2 replica runs below M2's density,
-# which the bleed sink raises, and M2's Vds includes its 20 ohm degeneration, so the M2
-# figure reads a little high.
+# Vds comes from nets of initra_lna and Vdsat from the copies of the replica fingers
+# below. The M1 replica runs at M1's current density. The M2 replica runs below M2's
+# density, which the bleed sink raises, and M2's Vds includes its 20 ohm degeneration,
+# so the M2 figure reads a little high.
 proc fixture::headroom_terms {} {
-    set m1 "@m.xdut.xbias.xmr1_0.msky130_fd_pr__nfet_01v8"
-    set m2 "@m.xdut.xbias.xmr2_0.msky130_fd_pr__nfet_01v8_lvt"
+    set m1 "@m.xm1_copy.msky130_fd_pr__nfet_01v8"
+    set m2 "@m.xm2_copy.msky130_fd_pr__nfet_01v8_lvt"
     return [list \
         m1 "v(xdut.d1p) - v(rf_inp)" "${m1}\[vdsat\]" \
         m2 "v(xdut.d2p) - v(xdut.s2p)" "${m2}\[vdsat\]"]
+}
+
+# Copies of one M1 replica finger and one M2 replica finger, outside the amplifier
+# A device inside an extracted bias network is renumbered and cannot be probed, so each
+# copy repeats one finger of XMR1 or XMR2 (same model, size and junctions) and its
+# terminals follow the labelled replica nets through controlled sources, which load
+# nothing. A copy has its own mismatch draw, so in a mismatch sample it reads a finger
+# like the replica's at the replica's voltages, not one of the replica's own fingers.
+proc fixture::replica_copies {} {
+    return [join [list \
+        "Em1_copy_drain m1_copy_drain 0 xdut.xbias.rd1 0 1" \
+        "Em1_copy_gate m1_copy_gate 0 xdut.xbias.vg1 0 1" \
+        "Em1_copy_source m1_copy_source 0 xdut.xbias.rs1 0 1" \
+        "Xm1_copy m1_copy_drain m1_copy_gate m1_copy_source 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        "Em2_copy_drain m2_copy_drain 0 xdut.xbias.vg1 0 1" \
+        "Em2_copy_gate m2_copy_gate 0 xdut.xbias.vg2 0 1" \
+        "Em2_copy_source m2_copy_source 0 xdut.xbias.rm2 0 1" \
+        "Xm2_copy m2_copy_drain m2_copy_gate m2_copy_source m2_copy_source sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78"] \n]
+}
+
+# Drain current of the M1 replica finger's copy
+proc fixture::replica_current {} {
+    return "@m.xm1_copy.msky130_fd_pr__nfet_01v8\[id\]"
 }
 
 # A net of the trim DAC inside the core, by the name that the netlist gives it

@@ -1,7 +1,8 @@
 # Initra whole-circuit transient bench
 
 source [file join [file dirname [info script]] fixture.tcl]
-source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts measure columns.tcl]
+source [file join [file dirname [info script]] .. scripts measure transient.tcl]
 
 fixture::setup
 set code [fixture::trim_pick]
@@ -23,12 +24,13 @@ set emf [expr {2 * sqrt(2 * 100 * 1e-7)}]
 set waves [file join $fixture::dir waves.txt]
 set supply [file join $fixture::dir supply.txt]
 set m1 [fixture::m1_current]
-set replica "@m.xdut.xbias.xmr1_0.msky130_fd_pr__nfet_01v8\[id\]"
+set replica [fixture::replica_current]
 
 # The reference current ramps with the supply, as its source would, because a
 # current forced into the iref pin before the DAC's cascodes are biased charges it far above vdd
 set log [fixture::simulate function [join [list \
     [fixture::dut $code "pwl(0 0 $ramp {vdd})" "pwl(0 0 $ramp 50u)"] \
+    [fixture::replica_copies] \
     "Vsource source_p source_n dc 0 sin(0 $emf $frequency $tone_start)" \
     "Rsource_p source_p rf_inp 50" \
     "Rsource_n source_n rf_inn 50" \
@@ -64,7 +66,7 @@ fixture::figure power_mw $power
 fixture::figure idd_ma [measure::mean_power [dict get $rails scale] [dict get $rails idd] 1.0 0.0 0.0 $window_start $stop]
 fixture::figure code $code %d
 
-# M1 against its replica: 50 fingers against one of the replica's ten
+# M1 against its replica: 50 fingers against the copy of one replica finger
 set m1_current [fixture::printed $log m1_id]
 fixture::figure m1_ma [expr {1e3 * $m1_current}]
 fixture::figure m1_replica_ratio [expr {$m1_current / (50 * [fixture::printed $log replica_id])}]

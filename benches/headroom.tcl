@@ -1,7 +1,8 @@
 # Initra headroom bench
 
 source [file join [file dirname [info script]] fixture.tcl]
-source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts measure columns.tcl]
+source [file join [file dirname [info script]] .. scripts measure transient.tcl]
 
 fixture::setup
 
@@ -11,6 +12,7 @@ set m1 [fixture::m1_current]
 foreach code {0 15} {
     set log [fixture::simulate headroom$code [join [list \
         [fixture::dut $code "pwl(0 0 $ramp {vdd})" "pwl(0 0 $ramp 50u)"] \
+        [fixture::replica_copies] \
         "Rsource rf_inp rf_inn 100" \
         "Rload rf_outp rf_outn 100" \
         ".save $m1 v(vdd) v(xdut.xbias.vdd_bias) v(xdut.xbias.vg2_foot) [fixture::headroom_saves]" \

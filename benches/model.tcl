@@ -1,7 +1,11 @@
 # Initra model bench
 
 source [file join [file dirname [info script]] fixture.tcl]
-source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts measure columns.tcl]
+source [file join [file dirname [info script]] .. scripts measure touchstone.tcl]
+source [file join [file dirname [info script]] .. scripts measure intermodulation.tcl]
+source [file join [file dirname [info script]] .. scripts measure noise.tcl]
+source [file join [file dirname [info script]] .. scripts measure sweeps.tcl]
 source [file join [file dirname [info script]] .. scripts model_fit.tcl]
 
 fixture::setup

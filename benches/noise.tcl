@@ -1,7 +1,9 @@
 # Initra noise-figure bench
 
 source [file join [file dirname [info script]] fixture.tcl]
-source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts measure columns.tcl]
+source [file join [file dirname [info script]] .. scripts measure noise.tcl]
+source [file join [file dirname [info script]] .. scripts measure sweeps.tcl]
 
 fixture::setup
 set code [fixture::trim_pick]
@@ -10,6 +12,7 @@ set spectrum [file join $fixture::dir noise.txt]
 set terms [file join $fixture::dir terms.txt]
 set log [fixture::simulate noise [join [list \
     [fixture::dut $code] \
+    [fixture::replica_copies] \
     [fixture::noise_ports] \
     ".control" \
     "set wr_singlescale" \
@@ -39,7 +42,7 @@ foreach name {m1 m2} {
 }
 
 # Noise-factor terms at the top of the band, where the later stages count most
-# An extracted core is flat and its devices renumbered, so its terms are grouped by
+# An extracted block is flat and its devices renumbered, so its terms are grouped by
 # device type: the core's only low-Vt nfets are M2, its nfets are M1 and the DAC (whose
 # noise does not reach the output at RF), its generic poly resistors are Rdeg, and its
 # high-resistance poly holds Rq1, Rq2 and the DAC's bias resistor.
@@ -50,17 +53,39 @@ set groups {
     "M2 degeneration" {onoise_r.xdut.xcore.*.rsky130_fd_pr__res_generic_po}
     "Rq1 and Rq2" {onoise_r.xdut.xcore.*.rbody onoise_r.xdut.xcore.*.rhead}
     "inductor loss" {onoise_r.xdut.xl*.r1}
-    follower {onoise.m.xdut.xbuf.xm3?.msky130_fd_pr__nfet_01v8}
-    "follower sinks" {onoise.m.xdut.xbuf.xm4?.msky130_fd_pr__nfet_01v8}
-    "follower gate resistors" {onoise_r.xdut.xbuf.xrg*.r*}
-    "bleed sinks" {onoise.m.xdut.xbias.xmx?.msky130_fd_pr__nfet_01v8}
-    "gate feeds" {onoise_r.xdut.xbias.xrf*.r*}
 }
+
+# Add the buffer's and bias network's groups
+# Where one device type of a block holds two groups, they differ in finger size, so the
+# instances of each group are found by size in the netlist that the bench simulates,
+# which names them the same way whether a block is schematic or extracted. The bleed
+# sinks' fingers have the size of XMB3, their reference, which joins their group.
+set sized {
+    follower {xbuf initra_buffer sky130_fd_pr__nfet_01v8 {l 0.15}}
+    "follower sinks" {xbuf initra_buffer sky130_fd_pr__nfet_01v8 {l 1}}
+    "follower gate resistors" {xbuf initra_buffer sky130_fd_pr__res_high_po {}}
+    "bleed sinks and XMB3" {xbias initra_bias sky130_fd_pr__nfet_01v8 {w 2 l 1}}
+    "gate feeds" {xbias initra_bias sky130_fd_pr__res_high_po {l 51}}
+}
+dict for {group spec} $sized {
+    lassign $spec instance cell type size
+    set patterns {}
+    foreach name [measure::netlist_devices $::env(SIGNOFF_NETLIST) $cell $type $size] {
+        if {[string match *fet* $type]} {
+            lappend patterns onoise.m.xdut.$instance.$name.m$type
+        } else {
+            lappend patterns onoise_r.xdut.$instance.$name.*rbody onoise_r.xdut.$instance.$name.*rhead
+        }
+    }
+    dict set groups $group $patterns
+}
+
+# Print each group against the source
 set totals [measure::noise_groups $terms $groups]
 set source [dict get $totals source]
 puts "noise-factor terms at 4.8 GHz:"
 dict for {group total} $totals {
     if {$group ne "source"} {
-        puts [format "  %-24s %.4f" $group [expr {$total / $source}]]
+        puts [format "  %-30s %.4f" $group [expr {$total / $source}]]
     }
 }

@@ -1,7 +1,10 @@
 # Initra S-parameter bench
 
 source [file join [file dirname [info script]] fixture.tcl]
-source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts measure columns.tcl]
+source [file join [file dirname [info script]] .. scripts measure touchstone.tcl]
+source [file join [file dirname [info script]] .. scripts measure wideband.tcl]
+source [file join [file dirname [info script]] .. scripts measure sweeps.tcl]
 
 fixture::setup
 set code [fixture::trim_pick]
@@ -13,6 +16,7 @@ set boost [file join $fixture::dir boost.txt]
 set stages [file join $fixture::dir stages.txt]
 set log [fixture::simulate sparam [join [list \
     [fixture::dut $code] \
+    [fixture::replica_copies] \
     "Vport1 rf_inp rf_inn dc 0 ac 1 portnum 1 z0 100" \
     "Vport2 rf_outp rf_outn dc 0 ac 0 portnum 2 z0 100" \
     ".control" \

@@ -1,7 +1,8 @@
 # Initra wake bench
 
 source [file join [file dirname [info script]] fixture.tcl]
-source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts measure columns.tcl]
+source [file join [file dirname [info script]] .. scripts measure transient.tcl]
 
 fixture::setup
 set code [fixture::trim_pick]

@@ -1,6 +1,6 @@
 # Initra model fit
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] measure common.tcl]
 
 namespace eval fit {
     variable boltzmann 1.380649e-23

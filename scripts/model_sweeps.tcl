@@ -2,7 +2,9 @@
 
 set sweeps_root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 source [file join $sweeps_root benches fixture.tcl]
-source [file join $sweeps_root scripts measure.tcl]
+source [file join $sweeps_root scripts measure columns.tcl]
+source [file join $sweeps_root scripts measure transient.tcl]
+source [file join $sweeps_root scripts measure intermodulation.tcl]
 source [file join $sweeps_root scripts model_fit.tcl]
 
 namespace eval sweeps {

@@ -1,6 +1,6 @@
 # Initra trim pick
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] measure touchstone.tcl]
 
 namespace eval trim {
     variable codes 16

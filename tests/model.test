@@ -7,7 +7,11 @@ configure -verbose {pass skip error} {*}$argv
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches fixture.tcl]
-source [file join $root scripts measure.tcl]
+source [file join $root scripts measure columns.tcl]
+source [file join $root scripts measure touchstone.tcl]
+source [file join $root scripts measure transient.tcl]
+source [file join $root scripts measure intermodulation.tcl]
+source [file join $root scripts measure noise.tcl]
 source [file join $root scripts model_fit.tcl]
 
 proc Within {tolerance expected actual} {

@@ -5,7 +5,8 @@ namespace import ::tcltest::*
 configure -verbose {pass skip error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts measure touchstone.tcl]
+source [file join $here .. scripts measure wideband.tcl]
 set cases [file join $here cases]
 
 # Compare numbers, or the numbers of two dicts, within a relative tolerance

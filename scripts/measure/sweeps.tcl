@@ -1,0 +1,83 @@
+# Sweep figures
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Band extremes
+
+proc measure::extremes {freqs values fmin fmax} {
+    set caller extremes
+    SameLength $caller FREQS $freqs VALUES $values
+    set freqs [Numbers $caller FREQS $freqs]
+    set values [Numbers $caller VALUES $values]
+    Increasing $caller FREQS $freqs
+    set fmin [Number $caller FMIN $fmin]
+    set fmax [Number $caller FMAX $fmax]
+
+    set indices [BandIndices $caller $freqs $fmin $fmax]
+    set first [lindex $indices 0]
+    set low [lindex $values $first]
+    set high $low
+    set low_at [lindex $freqs $first]
+    set high_at $low_at
+    foreach index [lrange $indices 1 end] {
+        set value [lindex $values $index]
+        if {$value < $low} {
+            set low $value
+            set low_at [lindex $freqs $index]
+        }
+        if {$value > $high} {
+            set high $value
+            set high_at [lindex $freqs $index]
+        }
+    }
+    return [dict create min $low max $high fmin_at $low_at fmax_at $high_at]
+}
+
+# Value at a frequency
+
+# Value at F, linear between the neighbouring points of a rising scale
+proc measure::value_at {freqs values freq} {
+    variable edge_tolerance
+    set caller value_at
+    SameLength $caller FREQS $freqs VALUES $values
+    if {[llength $freqs] < 2} {
+        Fail $caller "fewer than 2 points"
+    }
+    set freqs [Numbers $caller FREQS $freqs]
+    set values [Numbers $caller VALUES $values]
+    Increasing $caller FREQS $freqs
+    set freq [Number $caller F $freq]
+    set first [lindex $freqs 0]
+    set last [lindex $freqs end]
+    if {$freq < $first - $edge_tolerance * abs($first) || $freq > $last + $edge_tolerance * abs($last)} {
+        Fail $caller "F $freq is outside the data, $first to $last"
+    }
+    set freq [expr {min(max($freq, $first), $last)}]
+    set upper 1
+    while {[lindex $freqs $upper] < $freq} {
+        incr upper
+    }
+    set lower [expr {$upper - 1}]
+    lassign [lrange $freqs $lower $upper] f_lower f_upper
+    lassign [lrange $values $lower $upper] v_lower v_upper
+    return [expr {$v_lower + ($v_upper - $v_lower) * ($freq - $f_lower) / ($f_upper - $f_lower)}]
+}
+
+# Boost
+
+# Realised boost |vgs1/vin| from the gate and source phasors, each {re im}
+proc measure::boost {gate source} {
+    set caller boost
+    foreach what {GATE SOURCE} pair [list $gate $source] {
+        if {[llength $pair] != 2} {
+            Fail $caller "$what is \"$pair\", not one complex value {re im}"
+        }
+    }
+    lassign [Numbers $caller GATE $gate] gate_re gate_im
+    lassign [Numbers $caller SOURCE $source] source_re source_im
+    set input [expr {hypot($source_re, $source_im)}]
+    if {$input == 0} {
+        Fail $caller "the source phasor is zero, so no boost can be read"
+    }
+    return [expr {hypot($gate_re - $source_re, $gate_im - $source_im) / $input}]
+}

@@ -228,7 +228,7 @@ Every bench drives the inputs from a 100-ohm differential source with 100 fF of 
 | core_dac | benches/core_dac.sp, benches/dac_post.tcl | The extracted core's DAC alone: worst-code ratio error with mismatch |
 | model | benches/model.tcl | Trim pick, the transistors' S-parameters, stage responses, noise and two-tone IIP3 at two powers, the fitted model card, then the model's IIP3 at 4.00 and 4.01 GHz, its S21 at 4 GHz against the transistors', and S11 and NF of both at 3.1, 4.0 and 4.8 GHz |
 
-Headroom is printed as Vds - Vdsat. Vds comes from nets of initra_lna and Vdsat from the replica devices in initra_bias, so the same probes serve an extracted core. The linearity bench ramps two tones of -45 dBm each at 3.98 and 4.02 GHz in over 5 ns, reads IM3 by one-bin DFTs over the 50 ns from 10 to 60 ns, and refers IIP3 to the input from the larger IM3 product at the output. The measurements are in scripts/measure.tcl, scripts/stability.py and scripts/cm_poles.py, with their tests in tests/.
+Headroom is printed as Vds - Vdsat. Vds comes from nets of initra_lna and Vdsat from the replica devices in initra_bias, so the same probes serve an extracted core. The linearity bench ramps two tones of -45 dBm each at 3.98 and 4.02 GHz in over 5 ns, reads IM3 by one-bin DFTs over the 50 ns from 10 to 60 ns, and refers IIP3 to the input from the larger IM3 product at the output. The measurements are in scripts/stability.py, scripts/cm_poles.py and the Tcl files of scripts/measure/ (columns, touchstone, wideband, sweeps, currents, transient, intermodulation and noise, which share common.tcl), with their tests in tests/ (a Tcl file's tests in the .test file of the same name).
 
 The common-mode poles come from a matrix-pencil fit of the common-mode step response at d2 at each code, because ngspice's pole-zero analysis returned spurious right-half-plane poles on the whole amplifier (doc/design_notes.rst).
 

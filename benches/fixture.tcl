@@ -252,7 +252,8 @@ proc fixture::figure {name value {format %.4g}} {
 proc fixture::trim_pick {} {
     variable root
     variable dir
-    source [file join $root scripts trim.tcl]
+    # Load the procedure at the global level, so that its measurements land in ::measure
+    uplevel #0 [list source [file join $root scripts trim.tcl]]
     set lines [list [dut 0] \
         "Vport1 rf_inp rf_inn dc 0 ac 1 portnum 1 z0 100" \
         "Vport2 rf_outp rf_outn dc 0 ac 0 portnum 2 z0 100" \

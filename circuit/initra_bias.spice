@@ -16,7 +16,8 @@ XIN2p en_buf en_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.5
 * source to float just below vdd, and the copies, their gates at vdd, turn off
 * harder. It feeds the diodes and their copies alike, so its drop (under 10 mV at
 * code 15) enters no ratio. hvt, to keep its own leakage down at this width.
-XSH vdd_bias en_n vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=360 nf=36 ad=52.2 as=57.6 pd=432 ps=468
+* Nine fingers of 40 um: it matches nothing, so it is drawn with the fewest.
+XSH vdd_bias en_n vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=360 nf=9 ad=65.2 as=65.2 pd=403.26 ps=403.26
 
 * Standby pull-ups on the flips' gates
 * With the DAC off both diodes would drift up by leakage and leave their copies
@@ -30,12 +31,14 @@ XSP3 ifix en_buf vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29
 * low Vt and W/L of 80 (160 on the ifix side): the DAC outputs sit near 0.8 V at ss_cold,
 * where a standard pfet leaves 50 mV
 * 1 um length so the copies track with 0.3 V less across them
-XMP1 itrim itrim vdd_bias vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=80 nf=16 ad=23.2 as=23.2 pd=178.6 ps=178.6
-XMP3 ifix ifix vdd_bias vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=160 nf=32 ad=46.4 as=46.4 pd=357 ps=357
+* 10 um fingers, as drawn in one array with their copies, to keep the extracted count down
+XMP1 itrim itrim vdd_bias vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=80 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMP3 ifix ifix vdd_bias vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=160 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
 
 * replica current, 4.5 times itrim
 * sets M1 near 1.1 mA at code 8, so the match's best current falls at codes 7 to 9 at tt
-XMP2 vg1 itrim vdd_bias vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=360 nf=72 ad=104.4 as=104.4 pd=803.5 ps=803.5
+* 36 fingers of 10 um, interdigitated with XMP1's
+XMP2 vg1 itrim vdd_bias vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=360 nf=36 ad=52.2 as=52.2 pd=370.44 ps=370.44
 
 * replica of the half's DC path, 1/5
 * Ten fingers rather than five halve the spread that mismatch gives the trim pick.
@@ -66,7 +69,9 @@ XMR1_7 rd1 vg1 rs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 p
 XMR1_8 rd1 vg1 rs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR1_9 rd1 vg1 rs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 5 times the Ls series loss, 63 ohm
-XRLs rs1 vss vss sky130_fd_pr__res_high_po w=11.46 l=0.95
+* Two 5.73 um units in parallel, as 5.73 um is the widest unit that the kit draws.
+XRLs_0 rs1 vss vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+XRLs_1 rs1 vss vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 
 * M2 gate reference, 6/7 of vdd from seven equal res_high_po units
 * M2 keeps 0.9 V above Vdsat at every corner, so its gate follows the supply and leaves no
@@ -85,7 +90,8 @@ XRG2b5 vg2_5 vg2_foot vss sky130_fd_pr__res_high_po w=0.35 l=13.6
 XSG2 vg2_foot en_buf vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * buffer and bleed sink reference
-XMP5 vb3 ifix vdd_bias vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=160 nf=32 ad=46.4 as=46.4 pd=357 ps=357
+* 16 fingers of 10 um, interdigitated with XMP3's
+XMP5 vb3 ifix vdd_bias vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=160 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
 * one finger of the sinks, which are 60 (buffer) and 40 (bleed) of these
 XMB3 vb3 vb3 vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -113,19 +119,4 @@ XRF2b g2n vg2 vss sky130_fd_pr__res_high_po w=0.35 l=51
 XCD1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD2 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* wire loads
-cw_vg1 vg1 vss 5f
-cw_vg2 vg2 vss 5f
-cw_rm2 rm2 vss 5f
-cw_rs2 rs2 vss 5f
-cw_rd1 rd1 vss 5f
-cw_rs1 rs1 vss 5f
-cw_vg2_1 vg2_1 vss 5f
-cw_vg2_2 vg2_2 vss 5f
-cw_vg2_3 vg2_3 vss 5f
-cw_vg2_4 vg2_4 vss 5f
-cw_vg2_5 vg2_5 vss 5f
-cw_vg2_foot vg2_foot vss 5f
-cw_vdd_bias vdd_bias vss 20f
 .ends initra_bias

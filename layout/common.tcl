@@ -150,3 +150,87 @@ proc resistor {name x y turned args} {
     }
     return [list $x [expr {$y - $end}] $x [expr {$y + $end}] $width $height]
 }
+
+# Draw a multi-finger transistor, drains strapped up and sources down
+# Each strip is contacted only at the end that faces its own bus, so drain and source
+# metal never run side by side. Even strips are sources, counted from the outer end
+# when the block is mirrored. The gate bars are joined beyond the end strip on the
+# side given by toward (-1 left, 1 right). With over set, the drains are joined on
+# metal3 over the row instead, so that no drain metal crosses the gate bar. Returns
+# the drain and source bus heights and the x of the gate join.
+proc block {type name x y mirror toward guard over args} {
+    set nf [dict get $args nf]
+    set w [dict get $args w]
+    set l [dict get $args l]
+    lassign [device $type $name $x $y {*}$args guard $guard viasrc 0 viadrn 0] width height
+    set pitch [expr {max($l + 0.29, 0.48)}]
+    set first [expr {$x - $nf * $pitch / 2.0}]
+    set last [expr {$x + $nf * $pitch / 2.0}]
+
+    # Bar the gates over both ends and join the bars beyond one end strip
+    set end [expr {$toward > 0 ? $last + 0.45 : $first - 0.45}]
+    set x1 [expr {min($first + 0.09, $end - 0.15)}]
+    set x2 [expr {max($last - 0.09, $end + 0.15)}]
+    set bar [expr {$w / 2.0 + 0.275}]
+    foreach side {1 -1} {
+        set yb [expr {$y + $side * $bar}]
+        rect metal1 $x1 [expr {$yb - 0.115}] $x2 [expr {$yb + 0.115}]
+    }
+    rect metal1 [expr {$end - 0.15}] [expr {$y - $bar - 0.115}] [expr {$end + 0.15}] [expr {$y + $bar + 0.115}]
+
+    # Contact each strip at its bus end and strap it over the gate bar
+    set reach [expr {$w / 2.0 - 0.17}]
+    set bus [expr {$height / 2.0 + 0.45}]
+    set strips {1 {} -1 {}}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set k [expr {$mirror ? $nf - $i : $i}]
+        set dir [expr {$k % 2 ? 1 : -1}]
+        set xs [expr {$first + $i * $pitch}]
+        set yp [expr {$y + $dir * $reach}]
+        mcon $xs $yp
+        via1 $xs $yp
+        if {$over && $dir > 0} {
+            via2 $xs $yp
+        } else {
+            path metal2 0.14 [list $xs $yp $xs [expr {$y + $dir * $bus}]]
+        }
+        dict lappend strips $dir $xs
+    }
+    dict for {dir xs} $strips {
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {$over && $dir > 0} {
+            rect metal3 [expr {$x1 - 0.2}] [expr {$y + $reach - 0.2}] [expr {$x2 + 0.2}] [expr {$y + $reach + 0.2}]
+        } else {
+            set yb [expr {$y + $dir * $bus}]
+            rect metal2 [expr {$x1 - 0.13}] [expr {$yb - 0.2}] [expr {$x2 + 0.13}] [expr {$yb + 0.2}]
+        }
+    }
+
+    # Strap the guard ring to the outer source strip
+    if {$guard} {
+        set ring [expr {$width / 2.0 - 0.265}]
+        set outer [expr {$mirror ? $last : $first}]
+        set ring_x [expr {$mirror ? $x + $ring : $x - $ring}]
+        rect metal1 [expr {min($outer, $ring_x)}] [expr {$y - 0.115}] [expr {max($outer, $ring_x)}] [expr {$y + 0.115}]
+        mcon $ring_x $y
+        mcon $outer $y
+    }
+    if {$over} {
+        return [list [expr {$y + $reach}] [expr {$y - $bus}] $end]
+    }
+    return [list [expr {$y + $bus}] [expr {$y - $bus}] $end]
+}
+
+# Wrap a block in an isolated p-well: deep n-well inside an n-well ring
+# Returns the place of the ring's tap, which the caller ties to vdd.
+proc isolate {x1 y1 x2 y2} {
+    lassign [list [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]] a b c d
+    rect dnwell [expr {$a - 1.5}] [expr {$b - 1.5}] [expr {$c + 1.5}] [expr {$d + 1.5}]
+    rect nwell [expr {$a - 2.0}] [expr {$b - 2.0}] [expr {$c + 2.0}] $b
+    rect nwell [expr {$a - 2.0}] $d [expr {$c + 2.0}] [expr {$d + 2.0}]
+    rect nwell [expr {$a - 2.0}] $b $a $d
+    rect nwell $c $b [expr {$c + 2.0}] $d
+    set x [ntap [expr {$a + 0.3}] [expr {$c - 0.3}] [expr {$d + 1.0}]]
+    return [list $x [expr {$d + 1.0}]]
+}

@@ -87,7 +87,12 @@ PARAMETERS = [
     ("e_n_nv", "e_n", "Input noise voltage density", "nV/√Hz"),
     ("i_n_pa", "i_n", "Input noise current density", "pA/√Hz"),
 ]
-CONFIGURATIONS = {"initra": ("Whole amplifier", OTHER_FIGURES), "initra_core": ("Drawn core alone", [])}
+CONFIGURATIONS = {
+    "initra": ("Whole amplifier", OTHER_FIGURES),
+    "initra_core": ("Drawn core alone", []),
+    "initra_buffer": ("Drawn buffer alone", []),
+    "initra_bias": ("Drawn bias network alone", []),
+}
 
 
 class TableError(Exception):

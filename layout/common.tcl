@@ -16,15 +16,15 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Place a kit device with its bounding box centred on (x, y) and return its size
-# A device named in turn is rotated first, and one named in flip is mirrored.
+# A device named in device_turn is rotated first, and one named in device_flip is mirrored.
 proc device {type name x y args} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
     select cell $name
-    if {[dict exists $::turn $name]} {
-        rotate [dict get $::turn $name]
+    if {[dict exists $::device_turn $name]} {
+        rotate [dict get $::device_turn $name]
     }
-    if {[dict exists $::flip $name]} {
+    if {[dict exists $::device_flip $name]} {
         sideways
     }
     lassign [box values] x1 y1 x2 y2
@@ -34,8 +34,8 @@ proc device {type name x y args} {
     select clear
     return [list $width $height]
 }
-set turn {}
-set flip {}
+set device_turn {}
+set device_flip {}
 
 # Draw via stacks
 proc via1 {x y {across 0}} {
@@ -122,7 +122,7 @@ proc port_at {net layer x y} {
 # contact strip side, which is the right unless the capacitor is flipped.
 proc mimcap {name x y size flip} {
     if {$flip} {
-        dict set ::flip $name 1
+        dict set ::device_flip $name 1
     }
     device cap_mim_m3_1 $name [expr {$x + ($flip ? -0.73 : 0.73)}] $y w $size l $size
 }
@@ -142,7 +142,7 @@ proc resistor {name x y turned args} {
         set end [expr {$l / 2.0 + 1.0}]
     }
     if {$turned} {
-        dict set ::turn $name 90
+        dict set ::device_turn $name 90
     }
     lassign [device $type $name $x $y {*}$args] width height
     if {$turned} {

@@ -151,7 +151,7 @@ set header_x -29.0
 set header_y [expr {$flip_tap + 2.9}]
 set header_nf [dict get $header nf]
 set header_half [expr {$header_nf * 0.48 / 2.0}]
-dict set turn header 90
+dict set device_turn header 90
 device pfet_01v8_hvt header $header_x $header_y {*}$header guard 0
 set header_w [dict get $header w]
 proc header_strip {s} {

@@ -302,7 +302,7 @@ foreach bit {0 1 2 3} {
 # Centred 3.7 um right of the next slot, its two ends and the tap at the middle of its
 # ring's upper side all land between the stubs that the cascode columns drop.
 set length 4.2
-dict set turn dac_ref_res 90
+dict set device_turn dac_ref_res 90
 lassign [device res_high_po_0p35 dac_ref_res 0 0 w 0.35 l $length] width height
 set x [expr {[slot] + 3.7}]
 set y [expr {$periphery_top - $height / 2.0}]

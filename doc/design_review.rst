@@ -11,7 +11,10 @@ specification, the plan, the files and the model bench's runs at the four corner
 and who worked each case with runs of their own (R3-1 to R3-6). The power-down plan
 of release four was read by one more reviewer, with the specification, the plan
 and the release-three netlists and benches (DR-22 to DR-24), and a wideband run of
-the release-three circuit added DR-25. Each row gives the failing case,
+the release-three circuit added DR-25. The plan for drawing the buffer and the
+bias network was read by one more reviewer, with the specification, the plan, the
+release-four netlists, benches and configurations and the sign-off tool's manual
+(DR-26 to DR-28), and DR-29 was found while that plan was written. Each row gives the failing case,
 its severity, the fix, and the run or test that covers it. Runs are named as you
 would start them from the project root, for example
 ``signoff sim signoff/initra.toml sparam --corner tt``. Figures are from the
@@ -88,7 +91,7 @@ schematic unless a row says otherwise.
      - The port is the only termination in .sp runs, gain is
        20 log10(2 vout/vemf), and the DAC ratio is taken against the current
        into the iref pin.
-     - attenuator-4.1 in tests/figures.test (the function bench's method on
+     - attenuator-4.1 in tests/transient.test (the function bench's method on
        a matched 6.02 dB pad), and s21_4g_db against gain_db at tt (15.85 and
        15.78 dB, sign-off run)
    * - DR-9
@@ -313,3 +316,57 @@ schematic unless a row says otherwise.
        ``band_lower_ghz``, ``band_upper_ghz``, ``delay_min_ps`` and
        ``delay_max_ps`` of the sparam bench, and the datasheet's out-of-band
        table
+   * - DR-26
+     - LVS compares each resistor's size within 1% after series units merge,
+       so a divider unit drawn at the wrong length fails LVS long before
+       vg2_ratio moves. The top unit must be 7% long, or a lower one about
+       40%, to move vg2 by 1%, and the largest slip that LVS passes moves it by
+       0.14%, inside the mismatch spread. A divider slip aimed at vg2_ratio
+       would escape it.
+     - Breaks CI (a planted fault that its row cannot catch)
+     - The layout fault of each new block is aimed at lvs, as the core's are.
+       vg2_ratio holds the divider's matching, the foot switch's drop and the
+       extracted block's DC function.
+     - tests/faults/divider_top_long.patch and the buffer's layout fault,
+       each caught by lvs in ``signoff run signoff/initra_bias.toml`` and
+       ``signoff run signoff/initra_buffer.toml``, and vg2_ratio with 20
+       samples at every corner
+   * - DR-27
+     - Once the bias network is extracted its devices are renumbered, so the
+       probes of the replicas' Vdsat and current behind the headroom figures
+       and m1_replica_ratio fail, ``make headroom`` and ``make typical`` stop,
+       and the noise listing's groups for the buffer and the bias network read
+       nothing. DR-15, DR-18, DR-20 and DR-24 would lose their coverage on the
+       signed-off netlist.
+     - Breaks two make targets and removes the coverage of four findings
+     - The bias layout labels vg1, vg2, vg2_foot, vdd_bias, rd1, rs1, rm2 and
+       rs2 in its top cell. Vdsat and the replica's current come from
+       bench-side copies of one M1 replica finger and one M2 replica finger,
+       whose terminals follow the labelled nets through voltage-controlled
+       sources that load nothing. The noise listing groups the buffer's and the
+       bias network's terms by cell, device type and size, read from the
+       netlist that the bench simulates.
+     - ``make headroom`` and ``make typical`` with all three blocks extracted,
+       m1_replica_ratio and the headroom figures printed by the function bench
+       at every corner, and tests/noise.test
+   * - DR-28
+     - The buffer and the bias network as first planned extract to about 436
+       fingers, against 384 device instances in each transient bench of
+       release four, which would take the sign-off past its CPU budget.
+     - Breaks the CPU budget and the 30 minute CI aim
+     - The header is drawn as 9 fingers of 40 um and the flips as 76 fingers
+       of 10 um. Function, wake and model are timed at tt with all three blocks
+       extracted before the layout keys land.
+     - The bench times in doc/design_notes.rst and the clean-clone CI time in
+       the README
+   * - DR-29
+     - follower_sink_quarter, divider_switch_tied_on and vb3_clamp_missing
+       patch the schematics only. With the buffer and the bias network
+       simulated from their layouts, such a patch changes nothing that is
+       simulated, or breaks LVS so that the row fails for a reason that is not
+       the slip.
+     - Breaks CI, or leaves three faults caught for the wrong reason
+     - Each of the three patches changes the layout script the same way as the
+       schematic, with ``build = "make layout"``.
+     - The three faults caught at every corner by iip3 and off_current in
+       ``signoff run signoff/initra.toml`` with the blocks drawn

@@ -4,8 +4,8 @@ Initra datasheet
 Initra is a fully differential low-noise amplifier for UWB band group 1 (3.1 to
 4.8 GHz) on SKY130. It takes the 100-ohm differential antenna port of an
 impulse-radio receiver and drives a 100-ohm differential load beside a mixer input
-of 150 fF a side. It gives 11.8 to 15.5 dB of gain (S21, least across the band)
-and a noise figure of 3.0 to 4.8 dB over the corners, and it draws 22.7 mW at
+of 150 fF a side. It gives 11.4 to 15.2 dB of gain (S21, least across the band)
+and a noise figure of 3.0 to 4.8 dB over the corners, and it draws 22.5 mW at
 the typical corner (1.8 V, 27 C).
 
 Each half has a common-gate input device whose gate is driven from the opposite
@@ -28,8 +28,9 @@ Block diagram
     iref, trim[3:0] --> [trim DAC] --itrim, ifix--> [bias: replica, 6/7 vdd divider, bleed sinks, feeds]
                              ^ en_buf, en_n                 ^ en
 
-The drawn core holds both pairs, their capacitors and the trim DAC. The
-inductors (Ls, L1, L2), the buffer and the bias network stay outside it.
+Three blocks are drawn: the core (both pairs, their capacitors and the trim DAC),
+the buffer and the bias network. The inductors (Ls, L1, L2) and Rcm are placed
+beside them, and the layout section below tells you how the blocks join.
 
 Pins
 ----
@@ -119,12 +120,12 @@ benches print, with the least, typical and greatest value over the corners, its
 source and the run that made it. ``make datasheet-table`` generates them from the
 last sign-off run. The source is one of:
 
-- extracted core: transistors, with the drawn core (both pairs, their capacitors
-  and the trim DAC) extracted from its layout with its wiring capacitance, and the
-  buffer, bias network and inductors as schematic;
-- extracted: the drawn core alone, extracted;
-- model: the Verilog-A model, fitted at that corner to the extracted core at the
-  trim pick.
+- extracted core, buffer, bias: transistors, with the three drawn blocks (the
+  core, the buffer and the bias network) extracted from their layouts with their
+  wiring capacitance, and the inductors and Rcm as schematic;
+- extracted: one drawn block alone, extracted;
+- model: the Verilog-A model, fitted at that corner to the extracted blocks at
+  the trim pick.
 
 The main figures of that run, ``signoff run signoff/initra.toml --release``:
 
@@ -138,29 +139,29 @@ The main figures of that run, ``signoff run signoff/initra.toml --release``:
      - Greatest
      - Source
    * - S21, least across the band (dB)
-     - 11.76
-     - 14.55
-     - 15.48
-     - extracted core
+     - 11.36
+     - 14.12
+     - 15.19
+     - extracted core, buffer, bias
    * - S21 ripple across the band (dB)
-     - 1.23
-     - 1.88
-     - 2.75
-     - extracted core
+     - 1.27
+     - 1.99
+     - 2.77
+     - extracted core, buffer, bias
    * - S11, worst across the band (dB)
-     - -16.16
-     - -15.56
-     - -15.00
-     - extracted core
+     - -16.18
+     - -15.60
+     - -15.05
+     - extracted core, buffer, bias
    * - Noise figure, worst across the band (dB)
-     - 3.04
-     - 3.84
-     - 4.80
-     - extracted core
+     - 3.05
+     - 3.85
+     - 4.83
+     - extracted core, buffer, bias
    * - IIP3 at 4.0 GHz (dBm)
-     - -10.16
-     - -9.02
-     - -7.76
+     - -10.08
+     - -8.97
+     - -7.69
      - model
    * - Model S21 at 4.0 GHz against the transistors (dB)
      - 0.10
@@ -169,19 +170,60 @@ The main figures of that run, ``signoff run signoff/initra.toml --release``:
      - model
    * - Power at tt (mW)
      -
-     - 22.65
+     - 22.49
      -
-     - extracted core
+     - extracted core, buffer, bias
    * - Current from vdd in standby (uA)
-     - 0.002
-     - 0.005
-     - 0.009
-     - extracted core
+     - 0.003
+     - 0.003
+     - 0.011
+     - extracted core, buffer, bias
    * - Wake time (ns)
-     - 165
-     - 187
-     - 267
-     - extracted core
+     - 169
+     - 192
+     - 273
+     - extracted core, buffer, bias
+
+The drawn blocks' own rows, each from ``signoff run`` of the block's own
+configuration with ``--release``, on the block alone and extracted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst, where
+     - Run
+   * - Trim DAC ratio error of the core alone, 20 samples at tt (%)
+     - at most 4
+     - 1.02 (worst sample)
+     - 1.02, tt
+     - ``signoff run signoff/initra_core.toml``
+   * - Buffer gain, least from 3.1 to 4.8 GHz (dB)
+     - at least -13.5
+     - -10.53
+     - -12.61, ss_hot
+     - ``signoff run signoff/initra_buffer.toml``
+   * - M2 gate reference against 6/7 of vdd, 20 samples a corner (%)
+     - at most 1
+     - 0.43 (worst tt sample)
+     - 0.44, ss_hot
+     - ``signoff run signoff/initra_bias.toml``
+
+The buffer deck drives the buffer through 150 ohm a side at d2's DC level (vdd
+less 75 mV), takes vb3 from one 2 by 1 um sink finger as a diode at 50 uA, and
+loads it with 100 ohm differential and 150 fF a side. The bias deck draws 50 uA
+from itrim and from ifix and holds s2p and s2n at 0.7 V. Without mismatch the M2
+gate reference sits 0.03% above 6/7 of vdd at tt.
+
+Extraction of the buffer and the bias network took some margin. Against the
+release-four run with only the core extracted, the least S21 at ss_hot fell from
+11.76 to 11.36 dB, mu at ss_hot from 1.24 to 1.14 and the transient gain at ss_hot
+from 12.36 to 11.93 dB, and NF at ss_hot rose from 4.80 to 4.83 dB. The drawn
+follower gate carries less capacitance than the 20 fF that the schematic
+estimated, so the second stage peaks about 0.3 GHz higher.
 
 Production trim
 ---------------
@@ -214,13 +256,13 @@ with a message that names the file, and no code is picked.
      - 7 to 9
    * - ss_hot
      - 13
-     - 12 to 14
+     - 13 to 14
    * - ss_cold
      - 6
-     - 4 to 7
+     - 5 to 7
    * - ff_cold
      - 2
-     - 1 to 3
+     - 2 to 3
 
 Every bench that runs the procedure (sparam, noise, function, standby, wake and
 model) picked the same code at each corner of that run. The codes of the mismatch
@@ -229,13 +271,187 @@ samples come from the sparam bench. No corner or sample picked code 0 or 15.
 Power and size
 --------------
 
-The core and bias draw 22.65 mW from vdd and iref at tt (12.56 mA from 1.8 V),
-settled, in the function bench of that run. In standby they draw 0.002 to
-0.009 uA from vdd (see Power-down). The drawn core is 330.8 by 124.9 um. The three
-inductors of each half (Ls 4 nH, L1 13 nH, L2 4.5 nH, Q of 8 at 4 GHz), the buffer
-and the bias network are placed outside the core.
+The core and bias draw 22.49 mW from vdd and iref at tt (12.47 mA from 1.8 V),
+settled, in the function bench of that run. In standby they draw 0.003 to
+0.011 uA from vdd (see Power-down). The inductors of each half (Ls 4 nH, L1 13 nH,
+L2 4.5 nH, Q of 8 at 4 GHz) and Rcm are placed beside the three drawn blocks.
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Wiring capacitance (fF)
+   * - initra_core
+     - 330.8 by 124.9
+     - 41,330
+     - 2,082
+   * - initra_buffer
+     - 186.1 by 16.0
+     - 2,971
+     - 224
+   * - initra_bias
+     - 113.0 by 91.3
+     - 10,318
+     - 955
+
+The areas and wiring capacitances are from the LVS and extraction of each block's
+own sign-off run. The three blocks take 54,619 um2 before the inductors.
+
+Layout
+------
+
+The IP is three drawn blocks, which you place side by side and join at your own
+top level, with the six inductors and Rcm beside them. Each block's GDS comes from
+its own Magic script (``make layout`` writes build/layout/initra_core.gds,
+initra_buffer.gds and initra_bias.gds), and each passes DRC and LVS in its own
+sign-off run. Every pin is a label on metal in the block's top cell. The sign-off
+simulates the wiring between the blocks and to the inductors as the estimates in
+circuit/initra_lna.spice, 20 fF on each RF net and 5 fF on each bias and control
+net, so keep your top-level wiring within those.
+
+.. list-table:: Nets between the blocks and to the inductors
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Net
+     - Joins
+     - Notes
+   * - rf_inp, rf_inn
+     - the core's sp and sn, Ls of each half to vss, and the input pads
+     - RF. Ls and the pads set the input match, so keep this wiring short and
+       symmetric
+   * - d1p, d1n
+     - the core's d1p and d1n and one end of L1
+     - RF, the first tank's node
+   * - s2p, s2n
+     - the other end of L1, the core's s2p and s2n and the bias network's s2p
+       and s2n (the bleed sinks, 2 mA a side)
+     - RF and DC. Size it for the 3 mA of each half
+   * - d2p, d2n
+     - the core's d2p and d2n, the buffer's inp and inn, and L2 to vcm
+     - RF, the second tank's node. Wiring here adds to the tank and moves f_H
+   * - vcm
+     - both L2 and Rcm (5 ohm to vdd)
+     - Carries both halves' current, about 6 mA
+   * - rf_outp, rf_outn
+     - the buffer's outp and outn and the output pads
+     - 3 mA a side of DC with the signal
+   * - gp, gn, g2p, g2n
+     - the bias network's gate feeds and the core's M1 and M2 gates
+     - 52 kohm feeds, no current. Keep them away from the RF nets
+   * - itrim, ifix
+     - the core's trim DAC outputs and the bias network's PMOS flips
+     - 50 uA each at code 8
+   * - vb3
+     - the bias network's vb3 and the buffer's vb3
+     - Sets 6 mA of follower sinks, no current in the wire
+   * - en_buf, en_n
+     - the bias network's en buffer and the core's en and en_n
+     - 1.8 V logic
+   * - en
+     - the en pin and the bias network's en
+     - 1.8 V logic
+
+Each pin lies where the tables below give it, in um from the centre of the
+block's outline as drawn, with the metal that carries its label.
+
+.. list-table:: initra_core, 330.8 by 124.9 um, outline from (-168.4, -47.3) to (162.4, 77.6)
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Pins
+     - Metal
+     - Place
+   * - sp, sn
+     - metal3, metal4
+     - (21.0, 29.3) and (-4.1, 29.2), at the M1 row in the middle
+   * - gp, gn
+     - metal3, metal4
+     - (0, 29.6) and (13.5, 29.2), beside sp and sn
+   * - d1p, d1n
+     - metal4, metal3
+     - (0, 40.0) and (10.0, 37.5), above the M1 row
+   * - s2p, s2n
+     - metal4
+     - (-40.0, 60.8) and (40.0, 60.8), at the M2 wells
+   * - g2p, g2n
+     - metal4
+     - (-5.6, 65.5) and (5.6, 65.5)
+   * - d2p, d2n
+     - metal2
+     - (-6.0, 72.6) and (6.0, 72.6), at the top edge
+   * - iref, trim3 to trim0, en, en_n, itrim, ifix, vdd, vss
+     - metal3
+     - along the bottom left, x from -168 to -59 um and y from -40 to -27 um,
+       at the trim DAC
+
+.. list-table:: initra_buffer, 186.1 by 16.0 um, outline from (-93.1, -4.0) to (93.1, 12.0)
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Pins
+     - Metal
+     - Place
+   * - inp, inn
+     - metal1
+     - (-91.7, 5.8) and (91.7, 5.8), at the left and right ends, on the far
+       side of each gate resistor
+   * - outp, outn
+     - metal3
+     - (-92.8, 3.2) at the left edge and (92.8, -3.2) at the right edge
+   * - vb3
+     - metal3
+     - (0, 10.2), at the top in the middle
+   * - vdd
+     - metal2
+     - the rail along the top, labelled at (2.0, 8.6)
+   * - vss
+     - metal3
+     - the strip over the sink row, labelled at (-5.0, 0)
+
+.. list-table:: initra_bias, 113.0 by 91.3 um, outline from (-56.5, -77.7) to (56.5, 13.6)
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Pins
+     - Metal
+     - Place
+   * - vdd
+     - metal2
+     - (0, 13.2), at the top edge
+   * - en, en_n, en_buf
+     - metal3
+     - (0, 11.5), (0, 12.2) and (5.0, 8.2), at the top in the middle
+   * - itrim, ifix
+     - metal2
+     - (-47.3, 5.9) and (47.3, 5.9), at the two ends of the PMOS flips
+   * - gp, g2p
+     - metal1
+     - (-55.2, -43.0) and (-55.2, -45.5), at the left edge
+   * - gn, g2n
+     - metal1
+     - (55.2, -43.0) and (55.2, -45.5), at the right edge
+   * - s2p, s2n, vss
+     - metal2, metal2, metal3
+     - s2p at (-53.9, -35.1) on the left edge, s2n at (53.9, -40.9) on the
+       right edge, vss at (-53.9, -38.0) on the left edge
+   * - vb3
+     - metal4
+     - (25.0, -20.0), over the middle of the block
+
+The buffer is long and thin because its 120 sink fingers lie in one row, so place
+it with its ends toward the output pads, inp and outp on the side of the p half.
+Place the bias network with its left edge toward the core's p half, so that gp,
+g2p and s2p leave toward it.
 
 .. image:: plots/initra_core_layout.png
+
+.. image:: plots/initra_buffer_layout.png
+
+.. image:: plots/initra_bias_layout.png
 
 Power-down
 ----------
@@ -260,8 +476,8 @@ reference source on through standby; the current from vdd below does not include
 it.
 
 The table gives the standby and wake figures of the standby and wake benches in
-the sign-off run ``signoff run signoff/initra.toml --release``, with the core
-extracted, at each corner's trim pick. The current in standby is the mean
+the sign-off run ``signoff run signoff/initra.toml --release``, with the three
+blocks extracted, at each corner's trim pick. The current in standby is the mean
 current from vdd from 5 to 10 us after en falls. The wake time runs from en
 crossing half of vdd, on a 100 ps edge through 1 kohm after 250 ns of standby,
 to the last time that the output's amplitude at 4.0 GHz (a -40 dBm tone, read
@@ -277,73 +493,73 @@ in windows of four cycles) lies more than 1 dB from its value before standby.
      - ss_cold
      - ff_cold
    * - Current from vdd in standby (uA, at most 1)
-     - 0.0046
-     - 0.0093
-     - 0.0023
-     - 0.0025
+     - 0.0035
+     - 0.0109
+     - 0.0033
+     - 0.0027
    * - Current from vdd with en high (mA)
+     - 12.46
+     - 11.91
+     - 10.93
      - 12.54
-     - 12.01
-     - 11.03
-     - 12.52
    * - Wake time (ns, at most 1000)
-     - 187
-     - 267
-     - 259
-     - 165
+     - 192
+     - 273
+     - 266
+     - 169
    * - Gain at 4.0 GHz before standby and 1 us after the wake (dB)
-     - 14.97, 14.97
-     - 11.77, 11.77
-     - 15.12, 15.13
-     - 16.50, 16.49
+     - 14.57, 14.57
+     - 11.32, 11.31
+     - 14.67, 14.67
+     - 16.20, 16.19
    * - Output DC level with en high (V)
-     - 0.555
-     - 0.366
-     - 0.382
-     - 0.778
+     - 0.557
+     - 0.365
+     - 0.380
+     - 0.781
    * - Output DC level in standby (V)
-     - 1.377
-     - 1.248
-     - 1.069
-     - 1.495
+     - 1.369
+     - 1.236
+     - 1.059
+     - 1.492
    * - iref pin, on and in standby (V)
      - 0.927
      - 0.952
      - 0.994
      - 0.909
    * - Supply current, peak at the wake over 1 ns windows (mA)
-     - 12.55
-     - 12.04
-     - 11.05
-     - 12.52
+     - 12.49
+     - 11.93
+     - 10.95
+     - 12.54
    * - Supply current at the wake, overshoot of its settled value (%)
-     - 0.10
      - 0.15
-     - 0.09
-     - 0.00
-   * - M1 current at the wake, overshoot (%)
-     - 0.51
-     - 0.91
-     - 0.55
+     - 0.19
+     - 0.14
      - 0.01
+   * - M1 current at the wake, overshoot (%)
+     - 0.71
+     - 1.02
+     - 0.74
+     - 0.02
    * - M1 gate reference vg1 at the wake, overshoot (%)
-     - 1.26
-     - 1.26
-     - 0.96
-     - 0.25
+     - 1.31
+     - 1.33
+     - 1.01
+     - 0.29
 
 Use the figures this way:
 
 - Standby current. The amplifier draws nanoamps from vdd in standby at the
   sign-off corners. At ff, 85 C and 1.62 V (the crossing ff_hot_low, doc/crossings.rst)
   it draws 0.25 uA, the most of the corners run.
-- Wake time. Raise en at least 270 ns before the listening window opens. The
-  supply current comes back without overshoot of note (at most 0.15% over its
+- Wake time. Raise en at least 280 ns before the listening window opens. The
+  supply current comes back without overshoot of note (at most 0.19% over its
   settled value), so the supply needs no more headroom at the wake than in the
   on state. The plot below shows the output's envelope through the wake at
   every corner.
 - Output level. In standby the follower sinks are off and the outputs rise to
-  1.07 to 1.50 V, against 0.37 to 0.78 V on. A DC-coupled mixer input sees that
+  1.06 to 1.49 V, against 0.37 to 0.78 V on. A DC-coupled mixer input sees that
   step at each wake and each standby entry; couple it through capacitors where
   the mixer cannot take it.
 - Reference. The iref pin sits at 0.91 to 0.99 V both on and in standby and
@@ -364,7 +580,7 @@ corner's trim pick:
 Out of band and group delay
 ---------------------------
 
-The second stage peaks at 6.4 to 6.65 GHz, so the passband reaches into the
+The second stage peaks at 6.65 to 7.0 GHz, so the passband reaches into the
 5 GHz WLAN band, and an interferer there reaches the mixer with about the gain
 of the band. The sparam bench of the sign-off run reads these figures from one
 sweep of 1 to 12 GHz at each corner's trim pick. No row of the specification
@@ -380,34 +596,34 @@ reads them.
      - ss_cold
      - ff_cold
    * - S21 at 2.4 GHz (dB)
-     - 6.64
-     - 3.99
-     - 7.18
-     - 8.13
+     - 6.51
+     - 3.86
+     - 7.05
+     - 8.01
    * - S21 from 5.15 to 5.85 GHz, least and greatest (dB)
-     - 13.32, 14.16
-     - 11.61, 11.87
-     - 14.97, 15.20
-     - 13.35, 14.73
+     - 13.08, 13.75
+     - 11.34, 11.38
+     - 14.68, 14.72
+     - 13.18, 14.46
    * - S21 least from 3.1 to 4.8 GHz (dB), for comparison
-     - 14.55
-     - 11.76
-     - 14.98
-     - 15.48
+     - 14.12
+     - 11.36
+     - 14.72
+     - 15.19
    * - Band edges 3 dB below the peak of S21 (GHz)
-     - 2.962, 5.774
-     - 2.892, 6.584
-     - 2.904, 6.651
-     - 3.007, 4.914
+     - 2.950, 5.818
+     - 2.879, 6.831
+     - 2.890, 6.915
+     - 2.998, 4.905
    * - Group delay from 3.1 to 4.8 GHz, least and greatest (ps)
-     - 115.6, 280.3
-     - 119.4, 278.9
-     - 116.7, 274.5
-     - 111.8, 282.8
+     - 109.5, 278.8
+     - 110.6, 278.2
+     - 108.3, 273.8
+     - 108.2, 280.8
 
 At ss_hot the WLAN band sees as much gain as the UWB band's least. A receiver
 that must reject 5 GHz WLAN needs its own filter ahead of the mixer. The group
-delay varies by 158 to 171 ps across the band over the corners, less than one
+delay varies by 166 to 173 ps across the band over the corners, less than one
 period (253 ps) of the band's centre frequency of 3.95 GHz.
 
 Curves
@@ -425,7 +641,7 @@ Noise figure across the band, source noise at 290 K:
 
 .. image:: plots/noise_figure.png
 
-S21 of the model against the extracted core:
+S21 of the model against the extracted blocks:
 
 .. image:: plots/model_agreement.png
 
@@ -434,7 +650,7 @@ Output spectrum of the model at tt, two tones of -40 dBm at 4.00 and 4.01 GHz:
 .. image:: plots/model_two_tone.png
 
 ``make plots`` draws these from the last sign-off run (matplotlib and scikit-rf),
-and ``make layout-plot`` draws the layout.
+and ``make layout-plot`` draws the layouts.
 
 Behavioural model
 -----------------
@@ -447,8 +663,8 @@ in the sign-off run:
 
 ::
 
-    .model lna initra_lna g_in=9.566m c_in=241.5f l_in=7.112n a_0=42.00 f_l=3.364g q_l=1.988
-    + f_h=7.012g q_h=1.621 v_ip3=0.1610 r_out=154.3 c_out=45.00f e_n=0.7319n i_n=0
+    .model lna initra_lna g_in=9.549m c_in=239.5f l_in=7.170n a_0=47.48 f_l=3.358g q_l=1.981
+    + f_h=7.562g q_h=1.706 v_ip3=0.1621 r_out=154.2 c_out=72.29f e_n=0.7356n i_n=0
     Nlna rf_inp rf_inn rf_outp rf_outn lna
 
 .. list-table::
@@ -504,7 +720,7 @@ Use the model within these limits:
   two-tone spectrum (``make model-sweeps``). Its last run finished at every
   corner without a failure. The model's IIP3 lies 8.9 dB above its 1 dB
   compression point, so at tt the model compresses by 1 dB at about -18.0 dBm at 4.0 GHz.
-- Its S21 follows the transistors' within 0.15 dB at 4 GHz and within 0.64 dB
+- Its S21 follows the transistors' within 0.15 dB at 4 GHz and within 0.63 dB
   across the band. Its input conductance is one constant, while the transistors'
   rises from 8.3 to 11.0 mS across the band, so the model's S11 is about 6 dB
   better than the transistors' at 3.1 GHz and 2 dB worse at 4.8 GHz.

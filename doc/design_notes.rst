@@ -456,3 +456,100 @@ device sees more than the supply across its oxide, because M2's drain and source
 sit near vdd then. The wake bench waits 250 ns in standby, which brings every
 clamped node within a millivolt of its rail and the M1 gates within 11 mV of vss
 (ss_cold) at the sign-off corners.
+
+Release five
+------------
+
+The notes below were met while the buffer and the bias network were drawn and the
+amplifier's benches were moved onto all three extracted blocks.
+
+Gate resistor at half a micron
+------------------------------
+
+The follower's gate resistors were 5.73 by 0.5 um res_high_po units. Magic's DRC
+flagged the drawn 0.5 um body under P+poly.1a, although the generator drew it, so
+each unit is now 0.51 um long, in the layout and the schematic alike. The resistance
+rises by 2%.
+
+Tcl names taken by the bias script
+----------------------------------
+
+A procedure named ``switch`` replaced Tcl's own command, and the kit's device
+generators, which use it, failed. A variable named ``flip`` overwrote the list of
+mirrored devices that the shared helpers kept under that name, and the flips' sizes
+with it. The procedure is now ``single``, and the helpers keep their lists as
+``device_turn`` and ``device_flip``.
+
+Replica drain short of its bus
+------------------------------
+
+The first LVS of the bias network found rd1 open: its wire stopped 0.15 um short of
+the M1 replica's drain bus. The wire now runs onto the bus.
+
+Sink reference between the bleed sinks
+--------------------------------------
+
+XMB3 cannot share diffusion with the bleed sinks, because its drain is vb3 and
+theirs are s2p and s2n. It is drawn as its own finger between the two halves of the
+row, each half 41 fingers with a dummy at its outer end, and the gate bar runs
+across all three.
+
+Trim procedure loaded inside a procedure
+----------------------------------------
+
+With the measurements split into files, the sparam bench, which loads the Touchstone
+reader itself, still picked its code, but function, wake and model stopped with
+"invalid command name measure::touchstone". The fixture loads scripts/trim.tcl from
+inside a procedure, so the reader that trim.tcl loads landed in the fixture's
+namespace. Earlier every bench had loaded all measurements at the global level, which
+hid this. The fixture now loads the trim procedure at the global level.
+
+Follower gate wiring smaller than its estimate
+----------------------------------------------
+
+The schematic carried 20 fF of estimated wiring at each follower gate (cw_ga and
+cw_gb), which the second tank counted on. The drawn buffer puts the resistors at the
+gates, so that node carries much less. With the buffer extracted and the core drawn
+as before, f_H rose from 6.55 to 6.85 GHz and S21 at 4.8 GHz fell by 0.36 dB at tt
+and 0.35 dB at ss_hot (``signoff sim`` of the sparam bench with and without the
+buffer's layout). The ripple at ff_cold stayed at 2.76 dB and NF at ss_hot rose by
+0.01 dB. mu at ss_hot fell from 1.24 to 1.14, because the damping at d2 fell with
+the capacitance. Every row is still met, so L2 was left at 4.5 nH; the margins that
+extraction took are listed in the datasheet.
+
+Bench run times with three blocks extracted
+-------------------------------------------
+
+CPU time of one run at tt, from ``/usr/bin/time`` on ``signoff sim`` with no
+mismatch samples, on the 8-core design machine with the three benches side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Core extracted
+     - Core, buffer and bias extracted
+     - Plan's limit
+   * - function
+     - 56 s
+     - 162 s
+     - 180 s
+   * - wake
+     - 82 s
+     - 210 s
+     - 240 s
+   * - model
+     - 79 s
+     - 202 s
+     - 180 s
+   * - stability (alone)
+     -
+     - 176 s
+     - 180 s
+
+Each transient bench runs the same number of steps as before (41.6k for function),
+and the cost of a step rose with the extracted devices: each bench netlist now holds
+730 device instances against 429, because every finger of the flips, the
+sinks and the header is its own device. The model bench is 22 s over the plan's
+180 s. It is not shortened, because its two-tone window is set by the start-up tail
+noted in release three.

@@ -37,7 +37,7 @@ schematic unless a row says otherwise.
        gate equation. The 50 um M1 has about 40 fF of gate load, so Cc is 650 fF
        (18 um square) in release two.
      - ``boost_4g`` of the sparam bench (1.80 at tt, 1.76 to 1.83 over the
-       corners, extracted core), and nf_max
+       corners, extracted blocks, release-five sign-off run), and nf_max
    * - DR-2
      - A coupling C1 in series with the M2 gate holds d1 near 85 fF and puts
        f_L at 7.6 GHz.
@@ -57,8 +57,8 @@ schematic unless a row says otherwise.
      - Blocks s11_max or nf_max
      - Ls of 4 nH in release two, with its series loss in the replica (five
        times R_Ls) and in the noise run.
-     - s11_max at every corner and with mismatch (at most -14.6 dB on the
-       extracted core)
+     - s11_max at every corner and with mismatch (at most -14.8 dB with the
+       three blocks extracted, release-five sign-off run)
    * - DR-5
      - A 5 kohm gate feed adds 0.26 to the noise factor.
      - Blocks nf_max at ss_hot
@@ -72,8 +72,8 @@ schematic unless a row says otherwise.
      - A replica of the half's DC path, 1/5 in release two: ten M1 fingers on
        five times R_Ls under ten M2 fingers, with five times R_L1 and Rdeg
        between them.
-     - ``m1_replica_ratio`` of the function bench (0.948 to 1.047 over the
-       corners), and ``headroom_m1_v`` of every bench (at least 0.2 V at the
+     - ``m1_replica_ratio`` of the function bench (0.927 to 1.050 over the
+       corners, release-five sign-off run), and ``headroom_m1_v`` of every bench (at least 0.2 V at the
        picks)
    * - DR-7
      - Body effect on M2 leaves the PMOS feed of the M2 gate 0.11 V at ss_cold.
@@ -83,7 +83,8 @@ schematic unless a row says otherwise.
        saturated feed remains (DR-18).
      - ``headroom_m1_v`` and ``headroom_m2_v`` of every bench, and ``make
        headroom``, which powers up at codes 0 and 15 at every corner. At code 15
-       M1 keeps 0.202 V at ss_hot and 0.249 V at ss_cold, and M2 at least 0.83 V
+       M1 keeps 0.204 V at ss_hot and 0.250 V at ss_cold, and M2 at least 0.83 V
+       (three blocks extracted)
    * - DR-8
      - A load resistor beside the port and gain read as vout/vemf misread S21
        by 3 and 6 dB.
@@ -92,8 +93,8 @@ schematic unless a row says otherwise.
        20 log10(2 vout/vemf), and the DAC ratio is taken against the current
        into the iref pin.
      - attenuator-4.1 in tests/transient.test (the function bench's method on
-       a matched 6.02 dB pad), and s21_4g_db against gain_db at tt (15.85 and
-       15.78 dB, sign-off run)
+       a matched 6.02 dB pad), and s21_4g_db against gain_db at tt (15.47 and
+       15.39 dB, release-five sign-off run)
    * - DR-9
      - Without cascodes the DAC needs an Early voltage of 35 V at ss_cold, and
        6 um2 units give 3.9% at code 0.
@@ -139,7 +140,8 @@ schematic unless a row says otherwise.
        degeneration (design notes).
      - benches/linearity.tcl at every corner (``make linearity``): -7.9 to
        -10.2 dBm at the picks on the extracted core. The iip3 row of the model
-       bench in ``signoff run signoff/initra.toml``: -7.75 to -10.14 dBm.
+       bench in ``signoff run signoff/initra.toml``: -7.69 to -10.08 dBm
+       (release-five sign-off run).
    * - DR-13
      - The worst-case S11 fell monotonically with the core current, so the
        trim picked code 0 at every corner.
@@ -148,7 +150,8 @@ schematic unless a row says otherwise.
        replica ratio of 4.5, with Ls of 4 nH. A ten-finger replica narrows the
        spread of picks under mismatch.
      - ``code`` of every after-trim bench: 8 at tt, 13 at ss_hot, 6 at ss_cold,
-       2 at ff_cold, and 2 to 13 over the mismatch samples of the sparam bench
+       2 at ff_cold, and 2 to 14 over the mismatch samples of the sparam bench
+       (release-five sign-off run)
    * - DR-14
      - M2a and M2b drawn in one well would short s2p to s2n through their
        bodies.
@@ -160,9 +163,9 @@ schematic unless a row says otherwise.
        power-up showed settling.
      - Degrades margin
      - None needed: a 10% step of iref after settling moves vg1 with at most
-       0.10% overshoot (3.0% in release three).
+       0.12% overshoot (3.0% in release three).
      - ``vg1_overshoot_pct`` and ``vg1_settling_ns`` of ``make headroom`` at
-       every corner (at most 0.10% and 132 ns)
+       every corner (at most 0.12% and 132 ns, three blocks extracted)
    * - DR-16
      - bsim4v5.out, a model-check log of ngspice, was committed at the root.
      - Degrades the repository
@@ -175,8 +178,8 @@ schematic unless a row says otherwise.
      - Blocks power
      - The follower gets its linearity from overdrive, at 3 mA a side, and the
        core runs at the match's current.
-     - ``power_mw`` of the function bench at the tt pick: 22.65 mW
-       (sign-off run)
+     - ``power_mw`` of the function bench at the tt pick: 22.49 mW
+       (release-five sign-off run)
    * - DR-18
      - More M2 overdrive needs more gate voltage, and the saturated PMOS feed
        of the M2 gate had 0.09 V at ss_hot and code 15.
@@ -192,7 +195,8 @@ schematic unless a row says otherwise.
      - Cb is drawn with its top plate on d1, and C1 was retuned to 10 fF from
        the extracted d1. The noise bench lists the follower, its sinks and gate
        resistors, Rq1 and Rq2, and the bleed sinks.
-     - nf_max on the extracted core at every corner (at most 4.79 dB, ss_hot)
+     - nf_max with the three blocks extracted at every corner (at most
+       4.83 dB, ss_hot, release-five sign-off run)
        and the noise bench's listing of terms
    * - DR-20
      - A 50 um M1 written as one instance and extracted as 50 fingers shifts
@@ -206,7 +210,9 @@ schematic unless a row says otherwise.
        extracted core renames.
      - Blocks every bench on the extracted core
      - Vds from nets of initra_lna, Vdsat from the replicas in initra_bias, and
-       M1's current from the Ls inductor's branch.
+       M1's current from the Ls inductor's branch. Since the bias network is
+       drawn, Vdsat comes from bench-side copies of the replica fingers
+       (DR-27).
      - The benches running on the extracted core in ``signoff run
        signoff/initra.toml``
    * - R3-1
@@ -226,7 +232,7 @@ schematic unless a row says otherwise.
        transistors of the other polarity, and the model bench prints the phase
        of the transistors' S21 against the model's at 4 GHz.
      - tests/model_fit.test model-8.13, ``s21_phase_error_deg`` of the model
-       bench (-24 to -26 degrees)
+       bench (-25.1 to -27.3 degrees, release-five sign-off run)
    * - R3-3
      - The cubic term came from one two-tone point at -45 dBm, so nothing
        checked that IM3 rises 3 dB a dB.
@@ -234,8 +240,8 @@ schematic unless a row says otherwise.
      - Two powers 10 dB apart (-42 and -32 dBm) in one transient. The bench
        fails unless the IM3 slope lies within 3 +/- 0.3, and v_ip3 comes from
        the mean of the two IIP3 values.
-     - ``transistor_im3_slope`` of the model bench at every corner (2.92 to
-       3.04)
+     - ``transistor_im3_slope`` of the model bench at every corner (2.93 to
+       3.04, release-five sign-off run)
    * - R3-4
      - The model's IIP3 is right only at 4 GHz. At tt the transistors gave
        -9.38 dBm with tones at 3.12 and 3.16 GHz and -6.27 dBm at 4.80 and
@@ -275,9 +281,10 @@ schematic unless a row says otherwise.
        with a clamp (cas_on), and the vdd-fed branch is gone. The pin sinks
        iref through standby at its on-state voltage.
      - off_current and wake_time at every corner. The wake bench's peaks in
-       the sign-off run, with the core extracted (``iref_overshoot_pct`` 0,
-       ``vg1_overshoot_pct`` at most 1.3, ``m1_overshoot_pct`` at most 0.91,
-       ``idd_overshoot_pct`` at most 0.15), the iref step of ``make
+       the release-five sign-off run, with the three blocks extracted
+       (``iref_overshoot_pct`` 0, ``vg1_overshoot_pct`` at most 1.33,
+       ``m1_overshoot_pct`` at most 1.02, ``idd_overshoot_pct`` at most 0.19),
+       the iref step of ``make
        headroom``, and both dac_ratio rows
    * - DR-23
      - A standby bench that powers up with en low never charges vb3, so it
@@ -300,10 +307,10 @@ schematic unless a row says otherwise.
        standby. The one switch at a top end, the hvt header of the PMOS flips,
        feeds the diodes and their copies alike, so its drop enters no ratio.
      - ``divider_drop_mv_code*`` (3.8 to 5.3 mV) and ``header_drop_mv_code*``
-       (2.4 to 6.6 mV) of ``make headroom`` at every corner with the core
-       extracted, and the headroom figures of every bench
+       (2.4 to 6.5 mV) of ``make headroom`` at every corner with the three
+       blocks extracted, and the headroom figures of every bench
    * - DR-25
-     - The second stage peaks at 6.55 GHz (extracted core), so S21 from 5.15
+     - The second stage peaks at 6.55 GHz (release four, extracted core), so S21 from 5.15
        to 5.85 GHz equals the in-band gain at the slow corners, and S21 at
        2.4 GHz is only 8 to 10 dB below the band.
      - No row is missed, but a receiver designer needs the figures to size the
@@ -327,10 +334,11 @@ schematic unless a row says otherwise.
      - The layout fault of each new block is aimed at lvs, as the core's are.
        vg2_ratio holds the divider's matching, the foot switch's drop and the
        extracted block's DC function.
-     - tests/faults/divider_top_long.patch and the buffer's layout fault,
-       each caught by lvs in ``signoff run signoff/initra_bias.toml`` and
+     - tests/faults/divider_top_long.patch and
+       tests/faults/sink_strip_swapped.patch, each caught by lvs in
+       ``signoff run signoff/initra_bias.toml`` and
        ``signoff run signoff/initra_buffer.toml``, and vg2_ratio with 20
-       samples at every corner
+       samples at every corner (worst 0.44%, ss_hot, release run)
    * - DR-27
      - Once the bias network is extracted its devices are renumbered, so the
        probes of the replicas' Vdsat and current behind the headroom figures

@@ -379,7 +379,7 @@ def heading(text, rule):
 def section(name, title, corners, rows, extracted, schematic):
     cells = []
     if extracted:
-        cells.append(f"{listing(extracted)} extracted from {'its' if len(extracted) == 1 else 'their'} layout")
+        cells.append(f"{listing(extracted)} extracted from {'its layout' if len(extracted) == 1 else 'their layouts'}")
     if schematic:
         cells.append(f"{listing(schematic)} as {'a schematic' if len(schematic) == 1 else 'schematics'}")
     lines = heading(title, "-") + [

@@ -173,7 +173,7 @@ def draw_s_parameters(runs, corners, limits, out):
     axis.set_xlabel("Frequency (GHz)", fontsize=8)
     axis.set_ylabel("S21 solid, S11 dashed (dB)", fontsize=8)
     axis.legend(fontsize=7, ncol=len(corners), loc="center")
-    save(figure, axis, out, "s_parameters.png", "S-parameters at the trim pick, extracted core")
+    save(figure, axis, out, "s_parameters.png", "S-parameters at the trim pick, extracted blocks")
 
 
 def draw_wideband(runs, corners, limits, out):
@@ -204,7 +204,7 @@ def draw_wake(runs, corners, limits, out):
     axis.set_xlabel("Time after en crosses vdd/2 (ns)", fontsize=8)
     axis.set_ylabel("Output amplitude against before standby (dB)", fontsize=8)
     axis.legend(fontsize=7, ncol=len(corners), loc="lower right")
-    save(figure, axis, out, "wake_envelope.png", "Output envelope through a wake, 4.0 GHz at -40 dBm, extracted core")
+    save(figure, axis, out, "wake_envelope.png", "Output envelope through a wake, 4.0 GHz at -40 dBm, extracted blocks")
 
 
 def draw_noise_figure(runs, corners, limits, out):
@@ -219,7 +219,7 @@ def draw_noise_figure(runs, corners, limits, out):
     axis.set_xlabel("Frequency (GHz)", fontsize=8)
     axis.set_ylabel("Noise figure (dB)", fontsize=8)
     axis.legend(fontsize=7, ncol=len(corners), loc="lower center")
-    save(figure, axis, out, "noise_figure.png", "Noise figure at the trim pick, extracted core, source at 290 K")
+    save(figure, axis, out, "noise_figure.png", "Noise figure at the trim pick, extracted blocks, source at 290 K")
 
 
 def draw_model_agreement(runs, corners, limits, out):
@@ -239,7 +239,7 @@ def draw_model_agreement(runs, corners, limits, out):
     axis.set_xlabel("Frequency (GHz)", fontsize=8)
     axis.set_ylabel("S21 (dB), extracted solid, model dashed", fontsize=8)
     axis.legend(fontsize=7, ncol=len(corners), loc="lower center")
-    save(figure, axis, out, "model_agreement.png", "S21 of the Verilog-A model against the extracted core, trim pick")
+    save(figure, axis, out, "model_agreement.png", "S21 of the Verilog-A model against the extracted blocks, trim pick")
 
 
 def draw_two_tone(runs, corners, limits, out):

@@ -4,7 +4,7 @@ Initra is a fully differential low-noise amplifier for UWB band group 1 (3.1 to 
 
 Each half is a common-gate input stage whose gate is driven from the opposite input through a coupling capacitor Cc. The cross-coupling boosts the input transconductance by about 1.8, so the match needs less current and the channel noise of the input device falls by the same factor. A common-source stage is stacked on the input stage and reuses its current, and a bleed sink under each common-source device adds current that the match does not want in the input device. The first stage resonates low in the band (f_L) and the second high (f_H), so the cascade is flat. A source follower drives the output. A 4-bit binary-weighted mirror DAC trims the core current, because the input match follows gm, and a production procedure picks the code from the measured S11.
 
-This is release four. Pin en puts the amplifier in standby between the listening windows of a duty-cycled receiver, where it draws nanoamps from vdd, and brings it back to its trimmed gain within 270 ns. The core (both pairs, their capacitors and the trim DAC) is drawn in Magic, and the amplifier's rows are judged with the core extracted from its layout. A Verilog-A model of the amplifier, fitted at each corner to the extracted core, carries the IIP3 row. doc/datasheet.rst is the datasheet, written as a user guide.
+This is release five. Pin en puts the amplifier in standby between the listening windows of a duty-cycled receiver, where it draws nanoamps from vdd, and brings it back to its trimmed gain within 280 ns. Three blocks are drawn in Magic: the core (both pairs, their capacitors and the trim DAC), the output buffer and the bias network. The amplifier's rows are judged with all three extracted from their layouts, so only the six inductors and Rcm stay schematic, and the IP can be placed. A Verilog-A model of the amplifier, fitted at each corner to the extracted blocks, carries the IIP3 row. doc/datasheet.rst is the datasheet, written as a user guide.
 
 ## Block diagram
 
@@ -17,6 +17,9 @@ This is release four. Pin en puts the amplifier in standby between the listening
                           ^ en_buf, en_n                 ^ en
                           +------------------------------+  (en buffer and standby switches in the bias network)
                                                    vdd --Rcm-- vcm (both L2)
+
+ drawn:     initra_core = [cg_pair] + [cs_pair] + [trim_dac];  initra_buffer = [buffer];  initra_bias = [bias]
+ schematic: Ls, L1, L2 (lumped, Q of 8) and Rcm
 ```
 
 Each half carries one DC path, vdd to Rcm to L2 to M2 to L1 to M1 to Ls to vss, and the bleed sink draws a further 2 mA from s2 through M2 alone.
@@ -55,37 +58,41 @@ DIR holds code00.s2p to code15.s2p, one 2-port Touchstone file (RI, MA or DB, an
 
 ## Results
 
-All figures are from one whole run of `signoff run signoff/initra.toml --release`, with the core (both pairs, their capacitors and the trim DAC) extracted from its layout with its wiring capacitance, and the buffer, bias network and inductors as schematic. Each figure is taken at the code that the trim procedure picked at that corner. The typical column is the tt corner (1.8 V, 27 C). The worst column is the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with mismatch where the row asks for it. The rows are those of the specification, and none is eased.
+All figures are from one whole run of `signoff run signoff/initra.toml --release` on a clean clone, with the core (both pairs, their capacitors and the trim DAC), the buffer and the bias network extracted from their layouts with their wiring capacitance, and the inductors and Rcm as schematic. Each figure is taken at the code that the trim procedure picked at that corner. The typical column is the tt corner (1.8 V, 27 C). The worst column is the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with mismatch where the row asks for it. The rows are those of the specification, and none is eased.
 
 | Row | Limit | Typical | Worst, where | Source | Status |
 |---|---|---|---|---|---|
-| s21_min | at least 10 dB | 14.55 dB | 11.76 dB, ss_hot | extracted core | met |
-| s21_ripple | at most 3 dB | 1.88 dB | 2.75 dB, ff_cold | extracted core | met |
-| s11_max | at most -8 dB | -15.56 dB | -15.00 dB, ss_hot | extracted core | met |
-| s21_mismatch (5 samples a corner) | at least 10 dB | 14.39 dB (worst tt sample) | 11.55 dB, ss_hot | extracted core | met |
-| s11_mismatch (5 samples a corner) | at most -8 dB | -15.45 dB (worst tt sample) | -14.77 dB, ss_hot | extracted core | met |
-| s11_trimmed (stretch) | at most -10 dB | -15.56 dB | -15.00 dB, ss_hot | extracted core | met |
-| nf_max | at most 5.0 dB | 3.84 dB | 4.80 dB, ss_hot | extracted core | met |
-| nf_typical (stretch) | at most 4 dB | 3.84 dB | | extracted core | met |
-| mu, 16 codes, 10 MHz to 20 GHz | above 1 | 1.39 | 1.24, ss_hot | extracted core | met |
-| mu_prime, 16 codes, 10 MHz to 20 GHz | above 1 | 1.33 | 1.27, ss_hot | extracted core | met |
-| cm_poles, 16 codes | 0 | 0 | 0 | extracted core | met |
-| dac_ratio (20 samples a corner) | at most 4% | 1.01% (worst tt sample) | 1.21%, ss_cold | extracted core | met |
-| function_tt | at least 10 dB | 15.78 dB | | extracted core | met |
-| function | at least 10 dB | 15.78 dB | 12.36 dB, ss_hot | extracted core | met |
-| power | at most 24 mW | 22.65 mW | | extracted core | met |
-| off_current | at most 1 uA | 0.005 uA | 0.009 uA, ss_hot | extracted core | met |
-| wake_time | at most 1000 ns | 187 ns | 267 ns, ss_hot | extracted core | met |
-| iip3 | at least -12 dBm | -9.02 dBm | -10.16 dBm, ss_cold | model | met |
+| s21_min | at least 10 dB | 14.12 dB | 11.36 dB, ss_hot | extracted blocks | met |
+| s21_ripple | at most 3 dB | 1.99 dB | 2.77 dB, ff_cold | extracted blocks | met |
+| s11_max | at most -8 dB | -15.60 dB | -15.05 dB, ss_hot | extracted blocks | met |
+| s21_mismatch (5 samples a corner) | at least 10 dB | 13.94 dB (worst tt sample) | 11.20 dB, ss_hot | extracted blocks | met |
+| s11_mismatch (5 samples a corner) | at most -8 dB | -15.43 dB (worst tt sample) | -14.82 dB, ss_hot | extracted blocks | met |
+| s11_trimmed (stretch) | at most -10 dB | -15.60 dB | -15.05 dB, ss_hot | extracted blocks | met |
+| nf_max | at most 5.0 dB | 3.85 dB | 4.83 dB, ss_hot | extracted blocks | met |
+| nf_typical (stretch) | at most 4 dB | 3.85 dB | | extracted blocks | met |
+| mu, 16 codes, 10 MHz to 20 GHz | above 1 | 1.25 | 1.14, ss_hot | extracted blocks | met |
+| mu_prime, 16 codes, 10 MHz to 20 GHz | above 1 | 1.33 | 1.27, ss_hot | extracted blocks | met |
+| cm_poles, 16 codes | 0 | 0 | 0 | extracted blocks | met |
+| dac_ratio (20 samples a corner) | at most 4% | 1.01% (worst tt sample) | 1.21%, ss_cold | extracted blocks | met |
+| function_tt | at least 10 dB | 15.39 dB | | extracted blocks | met |
+| function | at least 10 dB | 15.39 dB | 11.93 dB, ss_hot | extracted blocks | met |
+| power | at most 24 mW | 22.49 mW | | extracted blocks | met |
+| off_current | at most 1 uA | 0.003 uA | 0.011 uA, ss_hot | extracted blocks | met |
+| wake_time | at most 1000 ns | 192 ns | 273 ns, ss_hot | extracted blocks | met |
+| iip3 | at least -12 dBm | -8.97 dBm | -10.08 dBm, ss_cold | model | met |
 | model_agreement | at most 1 dB | 0.13 dB | 0.15 dB, ss_hot | model | met |
 
-The source column says where a figure comes from: "extracted core" is the transistors with the core extracted, "extracted" the drawn core alone, and "model" the Verilog-A model fitted at that corner to the extracted core at the trim pick. doc/datasheet.rst gives every figure with its least, typical and greatest value.
+The source column says where a figure comes from: "extracted blocks" is the transistors with the core, the buffer and the bias network extracted, "extracted" a drawn block alone, and "model" the Verilog-A model fitted at that corner to the extracted blocks at the trim pick. doc/datasheet.rst gives every figure with its least, typical and greatest value.
 
-The drawn core's own row, from one whole run of `signoff run signoff/initra_core.toml --release`, is met on the extracted layout:
+Extraction of the buffer and the bias network took some of the margins that the schematic blocks gave. Against the release-four run, with only the core extracted, the least S21 at ss_hot fell from 11.76 to 11.36 dB (11.55 to 11.20 dB with mismatch), the transient gain at ss_hot from 12.36 to 11.93 dB, mu at ss_hot from 1.24 to 1.14, and NF at ss_hot rose from 4.80 to 4.83 dB. The ripple at ff_cold went from 2.75 to 2.77 dB. The schematic buffer carried 20 fF of estimated wiring at each follower gate, which the second tank counted on, and the drawn gate node carries less, so f_H rose by about 0.3 GHz (doc/design_notes.rst). Power fell from 22.65 to 22.49 mW, and IIP3 at ss_cold rose from -10.16 to -10.08 dBm.
 
-| Row | Limit | Worst, where | Source | Status |
-|---|---|---|---|---|
-| dac_ratio of the core alone (20 samples at tt) | at most 4% | 1.30%, tt | extracted | met |
+Each drawn block has one row of its own, judged on that block alone in its own configuration. From one whole run of each configuration with `--release` on the same clean clone:
+
+| Row | Configuration | Limit | Typical | Worst, where | Source | Status |
+|---|---|---|---|---|---|---|
+| dac_ratio of the core alone (20 samples at tt) | signoff/initra_core.toml | at most 4% | 1.02% (worst sample) | 1.02%, tt | extracted | met |
+| buffer_gain, least from 3.1 to 4.8 GHz | signoff/initra_buffer.toml | at least -13.5 dB | -10.53 dB | -12.61 dB, ss_hot | extracted | met |
+| vg2_ratio (20 samples a corner) | signoff/initra_bias.toml | at most 1% | 0.43% (worst tt sample) | 0.44%, ss_hot | extracted | met |
 
 ### Trim picks
 
@@ -93,12 +100,12 @@ The sparam, noise, function, standby, wake and model benches each run the proced
 
 | Corner | Pick | Picks of the 5 mismatch samples (sparam) | M1 current at the pick |
 |---|---|---|---|
-| tt | 8 | 7 to 9 | 1.12 mA |
-| ss_hot | 13 | 12 to 14 | 1.40 mA |
-| ss_cold | 6 | 4 to 7 | 0.87 mA |
-| ff_cold | 2 | 1 to 3 | 0.82 mA |
+| tt | 8 | 7 to 9 | 1.11 mA |
+| ss_hot | 13 | 13 to 14 | 1.40 mA |
+| ss_cold | 6 | 5 to 7 | 0.87 mA |
+| ff_cold | 2 | 2 to 3 | 0.81 mA |
 
-No corner or sample picks code 0 or 15. ff_cold sits two codes from the end of the range and ss_hot two from the other end, and their samples reach codes 1 and 14.
+No corner or sample picks code 0 or 15. ff_cold sits two codes from the end of the range and ss_hot two from the other end, and their samples reach codes 2 and 14.
 
 ### Linearity
 
@@ -113,7 +120,7 @@ The specification's IIP3 row is read from the model, so the transistors' lineari
 
 ### Behavioural model
 
-model/initra_lna.va is a differential Verilog-A model of the amplifier: an input conductance, capacitance and shunt inductance, a saturating transconductance with the cubic term of V_IP3, two tanks (f_L, Q_L and f_H, Q_H), an output resistance and capacitance, and input-referred white noise. `make build` compiles it with OpenVAF, and signoff/initra.toml loads it through [spice] osdi. The model bench fits it at each corner to the extracted core at the trim pick, then runs it for the iip3 and model_agreement rows. In the sign-off run its S21 at 4 GHz is within 0.10 to 0.15 dB of the transistors' and within 0.53 to 0.64 dB across the band, and its IIP3 at 4 GHz is within 0.02 dB of the transistors' two-tone figure at every corner. The datasheet gives its parameters, its fitted cards and the limits of its use, and `make model-sweeps` records its IIP3 and compression across the band in doc/model_sweeps.rst. The model covers the on state only: it has no en pin, no standby and no wake, so simulate a duty-cycled receiver's wake with the transistors.
+model/initra_lna.va is a differential Verilog-A model of the amplifier: an input conductance, capacitance and shunt inductance, a saturating transconductance with the cubic term of V_IP3, two tanks (f_L, Q_L and f_H, Q_H), an output resistance and capacitance, and input-referred white noise. `make build` compiles it with OpenVAF, and signoff/initra.toml loads it through [spice] osdi. The model bench fits it at each corner to the extracted blocks at the trim pick, then runs it for the iip3 and model_agreement rows. In the sign-off run its S21 at 4 GHz is within 0.10 to 0.15 dB of the transistors' and within 0.52 to 0.63 dB across the band, and its IIP3 at 4 GHz is within 0.02 dB of the transistors' two-tone figure at every corner. The datasheet gives its parameters, its fitted cards and the limits of its use, and `make model-sweeps` records its IIP3 and compression across the band in doc/model_sweeps.rst. The model covers the on state only: it has no en pin, no standby and no wake, so simulate a duty-cycled receiver's wake with the transistors.
 
 ### Across the band at tt
 
@@ -121,17 +128,17 @@ At tt and code 8 the sparam and noise benches of that run give:
 
 | Frequency (GHz) | 3.1 | 3.5 | 3.95 | 4.4 | 4.8 |
 |---|---|---|---|---|---|
-| S21 (dB) | 14.69 | 16.40 | 15.94 | 15.11 | 14.55 |
-| NF (dB) | 3.84 | 3.55 | 3.51 | 3.63 | 3.81 |
+| S21 (dB) | 14.47 | 16.10 | 15.57 | 14.70 | 14.12 |
+| NF (dB) | 3.85 | 3.56 | 3.53 | 3.65 | 3.84 |
 
 | Figure | Value at tt | Bench |
 |---|---|---|
 | Realised boost \|vgs1/vin\| at 4 GHz | 1.80 | sparam |
 | f_L (peak of the first stage) | 3.35 GHz | sparam |
-| f_H (peak of the second stage) | 6.55 GHz | sparam |
-| Transient gain at 4 GHz against S21 at 4 GHz | 15.78 dB against 15.85 dB | function, sparam |
-| Supply current | 12.56 mA | function |
-| M1 current, and against its replica | 1.12 mA, 0.959 | function |
+| f_H (peak of the second stage) | 6.85 GHz | sparam |
+| Transient gain at 4 GHz against S21 at 4 GHz | 15.39 dB against 15.47 dB | function, sparam |
+| Supply current | 12.47 mA | function |
+| M1 current, and against its replica | 1.11 mA, 0.959 | function |
 
 ![S21 and S11 at every corner](doc/plots/s_parameters.png)
 
@@ -141,32 +148,32 @@ The plots are made by scripts/plot_curves.py from every corner of the last sign-
 
 ### Power-down
 
-Hold en low between listening windows and raise it at least 270 ns before a window opens. In standby every current source is off (the DAC's banks, base and fixed sinks, the PMOS flips under their hvt header, the replica, the bleed and follower sinks and the M2 gate divider), and every current-setting node is held at a rail. Keep the reference on: the iref pin goes on sinking its 50 uA, which holds the DAC's cascode bias, and the current from vdd below leaves it out. The standby and wake benches of the sign-off run give, with the core extracted, at each corner's trim pick:
+Hold en low between listening windows and raise it at least 280 ns before a window opens. In standby every current source is off (the DAC's banks, base and fixed sinks, the PMOS flips under their hvt header, the replica, the bleed and follower sinks and the M2 gate divider), and every current-setting node is held at a rail. Keep the reference on: the iref pin goes on sinking its 50 uA, which holds the DAC's cascode bias, and the current from vdd below leaves it out. The standby and wake benches of the sign-off run give, with the three blocks extracted, at each corner's trim pick:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Current from vdd in standby, 5 to 10 us after en falls (uA, at most 1) | 0.0046 | 0.0093 | 0.0023 | 0.0025 |
-| Wake time (ns, at most 1000) | 187 | 267 | 259 | 165 |
-| Gain at 4.0 GHz before standby and 1 us after the wake (dB) | 14.97, 14.97 | 11.77, 11.77 | 15.12, 15.13 | 16.50, 16.49 |
-| Output DC level, en high and in standby (V) | 0.555, 1.377 | 0.366, 1.248 | 0.382, 1.069 | 0.778, 1.495 |
+| Current from vdd in standby, 5 to 10 us after en falls (uA, at most 1) | 0.0035 | 0.0109 | 0.0033 | 0.0027 |
+| Wake time (ns, at most 1000) | 192 | 273 | 266 | 169 |
+| Gain at 4.0 GHz before standby and 1 us after the wake (dB) | 14.57, 14.57 | 11.32, 11.31 | 14.67, 14.67 | 16.20, 16.19 |
+| Output DC level, en high and in standby (V) | 0.557, 1.369 | 0.365, 1.236 | 0.380, 1.059 | 0.781, 1.492 |
 | iref pin, en high and in standby (V) | 0.927, 0.927 | 0.952, 0.952 | 0.994, 0.994 | 0.909, 0.909 |
-| Supply current with en high, and its peak at the wake (mA) | 12.54, 12.55 | 12.01, 12.04 | 11.03, 11.05 | 12.52, 12.52 |
+| Supply current with en high, and its peak at the wake (mA) | 12.46, 12.49 | 11.91, 11.93 | 10.93, 10.95 | 12.54, 12.54 |
 
-The wake time runs from en crossing half of vdd (a 100 ps edge through 1 kohm, after 250 ns of standby) to the last time that the output's amplitude at 4.0 GHz, a -40 dBm tone read in windows of four cycles, lies more than 1 dB from its value before standby. The wake bench steps at 8 points a cycle, so its gain reads 0.6 to 1.0 dB below the function bench's; the wake time compares the gain with its own value before standby, so that offset cancels. The supply current overshoots its settled value by at most 0.15% at the wake, M1's current by at most 0.91% and vg1 by at most 1.26%, and the iref pin does not move. In standby the follower sinks are off and the outputs rise by 0.7 to 0.9 V, so couple a mixer that cannot take that step through capacitors. The iref pin stays at 0.91 to 0.99 V in both states, never above vdd, so the reference source needs a compliance of 1.0 V at the pin. At the crossing ff_hot_low (ff, 85 C, 1.62 V) standby draws 0.25 uA (doc/crossings.rst). How fast the part enters standby is not measured: the benches read the current from 5 us after en falls.
+The wake time runs from en crossing half of vdd (a 100 ps edge through 1 kohm, after 250 ns of standby) to the last time that the output's amplitude at 4.0 GHz, a -40 dBm tone read in windows of four cycles, lies more than 1 dB from its value before standby. The wake bench steps at 8 points a cycle, so its gain reads 0.6 to 1.0 dB below the function bench's; the wake time compares the gain with its own value before standby, so that offset cancels. The supply current overshoots its settled value by at most 0.19% at the wake, M1's current by at most 1.02% and vg1 by at most 1.33%, and the iref pin does not move. In standby the follower sinks are off and the outputs rise by 0.7 to 0.9 V, so couple a mixer that cannot take that step through capacitors. The iref pin stays at 0.91 to 0.99 V in both states, never above vdd, so the reference source needs a compliance of 1.0 V at the pin. At the crossing ff_hot_low (ff, 85 C, 1.62 V) standby draws 0.25 uA (doc/crossings.rst). How fast the part enters standby is not measured: the benches read the current from 5 us after en falls.
 
 ![Output envelope through a wake](doc/plots/wake_envelope.png)
 
 ### Out of band and group delay
 
-The second stage peaks at 6.4 to 6.65 GHz, so the passband reaches into the 5 GHz WLAN band. The sparam bench of the sign-off run reads these figures from one sweep of 1 to 12 GHz at each corner's trim pick, and no row reads them:
+The second stage peaks at 6.65 to 7.0 GHz, so the passband reaches into the 5 GHz WLAN band. The sparam bench of the sign-off run reads these figures from one sweep of 1 to 12 GHz at each corner's trim pick, and no row reads them:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21 at 2.4 GHz (dB) | 6.64 | 3.99 | 7.18 | 8.13 |
-| S21 from 5.15 to 5.85 GHz, least and greatest (dB) | 13.32, 14.16 | 11.61, 11.87 | 14.97, 15.20 | 13.35, 14.73 |
-| S21 least from 3.1 to 4.8 GHz (dB) | 14.55 | 11.76 | 14.98 | 15.48 |
-| 3 dB band edges (GHz) | 2.962, 5.774 | 2.892, 6.584 | 2.904, 6.651 | 3.007, 4.914 |
-| Group delay from 3.1 to 4.8 GHz, least and greatest (ps) | 115.6, 280.3 | 119.4, 278.9 | 116.7, 274.5 | 111.8, 282.8 |
+| S21 at 2.4 GHz (dB) | 6.51 | 3.86 | 7.05 | 8.01 |
+| S21 from 5.15 to 5.85 GHz, least and greatest (dB) | 13.08, 13.75 | 11.34, 11.38 | 14.68, 14.72 | 13.18, 14.46 |
+| S21 least from 3.1 to 4.8 GHz (dB) | 14.12 | 11.36 | 14.72 | 15.19 |
+| 3 dB band edges (GHz) | 2.950, 5.818 | 2.879, 6.831 | 2.890, 6.915 | 2.998, 4.905 |
+| Group delay from 3.1 to 4.8 GHz, least and greatest (ps) | 109.5, 278.8 | 110.6, 278.2 | 108.3, 273.8 | 108.2, 280.8 |
 
 At ss_hot the WLAN band sees as much gain as the least in band, so a receiver that must reject 5 GHz WLAN needs its own filter.
 
@@ -174,17 +181,27 @@ At ss_hot the WLAN band sees as much gain as the least in band, so a receiver th
 
 ### Headroom and the bias loop
 
-`make headroom` powers the amplifier up at codes 0 and 15 at every corner, with the core extracted. In its last run the least margin above Vdsat is M1's at ss_hot and code 15, 0.202 V, and M2 keeps at least 0.83 V everywhere. The switch at the foot of the M2 gate divider drops 3.8 to 5.3 mV and the flips' header 2.4 to 6.6 mV. A 10% step of iref after settling moves the M1 gate reference vg1 by 9.7 to 14.3 mV, with at most 0.10% overshoot (ss_cold) and 132 ns of settling to 2% (ss_hot).
+`make headroom` powers the amplifier up at codes 0 and 15 at every corner, with the core, the buffer and the bias network extracted. In its last run the least margin above Vdsat is M1's at ss_hot and code 15, 0.204 V, and M2 keeps at least 0.83 V everywhere. The switch at the foot of the M2 gate divider drops 3.8 to 5.3 mV and the flips' header 2.4 to 6.5 mV. A 10% step of iref after settling moves the M1 gate reference vg1 by 9.7 to 14.4 mV, with at most 0.12% overshoot (ss_cold) and 132 ns of settling to 2% (ss_hot).
 
 The runs at the crossings of the ranges are in doc/crossings.rst.
 
 ## Sign-off and what is open
 
-The project's sign-off is `signoff`, a tool that the project needs and that is installed on the design machines (`signoff help`). It judges every row of signoff/initra.limits.toml and signoff/initra_core.limits.toml, unchanged copies of the locked limits, on the benches of signoff/initra.toml (the amplifier) and signoff/initra_core.toml (the drawn core). Only a last line of SIGNOFF PASS is signed off.
+The project's sign-off is `signoff`, a tool that the project needs and that is installed on the design machines (`signoff help`). It judges every row of the four limits files in signoff/ (initra, initra_core, initra_buffer and initra_bias), unchanged copies of the locked limits, on the benches of signoff/initra.toml (the amplifier, kind models) and of one configuration of kind analog for each drawn block: signoff/initra_core.toml, signoff/initra_buffer.toml and signoff/initra_bias.toml, each with DRC, LVS and extraction of its layout. Only a last line of SIGNOFF PASS is signed off.
 
-Both configurations end with SIGNOFF PASS under `signoff run --release`, and signoff/pending is empty. Every row of the specification is met at every corner.
+All four configurations end with SIGNOFF PASS under `signoff run --release` on a clean clone, and signoff/pending is empty. Every row of the specification is met at every corner.
 
-Five planted faults are in place, and the sign-off run caught each at every corner. tests/faults/core_cascode_gate_open.patch leaves one reference cascode's gate unconnected in the layout script, and tests/faults/dac_bank_short.patch draws the 4-unit DAC bank of the schematic with three units. LVS of the drawn core must catch both, and did. tests/faults/follower_sink_quarter.patch draws each follower sink with 15 of its 60 fingers, and the model's IIP3 must fall below its limit: it fell to -16.55 to -19.9 dBm over the corners (-18.5 dBm at tt). tests/faults/divider_switch_tied_on.patch ties the gate of the M2 gate divider's switch to vdd, and tests/faults/vb3_clamp_missing.patch leaves out the follower bias clamp while its feed is still switched off. Both must break off_current: standby drew 14.0 to 22.7 uA (17.7 uA at tt) with the divider on, and 3.8 to 6.2 uA (4.9 uA at tt) without the clamp.
+Seven planted faults are in place, and the sign-off run caught each at every corner. Each patch applies to a copy of the project, and the faults that touch a drawn block change its layout script and its schematic alike, with the layouts rebuilt by `make layout`.
+
+| Fault | Slip | Must break | Caught by |
+|---|---|---|---|
+| tests/faults/core_cascode_gate_open.patch | One reference cascode's gate of the trim DAC left unconnected in the layout | lvs of the core | LVS: one nfet and one net more in the layout |
+| tests/faults/dac_bank_short.patch | The 4-unit DAC bank drawn with three units | lvs of the core | LVS: the bank's mirror and cascode sizes differ |
+| tests/faults/sink_strip_swapped.patch | One drain strip of the follower sinks taken to outp where the common-centroid pattern sends it to outn | lvs of the buffer | LVS: M4a 124 um and M4b 116 um against 120 um |
+| tests/faults/divider_top_long.patch | The top unit of the M2 gate divider drawn 10% long | lvs of the bias network | LVS: XRG2t 14.96 um against 13.6 um |
+| tests/faults/follower_sink_quarter.patch | Each follower sink drawn with 16 of its 60 fingers | iip3 | the model's IIP3 fell to -15.81 to -19.17 dBm over the corners |
+| tests/faults/divider_switch_tied_on.patch | The gate of the M2 gate divider's switch drawn to vdd | off_current | standby drew 14.0 to 22.7 uA |
+| tests/faults/vb3_clamp_missing.patch | The vb3 clamp left out while its feed is switched off | off_current | standby drew 4.5 to 6.4 uA |
 
 ## Setting up and running
 
@@ -192,7 +209,7 @@ The design machine needs the SKY130 kit under $PDK_ROOT, ngspice, Magic, OpenVAF
 
 | Command | What it does |
 |---|---|
-| `make typical` | The main job: the benches sparam, noise, stability, dac, function, headroom, standby and wake at the typical corner, in one `signoff sim` run over the machine's cores, with their figures and the rows they judge printed (4 minutes on the 8 cores of the design machine). The linearity and model benches take longer and run in `make linearity` and the sign-off |
+| `make typical` | The main job: the benches sparam, noise, stability, dac, function, headroom, standby and wake at the typical corner, in one `signoff sim` run over the machine's cores, with their figures and the rows they judge printed (5 minutes on the 8 cores of the design machine). The linearity and model benches take longer and run in `make linearity` and the sign-off |
 | `make test` | The tests: the netlist check and the layout, then the project's own tests (`tclsh tests/all.tcl`) beside `signoff run` on every configuration in signoff/, with the tests' log printed at the end |
 
 Other targets run what is too long for the sign-off, and you run them by hand:
@@ -205,7 +222,7 @@ Other targets run what is too long for the sign-off, and you run them by hand:
 | `make headroom` | Power-up at codes 0 and 15 and a 10% step of iref at every corner |
 | `make crossings` | Each block's benches, the power-down's too, at the crossings of the ranges (doc/crossings.rst) |
 | `make pairs` | Types out the pair netlists from scripts/write_pairs.tcl |
-| `make layout-plot` | Redraws doc/plots/initra_core_layout.png |
+| `make layout-plot` | Redraws the layout pictures doc/plots/initra_core_layout.png, initra_buffer_layout.png and initra_bias_layout.png |
 | `make plots` | Redraws the datasheet's curves from the last sign-off run (needs matplotlib and scikit-rf) |
 
 `.ci/run` installs scikit-rf from PyPI (and ngspice, Magic and Tcl from Debian where they are missing), prints signoff/pending, then runs `make test`. On a clean clone with an empty HOME it passed in 27 minutes on the 8 cores of the design machine, 145 minutes of CPU, so a machine with fewer cores takes longer in proportion.
@@ -226,17 +243,29 @@ Every bench drives the inputs from a 100-ohm differential source with 100 fF of 
 | standby | benches/standby.tcl | Trim pick, current from vdd from 5 to 10 us after en falls, supply current before the edge, the iref pin and the output DC level on and in standby, each current-setting node at the end |
 | wake | benches/wake.tcl | Trim pick, gain at 4.0 GHz before standby and at the end, wake time, each current-setting node before the wake, peaks and overshoot of the iref pin, vg1, M1's current and the supply current at the wake |
 | core_dac | benches/core_dac.sp, benches/dac_post.tcl | The extracted core's DAC alone: worst-code ratio error with mismatch |
+| buffer | benches/buffer.sp | The extracted buffer alone, driven through 150 ohm a side at d2's DC level, vb3 from one 2 by 1 um sink finger as a diode at 50 uA, into 100 ohm and 150 fF a side: least and greatest differential voltage gain from 3.1 to 4.8 GHz |
+| bias | benches/bias.sp | The extracted bias network alone, 50 uA drawn from itrim and ifix, s2p and s2n at 0.7 V, en through 1 kohm: the M2 gate reference at g2p against 6/7 of vdd, its magnitude and sign |
 | model | benches/model.tcl | Trim pick, the transistors' S-parameters, stage responses, noise and two-tone IIP3 at two powers, the fitted model card, then the model's IIP3 at 4.00 and 4.01 GHz, its S21 at 4 GHz against the transistors', and S11 and NF of both at 3.1, 4.0 and 4.8 GHz |
 
-Headroom is printed as Vds - Vdsat. Vds comes from nets of initra_lna and Vdsat from the replica devices in initra_bias, so the same probes serve an extracted core. The linearity bench ramps two tones of -45 dBm each at 3.98 and 4.02 GHz in over 5 ns, reads IM3 by one-bin DFTs over the 50 ns from 10 to 60 ns, and refers IIP3 to the input from the larger IM3 product at the output. The measurements are in scripts/stability.py, scripts/cm_poles.py and the Tcl files of scripts/measure/ (columns, touchstone, wideband, sweeps, currents, transient, intermodulation and noise, which share common.tcl), with their tests in tests/ (a Tcl file's tests in the .test file of the same name).
+Headroom is printed as Vds - Vdsat. Vds comes from nets of initra_lna, and Vdsat from bench-side copies of one M1 replica finger and one M2 replica finger, whose terminals follow the labelled replica nets of initra_bias through voltage-controlled sources that load nothing. The same copy of the M1 finger gives the replica's current for m1_replica_ratio. The noise bench groups the buffer's and the bias network's noise terms by cell, device type and finger size, read from the netlist that it simulates, so the same groups serve schematic and extracted blocks. The linearity bench ramps two tones of -45 dBm each at 3.98 and 4.02 GHz in over 5 ns, reads IM3 by one-bin DFTs over the 50 ns from 10 to 60 ns, and refers IIP3 to the input from the larger IM3 product at the output. The measurements are in scripts/stability.py, scripts/cm_poles.py and the Tcl files of scripts/measure/ (columns, touchstone, wideband, sweeps, currents, transient, intermodulation and noise, which share common.tcl), with their tests in tests/ (a Tcl file's tests in the .test file of the same name).
 
 The common-mode poles come from a matrix-pencil fit of the common-mode step response at d2 at each code, because ngspice's pole-zero analysis returned spurious right-half-plane poles on the whole amplifier (doc/design_notes.rst).
 
-## Drawn core
+## Drawn blocks
 
-layout/initra_core.tcl places the kit's device generators and wires them in one Magic run (`make layout`, into build/layout/). M1a and M1b are interdigitated common-centroid, each M2 sits in its own deep n-well mirrored about the centre line, the capacitors are mirrored, and the DAC units form one common-centroid row around the reference units with dummies at both ends. The reference's 4.4 kohm cascode resistor and the en pass gate of the cascode bias sit in the DAC's periphery. The core is 330.8 by 124.9 um. Each pair is strapped with its drains to one side and its sources to the other, and every RF net runs point to point to the capacitors beside its devices, so the RF nets carry 17 to 29 fF of wiring.
+Each block has its own Magic script in layout/, which places the kit's device generators and wires them point to point, with the helpers that all three share in layout/common.tcl. `make layout` writes the three GDS files into build/layout/.
+
+In the core (layout/initra_core.tcl), M1a and M1b are interdigitated common-centroid, each M2 sits in its own deep n-well mirrored about the centre line, the capacitors are mirrored, and the DAC units form one common-centroid row around the reference units with dummies at both ends. The reference's 4.4 kohm cascode resistor and the en pass gate of the cascode bias sit in the DAC's periphery. The core is 330.8 by 124.9 um. Each pair is strapped with its drains to one side and its sources to the other, and every RF net runs point to point to the capacitors beside its devices, so the RF nets carry 17 to 29 fF of wiring.
+
+The buffer (layout/initra_buffer.tcl, 186.1 by 16.0 um) holds M4a and M4b in one row, interdigitated common-centroid in units of two fingers with a dummy at each end, because the two sinks set the halves' currents. M3a and M3b sit at the two ends of the row, mirrored, each with its two gate resistors at its gate. The outputs leave on opposite sides on metal3, 1.1 um wide for 3 mA, and vss runs on metal3 over the row.
+
+The bias network (layout/initra_bias.tcl, 113.0 by 91.3 um) holds the PMOS flips as one array of 76 fingers of 10 um under the hvt header (9 fingers of 40 um), with XMP1 and XMP2 interdigitated common-centroid and XMP3 and XMP5 the same, and a dummy at each end. The replica's fingers are shaped and oriented as the core's M1 and M2, with XMR2 in its own isolated p-well on rm2. The seven divider units lie in one row in one orientation with a dummy unit at each end and the switch at the foot. XMB3 sits in the middle of the bleed sinks, whose 80 fingers are interdigitated about it. The three 30 by 30 um MIM capacitors take about 30% of the area. The top cell labels vg1, vg2, vg2_foot, vdd_bias, rd1, rs1, rm2 and rs2, because the benches read them on the extracted netlist.
 
 ![Drawn core](doc/plots/initra_core_layout.png)
+
+![Drawn buffer](doc/plots/initra_buffer_layout.png)
+
+![Drawn bias network](doc/plots/initra_bias_layout.png)
 
 ## Departures from the plan
 
@@ -251,7 +280,7 @@ These follow from simulation, and each is in doc/design_notes.rst with its cause
 - The model adds an input shunt inductance (the input is a parallel resonance of Ls with the gate and pad capacitance) and an output capacitance to the plan's conductance, capacitance and resistance. Its output inverts, as the amplifier's does.
 - The model's transconductance is (v_ip3/2) tanh(2 v / v_ip3), which has the plan's cubic term and saturates, because the bare cubic folds back above v_ip3/2.
 - The model bench reads the cubic term from two tones at 4.00 and 4.08 GHz at two powers 10 dB apart and requires IM3 to rise 3 dB a dB. Each tank is fitted to its own stage and a_0 to the mean of S21 in dB across the band.
-- The PMOS flips of the bias network sit under an hvt header that en opens, and their gates are pulled to vdd in standby. The plan's switches alone left the whole supply across the lvt copies, whose leakage reached 0.85 uA at ff and 85 C. The header is the one switch at a top end. It feeds the diodes and their copies alike, so its drop of at most 6.6 mV enters no ratio.
+- The PMOS flips of the bias network sit under an hvt header that en opens, and their gates are pulled to vdd in standby. The plan's switches alone left the whole supply across the lvt copies, whose leakage reached 0.85 uA at ff and 85 C. The header is the one switch at a top end. It feeds the diodes and their copies alike, so its drop of at most 6.5 mV enters no ratio.
 - The wake bench starts from the operating point with en high, the settled on state, rather than from a power-up, because at the tone's step a power-up would take a quarter of the bench's time. The function bench still starts from power-up.
 - The function bench steps at 12.5 ps with KLU and reads its tone 300 ns after the ramp, which cuts its steps from 155k to 42k. Its gain reads 0.12 dB below a 4 ps step at tt and within 0.1 dB of S21 at 4 GHz.
 

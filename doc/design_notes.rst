@@ -340,7 +340,7 @@ output. That rest rose from 14.4 to 24.1 across the band at tt, and the resonato
 fit found no resonance in it at tt or ff_cold. The difference lies at the input, not in the later stages. The
 transistors' input conductance rises from 8.3 to 11.0 mS across the band, while
 the model has one constant g_in (9.6 mS at tt). At tt the input port voltage
-(|1 + S11|) of the transistors is 0.51 dB above the model's at 3.1 GHz and 0.52 dB
+(``|1 + S11|``) of the transistors is 0.51 dB above the model's at 3.1 GHz and 0.52 dB
 below it at 4.8 GHz, which is nearly all of the S21 difference there (0.56 and
 -0.59 dB). Each tank is now fitted to its own stage (d1 against the input, d2
 against d1) and a_0 to the mean of S21 in dB. The model's S21 is within 0.10 to 0.15 dB of the transistors' at 4 GHz and within

@@ -719,7 +719,7 @@ Use the model within these limits:
   end, gives the model's own IIP3 and 1 dB compression across the band and its
   two-tone spectrum (``make model-sweeps``). Its last run finished at every
   corner without a failure. The model's IIP3 lies 8.9 dB above its 1 dB
-  compression point, so at tt the model compresses by 1 dB at about -18.0 dBm at 4.0 GHz.
+  compression point, so at tt the model compresses by 1 dB at about -17.9 dBm at 4.0 GHz.
 - Its S21 follows the transistors' within 0.15 dB at 4 GHz and within 0.63 dB
   across the band. Its input conductance is one constant, while the transistors'
   rises from 8.3 to 11.0 mS across the band, so the model's S11 is about 6 dB

@@ -138,8 +138,8 @@ schematic unless a row says otherwise.
      - S21 near 16 dB at tt, a follower of 22.5 um at 3 mA whose high overdrive
        keeps gm flat, a 2 mA bleed sink under each M2 and 20 ohm of M2
        degeneration (design notes).
-     - benches/linearity.tcl at every corner (``make linearity``): -7.9 to
-       -10.2 dBm at the picks on the extracted core. The iip3 row of the model
+     - benches/linearity.tcl at every corner (``make linearity``): -7.8 to
+       -10.1 dBm at the picks with the three blocks extracted. The iip3 row of the model
        bench in ``signoff run signoff/initra.toml``: -7.69 to -10.08 dBm
        (release-five sign-off run).
    * - DR-13

@@ -109,14 +109,14 @@ No corner or sample picks code 0 or 15. ff_cold sits two codes from the end of t
 
 ### Linearity
 
-The specification's IIP3 row is read from the model, so the transistors' linearity bench runs outside the sign-off. These figures are from the last run of `make linearity`, on the release-four circuit with the core extracted, at each pick, with two tones of -45 dBm at 3.98 and 4.02 GHz. The stage shares are referred to the input, from the rise of IM3 across each stage.
+The specification's IIP3 row is read from the model, so the transistors' linearity bench runs outside the sign-off. These figures are from the last run of `make linearity`, with the core, the buffer and the bias network extracted, at each pick, with two tones of -45 dBm at 3.98 and 4.02 GHz. The stage shares are referred to the input, from the rise of IM3 across each stage.
 
 | Corner | Pick | IIP3 | CG share | CS share | Follower share | Gain |
 |---|---|---|---|---|---|---|
-| tt | 8 | -8.96 dBm | 0.18 dBm | -6.56 dBm | -3.76 dBm | 15.84 dB |
-| ss_hot | 13 | -7.91 dBm | -1.11 dBm | -4.65 dBm | -2.94 dBm | 12.48 dB |
-| ss_cold | 6 | -10.17 dBm | -1.18 dBm | -6.69 dBm | -6.46 dBm | 15.83 dB |
-| ff_cold | 2 | -9.45 dBm | 2.88 dBm | -7.77 dBm | -3.63 dBm | 17.54 dB |
+| tt | 8 | -8.91 dBm | 0.27 dBm | -6.64 dBm | -3.47 dBm | 15.46 dB |
+| ss_hot | 13 | -7.78 dBm | -0.86 dBm | -4.75 dBm | -2.53 dBm | 12.07 dB |
+| ss_cold | 6 | -10.07 dBm | -0.98 dBm | -6.82 dBm | -6.13 dBm | 15.42 dB |
+| ff_cold | 2 | -9.45 dBm | 3.08 dBm | -7.88 dBm | -3.38 dBm | 17.24 dB |
 
 ### Behavioural model
 
@@ -216,8 +216,8 @@ Other targets run what is too long for the sign-off, and you run them by hand:
 
 | Target | What it does |
 |---|---|
-| `make linearity` | The two-tone bench at every corner, one corner after another (its last run took 7 to 10 minutes a corner with other runs beside it) |
-| `make model-sweeps` | IIP3 and 1 dB compression across the band, and the two-tone spectrum, from the model fitted at every corner (doc/model_sweeps.rst; its last run took 23 minutes with other runs beside it) |
+| `make linearity` | The two-tone bench at every corner, one corner after another (its last run took 15 minutes, about 4 minutes a corner, with other runs beside it) |
+| `make model-sweeps` | IIP3 and 1 dB compression across the band, and the two-tone spectrum, from the model fitted at every corner (doc/model_sweeps.rst; its last run took 11 minutes with other runs beside it) |
 | `make datasheet-table` | Writes doc/datasheet_figures.rst from the last sign-off run |
 | `make headroom` | Power-up at codes 0 and 15 and a 10% step of iref at every corner |
 | `make crossings` | Each block's benches, the power-down's too, at the crossings of the ranges (doc/crossings.rst) |

@@ -52,7 +52,7 @@ this order.
      - Differential RF input, 100 ohm
    * - rf_outp, rf_outn
      - output
-     - 0.37 to 0.78 V DC on, 1.07 to 1.50 V in standby
+     - 0.37 to 0.78 V DC on, 1.06 to 1.49 V in standby
      - Source-follower outputs into 100 ohm differential and the mixer input
    * - en
      - input

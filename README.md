@@ -31,7 +31,7 @@ The subcircuit `initra_lna` in circuit/initra_lna.spice takes its ports in this 
 | Pin | Direction | Level | Description |
 |---|---|---|---|
 | rf_inp, rf_inn | input | about 0.02 V DC through Ls | Differential RF input, 100 ohm |
-| rf_outp, rf_outn | output | 0.37 to 0.78 V DC on, 1.07 to 1.50 V in standby, over the corners | Source-follower outputs into 100 ohm differential and the mixer input |
+| rf_outp, rf_outn | output | 0.37 to 0.78 V DC on, 1.06 to 1.49 V in standby, over the corners | Source-follower outputs into 100 ohm differential and the mixer input |
 | en | input | 1.8 V CMOS | High for on, low for standby |
 | trim3, trim2, trim1, trim0 | input | 1.8 V CMOS, static | Bias trim code, trim3 is the MSB, picked in production |
 | iref | input | 0.91 to 0.99 V, on and in standby | Reference current, 50 uA sourced into the pin |

@@ -553,3 +553,8 @@ and the cost of a step rose with the extracted devices: each bench netlist now h
 sinks and the header is its own device. The model bench is 22 s over the plan's
 180 s. It is not shortened, because its two-tone window is set by the start-up tail
 noted in release three.
+
+The whole of ``.ci/run`` on a clean clone with an empty HOME, with all four
+configurations and the tests, took 15.6 minutes on the 8 cores and 92 minutes of
+CPU, within the 150 core-minutes that the plan allows. The release-four run took
+about 145.

@@ -556,5 +556,4 @@ noted in release three.
 
 The whole of ``.ci/run`` on a clean clone with an empty HOME, with all four
 configurations and the tests, took 15.6 minutes on the 8 cores and 92 minutes of
-CPU, within the 150 core-minutes that the plan allows. The release-four run took
-about 145.
+CPU, within the 150 core-minutes that the plan allows.

@@ -8,8 +8,8 @@ from crossings/initra_crossings.toml (the sign-off configuration with four more
 corners) into build/crossings/, one ``signoff sim`` call a corner over the machine's
 cores. The RF blocks are judged by the sparam, noise, function and linearity
 benches, the trim DAC by the dac bench, and the power-down by the standby and wake
-benches, each at its own trim pick, with the core extracted from its layout and no
-mismatch.
+benches, each at its own trim pick, with the core, the buffer and the bias network
+extracted from their layouts and no mismatch.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -48,12 +48,16 @@ mismatch.
 Results
 -------
 
-The figures below are from one run of ``make crossings`` on the release-four
-circuit and core. Every binding row is met at every crossing. The power row and the
-stretch row nf_typical are specified at the typical corner only; signoff prints
-them as missed at some crossings (power 24.82 mW at ff_cold_rc_high, nf_typical
-4.41 dB at ff_hot_low and 4.78 dB at ss_hot_rc_low), so ``make crossings`` ends
-with a non-zero status, and they are given here for information.
+The figures below are from one run of ``make crossings`` on the release-five
+circuit, with the core, the buffer and the bias network extracted from their
+layouts. Every binding row is met at every crossing. The power row and the stretch
+row nf_typical are specified at the typical corner only; signoff prints them as
+missed at some crossings (power 24.86 mW at ff_cold_rc_high, nf_typical 4.45 dB at
+ff_hot_low and 4.81 dB at ss_hot_rc_low), so ``make crossings`` ends with a
+non-zero status, and they are given here for information. In that run signoff also
+printed off_current as not measured at ss_cold_slow, because 0.00086 uA looked to
+it like a figure without its unit prefix. The standby bench now declares that
+figure as printed in uA.
 
 .. list-table:: Figures at the trim pick
    :header-rows: 1
@@ -69,103 +73,104 @@ with a non-zero status, and they are given here for information.
      - 14
      - 2
    * - S21 least (dB)
-     - 14.93
-     - 13.08
-     - 11.37
-     - 16.22
+     - 14.49
+     - 12.72
+     - 10.97
+     - 15.82
    * - S21 ripple (dB)
-     - 1.63
-     - 2.24
-     - 2.01
-     - 1.87
+     - 1.76
+     - 2.32
+     - 2.10
+     - 1.99
    * - S11 greatest (dB)
      - -16.06
-     - -14.50
-     - -14.81
+     - -14.49
+     - -14.83
      - -15.69
    * - NF greatest (dB)
      - 3.31
-     - 4.41
-     - 4.78
-     - 2.90
+     - 4.45
+     - 4.80
+     - 2.91
    * - Transient gain at 4 GHz (dB)
-     - 15.93
-     - 14.57
-     - 12.73
-     - 17.38
+     - 15.54
+     - 14.24
+     - 12.37
+     - 17.01
    * - Power (mW)
-     - 17.88
-     - 20.11
-     - 19.67
-     - 24.82
+     - 17.72
+     - 20.07
+     - 19.49
+     - 24.86
    * - IIP3 (dBm)
-     - -10.51
-     - -9.08
-     - -8.45
-     - -9.05
+     - -10.44
+     - -8.97
+     - -8.38
+     - -8.97
    * - M1 against its replica
      - 0.930
-     - 0.963
-     - 0.935
+     - 0.962
+     - 0.934
      - 1.064
    * - DAC ratio error (%)
      - 0.009
      - 0.035
-     - 0.036
-     - 0.032
+     - 0.035
+     - 0.031
    * - Current from vdd in standby (uA)
+     - 0.0009
+     - 0.221
+     - 0.0097
      - 0.0022
-     - 0.245
-     - 0.0071
-     - 0.0020
    * - Wake time (ns)
-     - 227
-     - 189
-     - 193
-     - 234
+     - 233
+     - 194
+     - 198
+     - 238
    * - Gain before standby and after the wake, wake bench (dB)
-     - 15.19, 15.19
-     - 13.71, 13.71
-     - 11.91, 11.90
-     - 16.65, 16.64
+     - 14.79, 14.78
+     - 13.36, 13.37
+     - 11.53, 11.53
+     - 16.26, 16.26
    * - Output DC level, on and in standby (V)
-     - 0.385, 1.069
-     - 0.447, 1.336
-     - 0.371, 1.248
-     - 0.771, 1.495
+     - 0.383, 1.059
+     - 0.451, 1.332
+     - 0.370, 1.236
+     - 0.775, 1.492
    * - iref pin in standby (V)
      - 0.962
      - 0.902
      - 0.882
      - 0.980
    * - S21 at 2.4 GHz (dB)
-     - 7.09
-     - 5.56
-     - 3.82
-     - 8.40
+     - 6.96
+     - 5.45
+     - 3.69
+     - 8.28
    * - S21 from 5.15 to 5.85 GHz, least and greatest (dB)
-     - 13.95, 14.64
-     - 11.49, 12.56
-     - 9.87, 10.89
-     - 14.94, 15.82
+     - 13.70, 14.21
+     - 11.31, 12.23
+     - 9.64, 10.51
+     - 14.75, 15.45
    * - 3 dB band edges (GHz)
-     - 2.937, 6.102
-     - 2.964, 5.314
-     - 2.956, 5.526
-     - 2.955, 5.748
+     - 2.925, 6.247
+     - 2.953, 5.288
+     - 2.945, 5.511
+     - 2.943, 5.806
    * - Group delay in band, least and greatest (ps)
-     - 116.6, 277.3
-     - 115.7, 284.3
-     - 118.7, 278.6
-     - 115.5, 279.5
+     - 109.9, 276.1
+     - 110.2, 282.7
+     - 113.1, 276.9
+     - 109.1, 278.2
 
 The trim reaches code 14 at ss_hot_rc_low, one code from the end of its range, so
-that crossing has the least room for mismatch, and S21 there is 11.37 dB, 1.4 dB over
-the specification. The replica sets M1 6.4% above its ratio at ff_cold_rc_high and
-7.0% below it at ss_cold_slow, which the trim absorbs. The DAC ratio error is a DC
-figure, which the core's wiring capacitance does not move. Standby draws most at
-ff_hot_low, fast and hot: 0.245 uA, a quarter of the limit. The wake is slowest at ff_cold_rc_high, 234 ns, against
-267 ns at ss_hot in the sign-off run.
+that crossing has the least room for mismatch, and S21 there is 10.97 dB, 0.97 dB
+over the specification (11.37 dB in release four, with only the core extracted).
+The replica sets M1 6.4% above its ratio at ff_cold_rc_high and 7.0% below it at
+ss_cold_slow, which the trim absorbs. The DAC ratio error is a DC figure, which
+the wiring capacitance does not move. Standby draws most at ff_hot_low, fast and
+hot: 0.221 uA, a quarter of the limit. The wake is slowest at ff_cold_rc_high,
+238 ns, against 273 ns at ss_hot in the sign-off run.
 
 Not run
 -------

@@ -552,7 +552,7 @@ Use the figures this way:
 
 - Standby current. The amplifier draws nanoamps from vdd in standby at the
   sign-off corners. At ff, 85 C and 1.62 V (the crossing ff_hot_low, doc/crossings.rst)
-  it draws 0.25 uA, the most of the corners run.
+  it draws 0.22 uA, the most of the corners run.
 - Wake time. Raise en at least 280 ns before the listening window opens. The
   supply current comes back without overshoot of note (at most 0.19% over its
   settled value), so the supply needs no more headroom at the wake than in the

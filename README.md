@@ -159,7 +159,7 @@ Hold en low between listening windows and raise it at least 280 ns before a wind
 | iref pin, en high and in standby (V) | 0.927, 0.927 | 0.952, 0.952 | 0.994, 0.994 | 0.909, 0.909 |
 | Supply current with en high, and its peak at the wake (mA) | 12.46, 12.49 | 11.91, 11.93 | 10.93, 10.95 | 12.54, 12.54 |
 
-The wake time runs from en crossing half of vdd (a 100 ps edge through 1 kohm, after 250 ns of standby) to the last time that the output's amplitude at 4.0 GHz, a -40 dBm tone read in windows of four cycles, lies more than 1 dB from its value before standby. The wake bench steps at 8 points a cycle, so its gain reads 0.6 to 1.0 dB below the function bench's; the wake time compares the gain with its own value before standby, so that offset cancels. The supply current overshoots its settled value by at most 0.19% at the wake, M1's current by at most 1.02% and vg1 by at most 1.33%, and the iref pin does not move. In standby the follower sinks are off and the outputs rise by 0.7 to 0.9 V, so couple a mixer that cannot take that step through capacitors. The iref pin stays at 0.91 to 0.99 V in both states, never above vdd, so the reference source needs a compliance of 1.0 V at the pin. At the crossing ff_hot_low (ff, 85 C, 1.62 V) standby draws 0.25 uA (doc/crossings.rst). How fast the part enters standby is not measured: the benches read the current from 5 us after en falls.
+The wake time runs from en crossing half of vdd (a 100 ps edge through 1 kohm, after 250 ns of standby) to the last time that the output's amplitude at 4.0 GHz, a -40 dBm tone read in windows of four cycles, lies more than 1 dB from its value before standby. The wake bench steps at 8 points a cycle, so its gain reads 0.6 to 1.0 dB below the function bench's; the wake time compares the gain with its own value before standby, so that offset cancels. The supply current overshoots its settled value by at most 0.19% at the wake, M1's current by at most 1.02% and vg1 by at most 1.33%, and the iref pin does not move. In standby the follower sinks are off and the outputs rise by 0.7 to 0.9 V, so couple a mixer that cannot take that step through capacitors. The iref pin stays at 0.91 to 0.99 V in both states, never above vdd, so the reference source needs a compliance of 1.0 V at the pin. At the crossing ff_hot_low (ff, 85 C, 1.62 V) standby draws 0.22 uA (doc/crossings.rst). How fast the part enters standby is not measured: the benches read the current from 5 us after en falls.
 
 ![Output envelope through a wake](doc/plots/wake_envelope.png)
 

@@ -555,5 +555,5 @@ sinks and the header is its own device. The model bench is 22 s over the plan's
 noted in release three.
 
 The whole of ``.ci/run`` on a clean clone with an empty HOME, with all four
-configurations and the tests, took 15.6 minutes on the 8 cores and 92 minutes of
+configurations and the tests, took 17.0 minutes on the 8 cores and 98 minutes of
 CPU, within the 150 core-minutes that the plan allows.

@@ -225,7 +225,7 @@ Other targets run what is too long for the sign-off, and you run them by hand:
 | `make layout-plot` | Redraws the layout pictures doc/plots/initra_core_layout.png, initra_buffer_layout.png and initra_bias_layout.png |
 | `make plots` | Redraws the datasheet's curves from the last sign-off run (needs matplotlib and scikit-rf) |
 
-`.ci/run` installs scikit-rf from PyPI (and ngspice, Magic and Tcl from Debian where they are missing), prints signoff/pending, then runs `make test`. On a clean clone with an empty HOME it passed in 16 minutes on the 8 cores of the design machine, 92 minutes of CPU, with 513 tests passed and all four configurations signed off, so a machine with fewer cores takes longer in proportion.
+`.ci/run` installs scikit-rf from PyPI (and ngspice, Magic and Tcl from Debian where they are missing), prints signoff/pending, then runs `make test`. On a clean clone with an empty HOME it passed in 17 minutes on the 8 cores of the design machine, 98 minutes of CPU, with 513 tests passed and all four configurations signed off, so a machine with fewer cores takes longer in proportion.
 
 ## Benches
 

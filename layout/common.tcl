@@ -110,10 +110,14 @@ proc stack {x y from to} {
     }
 }
 
-# Label a port on a metal at (x, y)
-proc port_at {net layer x y} {
+# Label a net on a metal at (x, y), and make a port of a label
+proc name_at {net layer x y} {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $net c $layer
+}
+
+proc port_at {net layer x y} {
+    name_at $net $layer $x $y
     port make
 }
 

@@ -61,12 +61,6 @@ proc finger_at {first pitch f} {
     return [expr {$first + ($f + 0.5) * $pitch}]
 }
 
-# Label an inner net
-proc name_at {net layer x y} {
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $net c $layer
-}
-
 cellname rename (UNNAMED) initra_bias
 
 # ---------------------------------------------------------------

@@ -1,11 +1,10 @@
 # Initra trim pick
 
 source [file join [file dirname [file normalize [info script]]] measure touchstone.tcl]
+source [file join [file dirname [file normalize [info script]]] variants.tcl]
 
 namespace eval trim {
     variable codes 16
-    variable band_low 3.1e9
-    variable band_high 4.8e9
     variable reference 100.0
     variable window_db 0.1
 
@@ -19,9 +18,7 @@ proc trim::Fail {message} {
 }
 
 # Worst in-band S11 of one code file
-proc trim::Worst {path} {
-    variable band_low
-    variable band_high
+proc trim::Worst {path low high} {
     variable reference
 
     # Read the file
@@ -39,21 +36,27 @@ proc trim::Worst {path} {
     }
 
     # Take the band
-    if {[catch {measure::band $data $band_low $band_high} figures]} {
+    if {[catch {measure::band $data $low $high} figures]} {
         Fail "$path: $figures"
     }
     return [dict get $figures s11_max_db]
 }
 
-proc trim::pick {dir} {
+proc trim::pick {variant dir} {
     variable codes
     variable window_db
     variable slack_db
 
+    # Look up the band
+    if {[catch {variants::get $variant band} band]} {
+        Fail $band
+    }
+    lassign $band low high
+
     # Read every code before picking
     set worst {}
     for {set code 0} {$code < $codes} {incr code} {
-        lappend worst [Worst [file join $dir [format code%02d.s2p $code]]]
+        lappend worst [Worst [file join $dir [format code%02d.s2p $code]] $low $high]
     }
 
     # Find the least worst case
@@ -77,11 +80,12 @@ proc trim::pick {dir} {
 
 # Command line
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
-    if {[llength $::argv] != 1} {
-        puts stderr "usage: tclsh [info script] DIR (DIR holds code00.s2p to code15.s2p)"
+    if {[llength $::argv] != 2} {
+        puts stderr "usage: tclsh [info script] VARIANT DIR\
+            (VARIANT is [join [variants::names] " or "], DIR holds code00.s2p to code15.s2p)"
         exit 2
     }
-    if {[catch {trim::pick [lindex $::argv 0]} result]} {
+    if {[catch {trim::pick {*}$::argv} result]} {
         puts stderr $result
         exit 1
     }

@@ -14,8 +14,8 @@ proc Case {name} {
 }
 
 # Summarise a pick as code, worst S11 and range flag
-proc Pick {name} {
-    set pick [trim::pick [Case $name]]
+proc Pick {variant name} {
+    set pick [trim::pick $variant [Case $name]]
     return [format "%d %.3f %d" [dict get $pick code] [dict get $pick s11_worst_db] [dict get $pick range_end]]
 }
 
@@ -33,103 +33,103 @@ proc Command {args} {
 # DR-10: -12.05, -12.13, -12.21 dB at codes 6, 7, 8, the rest at -9 dB.
 # The least is -12.21 (code 8). Code 7 is 0.08 dB from it and code 6 is 0.16 dB, so the pick is 7.
 test trim-1.1 {DR-10 case in DB with Hz picks code 7} -body {
-    Pick dr10_db_hz
+    Pick bg1 dr10_db_hz
 } -result {7 -12.130 0}
 
 test trim-1.2 {DR-10 case in MA with GHz picks code 7} -body {
-    Pick dr10_ma_ghz
+    Pick bg1 dr10_ma_ghz
 } -result {7 -12.130 0}
 
 test trim-1.3 {DR-10 case in RI with GHz picks code 7} -body {
-    Pick dr10_ri_ghz
+    Pick bg1 dr10_ri_ghz
 } -result {7 -12.130 0}
 
 # Reversed, the least is -12.21 at code 6 and nothing lower lies within 0.1 dB
 test trim-1.4 {DR-10 case reversed picks code 6} -body {
-    Pick dr10_reversed
+    Pick bg1 dr10_reversed
 } -result {6 -12.210 0}
 
 test trim-1.5 {worst S11 of all 16 codes in code order} -body {
-    lmap value [dict get [trim::pick [Case dr10_ri_ghz]] worst_db] {format %.3f $value}
+    lmap value [dict get [trim::pick bg1 [Case dr10_ri_ghz]] worst_db] {format %.3f $value}
 } -result [list {*}[lrepeat 6 -9.000] -12.050 -12.130 -12.210 {*}[lrepeat 7 -9.000]]
 
 # Chain: -11.00, -11.06, -11.12, -11.18, -11.24 at codes 3 to 7.
 # Only code 6 (0.06 dB) lies within 0.1 dB of -11.24; code 5 is 0.12 dB away.
 test trim-2.1 {a chain of small steps counts only against the least} -body {
-    Pick chain
+    Pick bg1 chain
 } -result {6 -11.180 0}
 
 # Boundary: -12.20 at code 9, -12.10 at code 4 (exactly 0.1 dB), -12.09 at code 3 (0.11 dB)
 test trim-2.2 {exactly 0.1 dB is inside the window, 0.11 dB is not} -body {
-    Pick boundary
+    Pick bg1 boundary
 } -result {4 -12.100 0}
 
 # Single: -14 + 0.8 |code - 11| dB, so code 10 and 12 are 0.8 dB above code 11
 test trim-2.3 {a clear single minimum} -body {
-    Pick single
+    Pick bg1 single
 } -result {11 -14.000 0}
 
 # Slope -15 + 0.5 code dB
 test trim-2.4 {least at code 0 is picked and flagged} -body {
-    Pick end_low
+    Pick bg1 end_low
 } -result {0 -15.000 1}
 
 # Slope -7.5 - 0.5 code dB, in DB with Hz
 test trim-2.5 {least at code 15 is picked and flagged} -body {
-    Pick end_high
+    Pick bg1 end_high
 } -result {15 -15.000 1}
 
 # Band edge: code 9 is -14 dB at 4.8 GHz, the rest -10 dB at 3.1 or 4.8 GHz.
 # Points at 3.09 and 4.81 GHz (-4 dB on code 9) would make the pick code 0 if they were read.
 test trim-2.6 {worst point on a band edge, worse points just outside ignored} -body {
-    Pick band_edge
+    Pick bg1 band_edge
 } -result {9 -14.000 0}
 
 test trim-2.7 {band edge worst values of codes 8 and 9} -body {
-    set worst [dict get [trim::pick [Case band_edge]] worst_db]
+    set worst [dict get [trim::pick bg1 [Case band_edge]] worst_db]
     format "%.3f %.3f" [lindex $worst 8] [lindex $worst 9]
 } -result {-10.000 -14.000}
 
 # Bad inputs, each with one spoiled file
 test trim-3.1 {a missing code file is refused and named} -body {
-    trim::pick [Case bad_missing]
+    trim::pick bg1 [Case bad_missing]
 } -returnCodes error -match glob -result {*bad_missing/code05.s2p: no such file}
 
 test trim-3.2 {a NaN is refused and its file named} -body {
-    trim::pick [Case bad_nan]
+    trim::pick bg1 [Case bad_nan]
 } -returnCodes error -match glob -result {*bad_nan/code09.s2p:5:*not a finite number}
 
 test trim-3.3 {an unparsed line is refused and its file named} -body {
-    trim::pick [Case bad_unparsed]
+    trim::pick bg1 [Case bad_unparsed]
 } -returnCodes error -match glob -result {*bad_unparsed/code12.s2p:6: cannot parse*}
 
 test trim-3.4 {unsorted frequencies are refused and their file named} -body {
-    trim::pick [Case bad_unsorted]
+    trim::pick bg1 [Case bad_unsorted]
 } -returnCodes error -match glob -result {*bad_unsorted/code03.s2p:6:*does not increase*}
 
 test trim-3.5 {a file ending below 4.8 GHz is refused and named} -body {
-    trim::pick [Case bad_short]
+    trim::pick bg1 [Case bad_short]
 } -returnCodes error -match glob -result {*bad_short/code14.s2p:*below FMAX*}
 
 test trim-3.6 {a 50 ohm reference is refused and its file named} -body {
-    trim::pick [Case bad_reference]
+    trim::pick bg1 [Case bad_reference]
 } -returnCodes error -match glob -result {*bad_reference/code07.s2p: reference is 50.0 ohm, not 100 ohm}
 
 test trim-3.7 {a missing folder is refused and its first file named} -body {
-    trim::pick [Case nowhere]
+    trim::pick bg1 [Case nowhere]
 } -returnCodes error -match glob -result {*nowhere/code00.s2p: no such file}
 
 # Command line
 test trim-4.1 {command line prints the pick} -body {
-    Command [Case dr10_ma_ghz]
+    Command bg1 [Case dr10_ma_ghz]
 } -result [list 0 "code = 7\ns11_worst_db = -12.130\nrange_end = 0"]
 
 test trim-4.2 {command line prints the range flag} -body {
-    Command [Case end_high]
+    Command bg1 [Case end_high]
 } -result [list 0 "code = 15\ns11_worst_db = -15.000\nrange_end = 1"]
 
 test trim-4.3 {command line fails on a bad file, names it and picks nothing} -body {
-    lassign [Command [Case bad_reference]] status output
+    lassign [Command bg1 [Case bad_reference]] status output
     list $status [string match *bad_reference/code07.s2p* $output] [regexp -line {^code = } $output]
 } -result {1 1 0}
 
@@ -140,9 +140,9 @@ test trim-4.4 {command line without a folder fails} -body {
 
 test trim-4.5 {sourcing the script does not run the command line} -body {
     exec [info nameofexecutable] << [list apply {{script dir} {
-        set ::argv [list $dir]
+        set ::argv [list bg1 $dir]
         source $script
-        puts [dict get [trim::pick $dir] code]
+        puts [dict get [trim::pick bg1 $dir] code]
     }} $script [Case single]]
 } -result 11
 

@@ -23,16 +23,26 @@ proc Slope {start step} {
     return $worst
 }
 
-# Place the worst at 4.2 GHz, out-of-band points above it all, and a low in-band point that
-# falls with the code, because a pick on the best point of each file must then go wrong.
-proc Interior {code worst} {
-    return [list \
-        3.0e9 -3.0 \
-        3.1e9 [expr {-30.0 + 0.5 * $code}] \
-        3.6e9 -20.0 \
-        4.2e9 $worst \
-        4.8e9 -20.0 \
-        4.9e9 -3.0]
+# Place the worst at the fourth of six points (4.2 GHz unless FREQS says otherwise), out-of-band
+# points above it all, and a low in-band point that falls with the code, because a pick on the
+# best point of each file must then go wrong.
+proc Interior {code worst {freqs {3.0e9 3.1e9 3.6e9 4.2e9 4.8e9 4.9e9}}} {
+    set levels [list -3.0 [expr {-30.0 + 0.5 * $code}] -20.0 $worst -20.0 -3.0]
+    set points {}
+    foreach freq $freqs level $levels {
+        lappend points $freq $level
+    }
+    return $points
+}
+
+# Sweep 6.0 to 8.5 GHz with the worst at 7.24 GHz
+proc HighInterior {code worst} {
+    return [Interior $code $worst {6.0e9 6.24e9 6.74e9 7.24e9 8.24e9 8.5e9}]
+}
+
+# Sweep 3.0 to 7.0 GHz, covering 3.1 to 4.8 GHz but stopping inside 6.24 to 8.24 GHz
+proc LowInterior {code worst} {
+    return [Interior $code $worst {3.0e9 3.1e9 3.6e9 4.2e9 4.8e9 7.0e9}]
 }
 
 # Place the worst on a band edge (3.1 GHz for even codes, 4.8 GHz for odd), with points 10 MHz
@@ -48,6 +58,23 @@ proc Edge {code worst} {
         4.2e9 -21.0 \
         4.8e9 $high \
         4.81e9 $outside]
+}
+
+# Place the worst on an edge of 6.24 to 8.24 GHz (6.24 for even codes, 8.24 for odd), with points
+# 10 MHz outside that would move the pick from code 5 to code 0 if they were read. The points at
+# 3.1 and 4.8 GHz favour code 12 and spoil code 5, so a pick over 3.1 to 4.8 GHz lands on code 12.
+proc HighEdge {code worst} {
+    set outside [expr {$code == 5 ? -4.0 : -25.0}]
+    set low [expr {$code % 2 == 0 ? $worst : -20.0}]
+    set high [expr {$code % 2 == 1 ? $worst : -20.0}]
+    set other [expr {$code == 5 ? -3.0 : $code == 12 ? -16.0 : -8.0}]
+    return [list \
+        3.1e9 $other \
+        4.8e9 $other \
+        6.23e9 $outside \
+        6.24e9 $low \
+        8.24e9 $high \
+        8.25e9 $outside]
 }
 
 # Format one pair
@@ -138,6 +165,11 @@ Case single Interior $single GHz RI
 Case end_low Interior [Slope -15.0 0.5] GHz MA
 Case end_high Interior [Slope -7.5 -0.5] Hz DB
 Case band_edge Edge [Around {9 -14.0} -10.0] GHz MA
+
+# High band near tie and band edge, then a set that covers only the low band
+Case hb_tie HighInterior [Around {10 -13.28 11 -13.33 12 -13.40}] GHz DB
+Case hb_edge HighEdge [Around {5 -14.0} -10.0] GHz MA
+Case bg1_only LowInterior [Around {4 -12.40 5 -12.48}] Hz RI
 
 # Spoiled sets, one bad file each
 Case bad_missing Interior $single GHz RI {5 missing}

@@ -133,7 +133,7 @@ test trim-4.3 {command line fails on a bad file, names it and picks nothing} -bo
     list $status [string match *bad_reference/code07.s2p* $output] [regexp -line {^code = } $output]
 } -result {1 1 0}
 
-test trim-4.4 {command line without a folder fails} -body {
+test trim-4.4 {command line without arguments fails} -body {
     lassign [Command] status output
     list $status [string match usage:* $output]
 } -result {2 1}
@@ -145,5 +145,79 @@ test trim-4.5 {sourcing the script does not run the command line} -body {
         puts [dict get [trim::pick bg1 $dir] code]
     }} $script [Case single]]
 } -result 11
+
+test trim-4.6 {command line without the variant fails with the usage line} -body {
+    lassign [Command [Case single]] status output
+    list $status [string match "usage: * VARIANT DIR *" $output] [regexp -line {^code = } $output]
+} -result {2 1 0}
+
+test trim-4.7 {command line with three arguments fails with the usage line} -body {
+    lassign [Command bg1 [Case single] extra] status output
+    list $status [string match "usage: * VARIANT DIR *" $output]
+} -result {2 1}
+
+test trim-4.8 {command line with an unknown variant fails and names it} -body {
+    lassign [Command nokit [Case single]] status output
+    list $status [string match "*no variant 'nokit'*" $output] [regexp -line {^code = } $output]
+} -result {1 1 0}
+
+test trim-4.9 {command line with the folder first fails} -body {
+    lassign [Command [Case single] bg1] status output
+    list $status [string match "*no variant '*single'*" $output] [regexp -line {^code = } $output]
+} -result {1 1 0}
+
+test trim-4.10 {command line prints a high band pick} -body {
+    Command hb [Case hb_tie]
+} -result [list 0 "code = 11\ns11_worst_db = -13.330\nrange_end = 0"]
+
+test trim-4.11 {command line refuses low band files for the high band and picks nothing} -body {
+    lassign [Command hb [Case bg1_only]] status output
+    list $status [string match *bg1_only/code00.s2p*below* $output] [regexp -line {^code = } $output]
+} -result {1 1 0}
+
+# High band near tie: -13.28, -13.33, -13.40 dB at codes 10, 11, 12 (7.24 GHz), the rest at -9 dB.
+# The least is -13.40 (code 12). Code 11 is 0.07 dB from it and code 10 is 0.12 dB, so the pick is 11.
+test trim-5.1 {high band near tie picks code 11} -body {
+    Pick hb hb_tie
+} -result {11 -13.330 0}
+
+test trim-5.2 {high band worst values of codes 10 to 12} -body {
+    set worst [dict get [trim::pick hb [Case hb_tie]] worst_db]
+    lmap value [lrange $worst 10 12] {format %.3f $value}
+} -result {-13.280 -13.330 -13.400}
+
+# High band edge: code 5 is -14 dB at 8.24 GHz, the rest -10 dB at 6.24 or 8.24 GHz, so the pick is 5.
+# Points at 6.23 and 8.25 GHz (-4 dB on code 5) would make it code 0 if they were read. Over
+# 3.1 to 4.8 GHz code 12 is -16 dB, code 5 -3 dB and the rest -8 dB, so that band picks code 12.
+test trim-5.3 {high band worst point on a band edge picks code 5} -body {
+    Pick hb hb_edge
+} -result {5 -14.000 0}
+
+test trim-5.4 {high band edge worst values of codes 4 and 5} -body {
+    set worst [dict get [trim::pick hb [Case hb_edge]] worst_db]
+    format "%.3f %.3f" [lindex $worst 4] [lindex $worst 5]
+} -result {-10.000 -14.000}
+
+test trim-5.5 {the same files judged over band group 1 pick code 12} -body {
+    Pick bg1 hb_edge
+} -result {12 -16.000 0}
+
+# Low band only: -12.40 and -12.48 dB at codes 4 and 5, the rest at -9 dB, swept 3.0 to 7.0 GHz.
+# Code 4 is 0.08 dB from the least, so the pick is 4.
+test trim-5.6 {a set covering only band group 1 picks code 4 over band group 1} -body {
+    Pick bg1 bg1_only
+} -result {4 -12.400 0}
+
+test trim-5.7 {a set covering only band group 1 is refused for the high band and named} -body {
+    trim::pick hb [Case bg1_only]
+} -returnCodes error -match glob -result {*bg1_only/code00.s2p: *data end at 7000000000.0 Hz, below FMAX 8240000000.0 Hz}
+
+test trim-5.8 {a high band set is refused for band group 1 and named} -body {
+    trim::pick bg1 [Case hb_tie]
+} -returnCodes error -match glob -result {*hb_tie/code00.s2p: *data start at 6000000000.0 Hz, above FMIN 3100000000.0 Hz}
+
+test trim-5.9 {an unknown variant is refused and named} -body {
+    trim::pick nokit [Case single]
+} -returnCodes error -match glob -result {trim::pick: *no variant 'nokit'*}
 
 cleanupTests

@@ -234,4 +234,9 @@ test s21_db_at-3.6 {garbled frequency is refused} -body {
     measure::s21_db_at [measure::touchstone [Case lowpass_c.s2p]] {4 GHz}
 } -returnCodes error -match glob -result {*F "4 GHz" is not a number}
 
+test s21_db_at-3.7 {a zero S21 beside a data point does not stop its reading, but does between the points} -body {
+    set data {freq {3e9 4e9} s11 {{0 0} {0 0}} s21 {{0.0 0.0} {0.5 0.0}} s12 {{0 0} {0 0}} s22 {{0 0} {0 0}} z0 50.0}
+    list [format %.4f [measure::s21_db_at $data 4e9]] [catch {measure::s21_db_at $data 3.5e9} message] $message
+} -result {-6.0206 1 {measure::s21_db_at: S21 is zero at 3e9 Hz, its dB value is undefined}}
+
 cleanupTests

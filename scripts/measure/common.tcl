@@ -102,6 +102,46 @@ proc measure::BandIndices {caller freqs fmin fmax} {
     return $indices
 }
 
+# Interpolation
+
+# Value at F on the rising scale FREQS, linear between the points either side. VALUE is a
+# command prefix that returns the value at an index, so that only those points are read.
+# F within the edge tolerance outside the data is taken at the end. With EXACT set, F on a
+# data point reads that point alone and the one below is not read.
+proc measure::Interpolate {caller freqs freq value {exact 0}} {
+    variable edge_tolerance
+    set least [expr {$exact ? 1 : 2}]
+    if {[llength $freqs] < $least} {
+        Fail $caller "[llength $freqs] frequency point(s), at least $least are needed"
+    }
+
+    # Clamp F to the data
+    set first [lindex $freqs 0]
+    set last [lindex $freqs end]
+    if {$freq < $first - $edge_tolerance * abs($first) || $freq > $last + $edge_tolerance * abs($last)} {
+        Fail $caller "F $freq Hz is outside the data, $first to $last Hz"
+    }
+    set freq [expr {min(max($freq, $first), $last)}]
+
+    # Locate the first point at or above F
+    set upper [expr {$exact ? 0 : 1}]
+    set end [expr {[llength $freqs] - 1}]
+    while {$upper < $end && [lindex $freqs $upper] < $freq} {
+        incr upper
+    }
+    set f_upper [lindex $freqs $upper]
+    set v_upper [{*}$value $upper]
+    if {$exact && $f_upper == $freq} {
+        return $v_upper
+    }
+
+    # Interpolate from the point below
+    set lower [expr {$upper - 1}]
+    set f_lower [lindex $freqs $lower]
+    set v_lower [{*}$value $lower]
+    return [expr {$v_lower + ($v_upper - $v_lower) * ($freq - $f_lower) / ($f_upper - $f_lower)}]
+}
+
 # S-parameter data
 
 proc measure::CheckData {caller data} {
@@ -134,6 +174,11 @@ proc measure::PowerDb {caller what power freq} {
         Fail $caller "$what is zero at $freq Hz, its dB value is undefined"
     }
     return [expr {10.0 * log10($power)}]
+}
+
+# |S21| in dB at the point INDEX
+proc measure::S21Db {caller freqs s21 index} {
+    PowerDb $caller S21 [MagnitudeSquared [lindex $s21 $index]] [lindex $freqs $index]
 }
 
 # Sampled waveforms

@@ -37,7 +37,6 @@ proc measure::extremes {freqs values fmin fmax} {
 
 # Value at F, linear between the neighbouring points of a rising scale
 proc measure::value_at {freqs values freq} {
-    variable edge_tolerance
     set caller value_at
     SameLength $caller FREQS $freqs VALUES $values
     if {[llength $freqs] < 2} {
@@ -47,20 +46,7 @@ proc measure::value_at {freqs values freq} {
     set values [Numbers $caller VALUES $values]
     Increasing $caller FREQS $freqs
     set freq [Number $caller F $freq]
-    set first [lindex $freqs 0]
-    set last [lindex $freqs end]
-    if {$freq < $first - $edge_tolerance * abs($first) || $freq > $last + $edge_tolerance * abs($last)} {
-        Fail $caller "F $freq is outside the data, $first to $last"
-    }
-    set freq [expr {min(max($freq, $first), $last)}]
-    set upper 1
-    while {[lindex $freqs $upper] < $freq} {
-        incr upper
-    }
-    set lower [expr {$upper - 1}]
-    lassign [lrange $freqs $lower $upper] f_lower f_upper
-    lassign [lrange $values $lower $upper] v_lower v_upper
-    return [expr {$v_lower + ($v_upper - $v_lower) * ($freq - $f_lower) / ($f_upper - $f_lower)}]
+    return [Interpolate $caller $freqs $freq [list lindex $values]]
 }
 
 # Boost

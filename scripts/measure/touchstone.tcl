@@ -193,31 +193,10 @@ proc measure::band {data fmin fmax} {
 # S21 at one frequency
 
 proc measure::s21_db_at {data freq} {
-    variable edge_tolerance
     set caller s21_db_at
     set freqs [CheckData $caller $data]
     set freq [Number $caller F $freq]
-    set s21 [dict get $data s21]
 
-    # Locate the neighbours, clamping within tolerance of either end
-    set first [lindex $freqs 0]
-    set last [lindex $freqs end]
-    if {$freq < $first - $edge_tolerance * abs($first) || $freq > $last + $edge_tolerance * abs($last)} {
-        Fail $caller "F $freq Hz is outside the data, $first to $last Hz"
-    }
-    set freq [expr {min(max($freq, $first), $last)}]
-    set upper 0
-    while {[lindex $freqs $upper] < $freq} {
-        incr upper
-    }
-    set f_upper [lindex $freqs $upper]
-    set db_upper [PowerDb $caller S21 [MagnitudeSquared [lindex $s21 $upper]] $f_upper]
-    if {$f_upper == $freq} {
-        return $db_upper
-    }
-
-    set lower [expr {$upper - 1}]
-    set f_lower [lindex $freqs $lower]
-    set db_lower [PowerDb $caller S21 [MagnitudeSquared [lindex $s21 $lower]] $f_lower]
-    return [expr {$db_lower + ($db_upper - $db_lower) * ($freq - $f_lower) / ($f_upper - $f_lower)}]
+    # Read a data point alone, so that a zero S21 beside it does not fail
+    return [Interpolate $caller $freqs $freq [list S21Db $caller $freqs [dict get $data s21]] 1]
 }

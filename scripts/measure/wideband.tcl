@@ -26,10 +26,10 @@ proc measure::Transfer {caller data} {
 # Walk from the peak in DIRECTION to the first point at or below LEVEL dB, interpolated in dB
 proc measure::Edge {caller freqs s21 peak direction level drop} {
     set inner $peak
-    set inner_db [PowerDb $caller S21 [MagnitudeSquared [lindex $s21 $peak]] [lindex $freqs $peak]]
+    set inner_db [S21Db $caller $freqs $s21 $peak]
     for {set index [expr {$peak + $direction}]} {$index >= 0 && $index < [llength $freqs]} {incr index $direction} {
         set freq [lindex $freqs $index]
-        set db [PowerDb $caller S21 [MagnitudeSquared [lindex $s21 $index]] $freq]
+        set db [S21Db $caller $freqs $s21 $index]
         if {$db <= $level} {
             set inner_freq [lindex $freqs $inner]
             return [expr {$inner_freq + ($level - $inner_db) / ($db - $inner_db) * ($freq - $inner_freq)}]

@@ -1,0 +1,94 @@
+# Shared measurement procedure tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {pass skip error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure common.tcl]
+
+proc Close {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > 1e-9 * max(1.0, abs($want))} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch close Close
+
+# Value at an index, recording every index read
+proc Read {values index} {
+    lappend ::read $index
+    lindex $values $index
+}
+
+# Interpolation
+test interpolate-1.1 {a quarter and three quarters of the way, rising then falling} -body {
+    set values {10.0 20.0 -40.0}
+    list [measure::Interpolate test {1e9 2e9 4e9} 1.25e9 [list lindex $values]] \
+        [measure::Interpolate test {1e9 2e9 4e9} 3.5e9 [list lindex $values]]
+} -match close -result {12.5 -25.0}
+
+test interpolate-1.2 {the same points either side give the same answer in both modes} -body {
+    set values {10.0 20.0 -40.0}
+    list [measure::Interpolate test {1e9 2e9 4e9} 3e9 [list lindex $values] 0] \
+        [measure::Interpolate test {1e9 2e9 4e9} 3e9 [list lindex $values] 1]
+} -match close -result {-10.0 -10.0}
+
+test interpolate-1.3 {on a data point, EXACT reads it alone, otherwise the point below too} -body {
+    set ::read {}
+    set exact [measure::Interpolate test {1e9 2e9 4e9} 2e9 {Read {10.0 20.0 -40.0}} 1]
+    set exact_read $::read
+    set ::read {}
+    set between [measure::Interpolate test {1e9 2e9 4e9} 2e9 {Read {10.0 20.0 -40.0}} 0]
+    list $exact $exact_read $between $::read
+} -result {20.0 1 20.0 {1 0}}
+
+test interpolate-1.4 {the first point in EXACT mode reads point 0 alone} -body {
+    set ::read {}
+    list [measure::Interpolate test {1e9 2e9} 1e9 {Read {7.0 9.0}} 1] $::read
+} -result {7.0 0}
+
+test interpolate-1.5 {F within the edge tolerance outside either end is taken at that end} -body {
+    set values {10.0 20.0 -40.0}
+    list [measure::Interpolate test {1e9 2e9 4e9} [expr {1e9 * (1 - 5e-10)}] [list lindex $values]] \
+        [measure::Interpolate test {1e9 2e9 4e9} [expr {4e9 * (1 + 5e-10)}] [list lindex $values] 1]
+} -match close -result {10.0 -40.0}
+
+test interpolate-1.6 {F beyond the edge tolerance below the data is refused} -body {
+    measure::Interpolate test {1e9 2e9 4e9} [expr {1e9 * (1 - 2e-9)}] {lindex {10.0 20.0 -40.0}}
+} -returnCodes error -match glob -result {measure::test: F * Hz is outside the data, 1e9 to 4e9 Hz}
+
+test interpolate-1.7 {F beyond the edge tolerance above the data is refused} -body {
+    measure::Interpolate test {1e9 2e9 4e9} 4.1e9 {lindex {10.0 20.0 -40.0}} 1
+} -returnCodes error -match glob -result {*F 4.1e9 Hz is outside the data*}
+
+test interpolate-1.8 {no points are refused} -body {
+    measure::Interpolate test {} 1e9 {lindex {}} 1
+} -returnCodes error -result {measure::test: 0 frequency point(s), at least 1 are needed}
+
+test interpolate-1.9 {one point is too few to interpolate from} -body {
+    measure::Interpolate test {1e9} 1e9 {lindex {5.0}}
+} -returnCodes error -result {measure::test: 1 frequency point(s), at least 2 are needed}
+
+test interpolate-1.10 {a zero S21 below F fails between the points, but not on the point above in EXACT mode} -body {
+    set s21 [list S21Db test {1e9 2e9} {{0.0 0.0} {0.5 0.0}}]
+    list [catch {measure::Interpolate test {1e9 2e9} 1.5e9 $s21 1} message] $message \
+        [format %.4f [measure::Interpolate test {1e9 2e9} 2e9 $s21 1]]
+} -result {1 {measure::test: S21 is zero at 1e9 Hz, its dB value is undefined} -6.0206}
+
+# S21 in dB at a point
+test s21db-2.1 {|S21| of 0.5 is -6.02 dB, of 2 is +6.02 dB} -body {
+    list [measure::S21Db test {1e9 2e9} {{0.3 -0.4} {0.0 2.0}} 0] \
+        [measure::S21Db test {1e9 2e9} {{0.3 -0.4} {0.0 2.0}} 1]
+} -match close -result [list [expr {20.0 * log10(0.5)}] [expr {20.0 * log10(2.0)}]]
+
+test s21db-2.2 {a zero S21 has no dB value} -body {
+    measure::S21Db test {1e9 2e9} {{0.3 -0.4} {0.0 0.0}} 1
+} -returnCodes error -result {measure::test: S21 is zero at 2e9 Hz, its dB value is undefined}
+
+cleanupTests

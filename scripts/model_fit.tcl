@@ -28,21 +28,12 @@ proc fit::Fail {caller message} {
 
 # Numbers
 
-# Check with the bench measurements' own parsers, then report under this namespace
-proc fit::Measured {caller script} {
-    if {[catch {uplevel 1 $script} result]} {
-        regsub {^measure::\S+: } $result {} result
-        Fail $caller $result
-    }
-    return $result
-}
-
 proc fit::Number {caller what text} {
-    Measured $caller {measure::Number $caller $what $text}
+    measure::Reported fit $caller {measure::Number $caller $what $text}
 }
 
 proc fit::Positive {caller what text} {
-    Measured $caller {measure::Positive $caller $what $text}
+    measure::Reported fit $caller {measure::Positive $caller $what $text}
 }
 
 # Check that VALUES is a list of at least MINIMUM items
@@ -57,7 +48,7 @@ proc fit::Items {caller what values minimum} {
 
 proc fit::Numbers {caller what values {minimum 1}} {
     Items $caller $what $values $minimum
-    Measured $caller {measure::Numbers $caller $what $values}
+    measure::Reported fit $caller {measure::Numbers $caller $what $values}
 }
 
 proc fit::Complex {caller what pair} {
@@ -97,7 +88,7 @@ proc fit::Frequencies {caller values {minimum 1}} {
 }
 
 proc fit::SameLength {caller args} {
-    Measured $caller {measure::SameLength $caller {*}$args}
+    measure::Reported fit $caller {measure::SameLength $caller {*}$args}
 }
 
 # Run one step of a larger fit, naming the data it was given

@@ -121,11 +121,7 @@ proc sweeps::Gain {caller gain pin countName} {
         Fail $caller "no answer within $most_steps gain evaluations"
     }
     set text [uplevel #0 [list {*}$gain $pin]]
-    if {[catch {measure::Number $caller "gain at [format %g $pin] dBm" $text} value]} {
-        regsub {^measure::\S+: } $value {} value
-        Fail $caller $value
-    }
-    return $value
+    return [measure::Reported sweeps $caller {measure::Number $caller "gain at [format %g $pin] dBm" $text}]
 }
 
 # Levels
@@ -133,8 +129,8 @@ proc sweeps::Gain {caller gain pin countName} {
 # Power in dBm of a sine of AMPLITUDE volts across RESISTANCE ohm
 proc sweeps::dbm {amplitude {resistance 100.0}} {
     set caller dbm
-    set amplitude [measure::Number $caller AMPLITUDE $amplitude]
-    set resistance [measure::Positive $caller RESISTANCE $resistance]
+    set amplitude [measure::Reported sweeps $caller {measure::Number $caller AMPLITUDE $amplitude}]
+    set resistance [measure::Reported sweeps $caller {measure::Positive $caller RESISTANCE $resistance}]
     if {$amplitude <= 0} {
         Fail $caller "amplitude $amplitude V has no level in dBm"
     }
@@ -193,11 +189,7 @@ proc sweeps::read_card {path} {
         if {[dict exists $parameters $key]} {
             Fail $caller "$path:$number: $key is given twice"
         }
-        if {[catch {measure::Number $caller $key $text} value]} {
-            regsub {^measure::\S+: } $value {} value
-            Fail $caller "$path:$number: $value"
-        }
-        dict set parameters $key $value
+        dict set parameters $key [measure::Reported sweeps $caller {measure::Number $caller "$path:$number: $key" $text}]
     }
     if {[catch {fit::model_card $parameters $name} card]} {
         regsub {^fit::\S+: } $card {} card

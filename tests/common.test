@@ -26,6 +26,21 @@ proc Read {values index} {
     lindex $values $index
 }
 
+# Errors reported under another namespace
+test reported-0.1 {a script that passes returns its result, run in the caller's frame} -body {
+    set local 2.5e3
+    measure::Reported fit test {measure::Number test X $local}
+} -result 2500.0
+
+test reported-0.2 {a measure error is reported under the namespace and caller, with their error code} -body {
+    list [catch {measure::Reported sweeps read_card {measure::Number read_card "card.mod:2: v_ip3" 0,1}} message options] \
+        $message [dict get $options -errorcode]
+} -result {1 {sweeps::read_card: card.mod:2: v_ip3 "0,1" is not a number} {SWEEPS read_card}}
+
+test reported-0.3 {any other error is reported in full under the namespace and caller} -body {
+    measure::Reported fit test {no_such_command 1}
+} -returnCodes error -result {fit::test: invalid command name "no_such_command"}
+
 # Interpolation
 test interpolate-1.1 {a quarter and three quarters of the way, rising then falling} -body {
     set values {10.0 20.0 -40.0}

@@ -162,6 +162,14 @@ foreach {number name message} {
     } -returnCodes error -match glob -result $message
 }
 
+test sweeps-4.10 {a garbled parameter is reported with the card's file, line and key} -body {
+    sweeps::read_card [file join $cases bad_number.mod]
+} -returnCodes error -match glob -result {sweeps::read_card: */bad_number.mod:2: v_ip3 "0,1" is not a number}
+
+test sweeps-4.11 {a garbled gain and a garbled amplitude are reported under their own procedures} -body {
+    list [catch {sweeps::p1db {Constant 12,5}} gain] $gain [catch {sweeps::dbm 1.0x} amplitude] $amplitude
+} -result {1 {sweeps::p1db: gain at -40 dBm "12,5" is not a number} 1 {sweeps::dbm: AMPLITUDE "1.0x" is not a number}}
+
 # Document
 set good [dict create corner tt failures {} card ".model m initra_lna" code 8 v_ip3 0.164 a_0 42.0 \
     iip3 [dict create 3.1e9 -9.0 3.5e9 -9.1 4.0e9 -8.87 4.4e9 -8.5 4.8e9 -8.2] \

@@ -10,6 +10,15 @@ proc measure::Fail {caller message} {
     return -code error -errorcode [list MEASURE $caller] "measure::$caller: $message"
 }
 
+# Run SCRIPT in the caller's frame, and report its error as one of NAMESPACE::CALLER
+proc measure::Reported {namespace caller script} {
+    if {[catch {uplevel 1 $script} result]} {
+        regsub {^measure::\S+: } $result {} result
+        return -code error -errorcode [list [string toupper $namespace] $caller] "${namespace}::$caller: $result"
+    }
+    return $result
+}
+
 # Numbers
 
 # Parse decimal text only, because expr would read "010" as octal and "0x10" as hex.

@@ -52,22 +52,12 @@ proc fit::Numbers {caller what values {minimum 1}} {
 }
 
 proc fit::Complex {caller what pair} {
-    if {[catch {llength $pair} count] || $count != 2} {
-        Fail $caller "$what \"$pair\" is not one complex value {re im}"
-    }
-    lassign $pair re im
-    return [list [Number $caller "$what real part" $re] [Number $caller "$what imaginary part" $im]]
+    measure::Reported fit $caller {measure::Complex $caller $what $pair}
 }
 
 proc fit::Complexes {caller what values {minimum 1}} {
     Items $caller $what $values $minimum
-    set result {}
-    set index 0
-    foreach pair $values {
-        lappend result [Complex $caller "$what element $index" $pair]
-        incr index
-    }
-    return $result
+    measure::Reported fit $caller {measure::Complexes $caller $what $values}
 }
 
 proc fit::Frequencies {caller values {minimum 1}} {

@@ -41,6 +41,39 @@ test reported-0.3 {any other error is reported in full under the namespace and c
     measure::Reported fit test {no_such_command 1}
 } -returnCodes error -result {fit::test: invalid command name "no_such_command"}
 
+# Element checks
+test numbers-3.1 {decimal text reads as numbers, sign and exponent kept} -body {
+    measure::Numbers test X {1 -2.5e3 .5 +010}
+} -result {1.0 -2500.0 0.5 10.0}
+
+test numbers-3.2 {a garbled element is named by its index} -body {
+    measure::Numbers test X {1 2 3,5}
+} -returnCodes error -result {measure::test: X element 2 "3,5" is not a number}
+
+test complexes-3.3 {pairs read as {re im} in order, signs kept} -body {
+    measure::Complexes test Y {{1 -2} {-0.5 3e-3}}
+} -result {{1.0 -2.0} {-0.5 0.003}}
+
+test complexes-3.4 {an empty list gives an empty list} -body {
+    measure::Complexes test Y {}
+} -result {}
+
+test complexes-3.5 {a real number where a pair belongs is refused} -body {
+    measure::Complexes test Y {{1 -2} 0.01}
+} -returnCodes error -result {measure::test: Y element 1 is "0.01", not one complex value {re im}}
+
+test complexes-3.6 {three numbers are refused} -body {
+    measure::Complex test S {1 2 3}
+} -returnCodes error -result {measure::test: S is "1 2 3", not one complex value {re im}}
+
+test complexes-3.7 {text that is not a list is refused} -body {
+    measure::Complex test S "\{1 2"
+} -returnCodes error -result "measure::test: S is \"\{1 2\", not one complex value \{re im\}"
+
+test complexes-3.8 {a NaN imaginary part is refused and named} -body {
+    measure::Complexes test Y {{1 -2} {0.5 nan}}
+} -returnCodes error -result {measure::test: Y element 1 im is "nan", not a finite number}
+
 # Interpolation
 test interpolate-1.1 {a quarter and three quarters of the way, rising then falling} -body {
     set values {10.0 20.0 -40.0}

@@ -202,7 +202,7 @@ Check admittance-2.4 {a negative conductance is refused} -body {
 
 Check admittance-2.5 {a real number where a complex one belongs is refused} -body {
     fit::admittance {3e9 4e9} {{0.01 0.002} 0.01}
-} -returnCodes error -match glob -result {fit::admittance: Y element 1 "0.01" is not one complex value*}
+} -returnCodes error -match glob -result {fit::admittance: Y element 1 is "0.01", not one complex value*}
 
 Check admittance-2.6 {one point is too few} -body {
     fit::admittance {4e9} {{0.01 0.002}}

@@ -36,14 +36,31 @@ proc measure::Number {caller what text} {
     return $value
 }
 
-proc measure::Numbers {caller what values} {
+# Check each element of VALUES with the command prefix CHECK, naming it by its index
+proc measure::Elements {caller what values check} {
     set result {}
     set index 0
-    foreach text $values {
-        lappend result [Number $caller "$what element $index" $text]
+    foreach value $values {
+        lappend result [{*}$check $caller "$what element $index" $value]
         incr index
     }
     return $result
+}
+
+proc measure::Numbers {caller what values} {
+    Elements $caller $what $values Number
+}
+
+proc measure::Complex {caller what pair} {
+    if {[catch {llength $pair} count] || $count != 2} {
+        Fail $caller "$what is \"$pair\", not one complex value {re im}"
+    }
+    lassign $pair re im
+    return [list [Number $caller "$what re" $re] [Number $caller "$what im" $im]]
+}
+
+proc measure::Complexes {caller what values} {
+    Elements $caller $what $values Complex
 }
 
 proc measure::Positive {caller what text} {

@@ -54,13 +54,8 @@ proc measure::value_at {freqs values freq} {
 # Realised boost |vgs1/vin| from the gate and source phasors, each {re im}
 proc measure::boost {gate source} {
     set caller boost
-    foreach what {GATE SOURCE} pair [list $gate $source] {
-        if {[llength $pair] != 2} {
-            Fail $caller "$what is \"$pair\", not one complex value {re im}"
-        }
-    }
-    lassign [Numbers $caller GATE $gate] gate_re gate_im
-    lassign [Numbers $caller SOURCE $source] source_re source_im
+    lassign [Complex $caller GATE $gate] gate_re gate_im
+    lassign [Complex $caller SOURCE $source] source_re source_im
     set input [expr {hypot($source_re, $source_im)}]
     if {$input == 0} {
         Fail $caller "the source phasor is zero, so no boost can be read"

@@ -8,17 +8,7 @@ proc measure::Transfer {caller data} {
     if {[llength $freqs] < 2} {
         Fail $caller "[llength $freqs] frequency point(s), at least 2 are needed"
     }
-    set s21 {}
-    set index 0
-    foreach pair [dict get $data s21] {
-        if {[llength $pair] != 2} {
-            Fail $caller "S21 element $index is \"$pair\", not one complex value {re im}"
-        }
-        lassign $pair re im
-        lappend s21 [list [Number $caller "S21 element $index re" $re] [Number $caller "S21 element $index im" $im]]
-        incr index
-    }
-    return [list $freqs $s21]
+    return [list $freqs [Complexes $caller S21 [dict get $data s21]]]
 }
 
 # Band edges

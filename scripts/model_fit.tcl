@@ -62,18 +62,10 @@ proc fit::Complexes {caller what values {minimum 1}} {
 
 proc fit::Frequencies {caller values {minimum 1}} {
     set freqs [Numbers $caller FREQS $values $minimum]
-    set previous 0.0
-    set index 0
-    foreach freq $freqs {
-        if {$freq <= $previous} {
-            if {$index == 0} {
-                Fail $caller "FREQS element 0 is $freq Hz, must be positive"
-            }
-            Fail $caller "FREQS element $index ($freq Hz) does not increase on $previous Hz"
-        }
-        set previous $freq
-        incr index
+    if {[lindex $freqs 0] <= 0} {
+        Fail $caller "FREQS element 0 is [lindex $freqs 0] Hz, must be positive"
     }
+    measure::Reported fit $caller {measure::Increasing $caller FREQS $freqs Hz}
     return $freqs
 }
 

@@ -74,6 +74,19 @@ test complexes-3.8 {a NaN imaginary part is refused and named} -body {
     measure::Complexes test Y {{1 -2} {0.5 nan}}
 } -returnCodes error -result {measure::test: Y element 1 im is "nan", not a finite number}
 
+# Rising scales
+test increasing-4.1 {a rising scale passes, from negative to positive} -body {
+    measure::Increasing test X {-2.0 -1.0 0.0 3.5}
+} -result {}
+
+test increasing-4.2 {a fall is named by its element and both values} -body {
+    measure::Increasing test X {1.0 3.0 2.0}
+} -returnCodes error -result {measure::test: X element 2 (2.0) does not increase on 3.0}
+
+test increasing-4.3 {a repeat is refused, with the unit when one is given} -body {
+    measure::Increasing test FREQS {1e9 2e9 2e9} Hz
+} -returnCodes error -result {measure::test: FREQS element 2 (2e9 Hz) does not increase on 2e9 Hz}
+
 # Interpolation
 test interpolate-1.1 {a quarter and three quarters of the way, rising then falling} -body {
     set values {10.0 20.0 -40.0}

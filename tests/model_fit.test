@@ -182,6 +182,11 @@ Check resonator-1.13 {falling frequencies are refused} -body {
     fit::resonator {3e9 5e9 4e9} {1.0 1.5 2.0}
 } -returnCodes error -match glob -result {fit::resonator: FREQS element 2 (4000000000.0 Hz) does not increase*}
 
+Check resonator-1.14 {a zero or negative first frequency is refused} -body {
+    list [catch {fit::resonator {0 4e9 5e9} {1.0 1.5 2.0}} zero] $zero \
+        [catch {fit::resonator {-3e9 4e9 5e9} {1.0 1.5 2.0}} negative] $negative
+} -result {1 {fit::resonator: FREQS element 0 is 0.0 Hz, must be positive} 1 {fit::resonator: FREQS element 0 is -3000000000.0 Hz, must be positive}}
+
 # Admittance
 Check admittance-2.1 {G 8.5 mS, C 290 fF, L 6.3 nH are recovered} -body {
     set fit [fit::admittance [Band] [Shunt [Band] 8.5e-3 290e-15 6.3e-9]]

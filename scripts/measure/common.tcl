@@ -71,12 +71,13 @@ proc measure::Positive {caller what text} {
     return $value
 }
 
-proc measure::Increasing {caller what values} {
+proc measure::Increasing {caller what values {unit ""}} {
+    set unit [expr {$unit eq "" ? "" : " $unit"}]
     set previous {}
     set index 0
     foreach value $values {
         if {$previous ne {} && $value <= $previous} {
-            Fail $caller "$what element $index ($value) does not increase on $previous"
+            Fail $caller "$what element $index ($value$unit) does not increase on $previous$unit"
         }
         set previous $value
         incr index

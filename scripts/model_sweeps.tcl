@@ -142,12 +142,7 @@ proc sweeps::dbm {amplitude {resistance 100.0}} {
 # The card of a file that holds one ".model NAME initra_lna key=value ..." line
 proc sweeps::read_card {path} {
     set caller read_card
-    if {![file isfile $path]} {
-        Fail $caller "$path: no such file"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [measure::Reported sweeps $caller {measure::Lines $caller $path}]
 
     set found {}
     set comment {}

@@ -87,6 +87,21 @@ test increasing-4.3 {a repeat is refused, with the unit when one is given} -body
     measure::Increasing test FREQS {1e9 2e9 2e9} Hz
 } -returnCodes error -result {measure::test: FREQS element 2 (2e9 Hz) does not increase on 2e9 Hz}
 
+# Files
+set cases [file join $here cases]
+
+test lines-5.1 {a file reads as its lines, blank and indented ones kept, CR LF ends taken as LF} -body {
+    measure::Lines test [file join $cases lines.txt]
+} -result {{alpha 1} {} {  beta 2} {}}
+
+test lines-5.2 {a missing file is refused} -body {
+    measure::Lines test [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {measure::test: */no_such_file.txt: no such file}
+
+test lines-5.3 {a folder is not a file} -body {
+    measure::Lines test $cases
+} -returnCodes error -match glob -result {measure::test: */cases: no such file}
+
 # Interpolation
 test interpolate-1.1 {a quarter and three quarters of the way, rising then falling} -body {
     set values {10.0 20.0 -40.0}

@@ -8,9 +8,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # repeat the header. Other layouts are refused.
 proc measure::wrdata {path names} {
     set caller wrdata
-    if {![file isfile $path]} {
-        Fail $caller "$path: no such file"
-    }
+    set lines [Lines $caller $path]
     if {[llength $names] == 0} {
         Fail $caller "no vector names"
     }
@@ -22,9 +20,6 @@ proc measure::wrdata {path names} {
             Fail $caller "vector name \"$name\" is given twice"
         }
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
 
     # Check the header
     set header [regexp -all -inline {\S+} [lindex $lines 0]]

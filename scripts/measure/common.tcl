@@ -95,6 +95,18 @@ proc measure::SameLength {caller args} {
     return $count
 }
 
+# Files
+
+proc measure::Lines {caller path} {
+    if {![file isfile $path]} {
+        Fail $caller "$path: no such file"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
 # Band selection
 
 # Find the band points, ends within tolerance

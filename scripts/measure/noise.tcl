@@ -40,12 +40,7 @@ proc measure::noise_figure {freqs inoise rs} {
 # a line that is not "name = number", or a listing without frequency fails.
 proc measure::noise_groups {path groups} {
     set caller noise_groups
-    if {![file isfile $path]} {
-        Fail $caller "$path: no such file"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [Lines $caller $path]
 
     # Read every vector
     set vectors [dict create]
@@ -96,9 +91,7 @@ proc measure::noise_groups {path groups} {
 # instance that fits fails.
 proc measure::netlist_devices {path cell type size} {
     set caller netlist_devices
-    if {![file isfile $path]} {
-        Fail $caller "$path: no such file"
-    }
+    set lines [Lines $caller $path]
     set cell [string tolower $cell]
     set type [string tolower $type]
     dict for {key want} $size {
@@ -107,9 +100,6 @@ proc measure::netlist_devices {path cell type size} {
         }
         Positive $caller "size $key" $want
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
 
     # Join continuation lines and drop comments
     set cards {}

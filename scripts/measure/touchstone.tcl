@@ -6,13 +6,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc measure::touchstone {path} {
     set caller touchstone
-    if {![file isfile $path]} {
-        Fail $caller "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
+    set lines [Lines $caller $path]
+    if {[string trim [join $lines \n]] eq ""} {
         Fail $caller "$path: file is empty"
     }
 
@@ -25,7 +20,7 @@ proc measure::touchstone {path} {
     }
 
     set line_number 0
-    foreach line [split $text \n] {
+    foreach line $lines {
         incr line_number
         set where "$path:$line_number"
 

@@ -1,11 +1,8 @@
 # Initra model fit
 
-source [file join [file dirname [file normalize [info script]]] measure common.tcl]
+source [file join [file dirname [file normalize [info script]]] measure noise.tcl]
 
 namespace eval fit {
-    variable boltzmann 1.380649e-23
-    variable noise_temp 290.0
-
     # Model parameters in card order, with the ranges that initra_lna.va accepts
     variable ranges {
         g_in positive c_in nonnegative l_in positive a_0 positive
@@ -383,21 +380,17 @@ proc fit::s11 {params fixture freq} {
 }
 
 proc fit::noise_factor {params fixture freq} {
-    variable boltzmann
-    variable noise_temp
     set caller noise_factor
     lassign [Params $caller $params {e_n i_n}] e_n i_n
     lassign [Fixture $caller $fixture] z0 c_pad c_load
     lassign [input_admittance $params $fixture $freq] g b
     set source [expr {(1.0 + $z0 * $g) ** 2 + ($z0 * $b) ** 2}]
-    return [expr {1.0 + ($i_n ** 2 * $z0 ** 2 + $e_n ** 2 * $source) / (4.0 * $boltzmann * $noise_temp * $z0)}]
+    return [expr {1.0 + ($i_n ** 2 * $z0 ** 2 + $e_n ** 2 * $source) / [measure::SourceNoise $z0]}]
 }
 
 # Noise and cubic term
 
 proc fit::noise {freqs factors yin z0} {
-    variable boltzmann
-    variable noise_temp
     variable noise_floor
     set caller noise
     set freqs [Frequencies $caller $freqs 2]
@@ -407,7 +400,7 @@ proc fit::noise {freqs factors yin z0} {
     set z0 [Positive $caller Z0 $z0]
 
     # Weight Si and Sv at each point
-    set kt4 [expr {4.0 * $boltzmann * $noise_temp}]
+    set kt4 [measure::SourceNoise 1.0]
     set current [expr {$z0 / $kt4}]
     set rows {}
     set targets {}

@@ -95,6 +95,14 @@ test noise_figure-7.7 {garbled density is refused} -body {
     measure::noise_figure {3e9 4e9} {2e-9 -} 50
 } -returnCodes error -match glob -result {*INOISE element 1 "-" is not a number}
 
+test noise_figure-7.8 {4kTR of 50 ohm at 290 K is 8.0077642e-19 V^2/Hz, and of 100 ohm twice that} -body {
+    list [measure::SourceNoise 50.0] [measure::SourceNoise 100.0]
+} -match close -result {8.0077642e-19 1.60155284e-18}
+
+test noise_figure-7.9 {a resistance that is not a number fails} -body {
+    list [catch {measure::SourceNoise 50x}] [catch {measure::SourceNoise {}}]
+} -result {1 1}
+
 # Noise listing
 
 test groups-1.1 {a group adds the squares of its device totals, not their parts} -body {

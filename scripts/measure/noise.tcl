@@ -9,9 +9,14 @@ namespace eval measure {
 
 # Noise figure
 
-proc measure::noise_figure {freqs inoise rs} {
+# Thermal noise density 4kTR in V^2/Hz of a source resistance at 290 K
+proc measure::SourceNoise {resistance} {
     variable boltzmann
     variable noise_temp
+    return [expr {4.0 * $boltzmann * $noise_temp * $resistance}]
+}
+
+proc measure::noise_figure {freqs inoise rs} {
     set caller noise_figure
     set count [SameLength $caller FREQS $freqs INOISE $inoise]
     if {$count == 0} {
@@ -19,7 +24,7 @@ proc measure::noise_figure {freqs inoise rs} {
     }
     Numbers $caller FREQS $freqs
     set rs [Positive $caller RS $rs]
-    set source [expr {4.0 * $boltzmann * $noise_temp * $rs}]
+    set source [SourceNoise $rs]
 
     set result {}
     foreach freq $freqs density [Numbers $caller INOISE $inoise] {

@@ -584,15 +584,9 @@ proc fit::worst {freqs model_db transistor_db} {
     set transistor_db [Numbers $caller TRANSISTOR_DB $transistor_db]
     SameLength $caller FREQS $freqs MODEL_DB $model_db TRANSISTOR_DB $transistor_db
 
-    set error -1.0
-    foreach freq $freqs model $model_db transistor $transistor_db {
-        set difference [expr {abs($model - $transistor)}]
-        if {$difference > $error} {
-            set error $difference
-            set at $freq
-        }
-    }
-    return [dict create error_db $error at $at]
+    set differences [lmap model $model_db transistor $transistor_db {expr {abs($model - $transistor)}}]
+    lassign [measure::Reported fit $caller {measure::Largest $caller $differences}] error index
+    return [dict create error_db $error at [lindex $freqs $index]]
 }
 
 proc fit::model_card {params name} {

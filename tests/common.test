@@ -87,6 +87,35 @@ test increasing-4.3 {a repeat is refused, with the unit when one is given} -body
     measure::Increasing test FREQS {1e9 2e9 2e9} Hz
 } -returnCodes error -result {measure::test: FREQS element 2 (2e9 Hz) does not increase on 2e9 Hz}
 
+# Largest value
+test largest-6.1 {the largest is found in the middle, whichever side the smaller values lie} -body {
+    list [measure::Largest test {1.0 3.0 2.0}] [measure::Largest test {2.0 3.0 1.0}]
+} -result {{3.0 1} {3.0 1}}
+
+test largest-6.2 {the largest is found first and last} -body {
+    list [measure::Largest test {5.0 -1.0}] [measure::Largest test {-1.0 5.0}]
+} -result {{5.0 0} {5.0 1}}
+
+test largest-6.3 {among negative values the one nearest zero is the largest} -body {
+    measure::Largest test {-3.0 -0.5 -2.0}
+} -result {-0.5 1}
+
+test largest-6.4 {of equal values the first is taken} -body {
+    measure::Largest test {1.0 2.0 2.0 1.0}
+} -result {2.0 1}
+
+test largest-6.5 {no values are refused} -body {
+    measure::Largest test {}
+} -returnCodes error -result {measure::test: no values to pick the largest of}
+
+test largest-6.6 {a value that is not a number is refused, in both places} -body {
+    list [catch {measure::Largest test {1.0 x}} late] $late [catch {measure::Largest test {x 1.0}} early] $early
+} -result {1 {measure::test: value 1 "x" is not a number} 1 {measure::test: value 0 "x" is not a number}}
+
+test largest-6.7 {a NaN is refused, since it compares with nothing} -body {
+    measure::Largest test {1.0 NaN 2.0}
+} -returnCodes error -result {measure::test: value 1 "NaN" is not a number}
+
 # Files
 set cases [file join $here cases]
 

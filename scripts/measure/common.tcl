@@ -95,6 +95,27 @@ proc measure::SameLength {caller args} {
     return $count
 }
 
+# Largest value
+
+# Largest of VALUES and its index, the first of equal ones
+proc measure::Largest {caller values} {
+    if {[llength $values] == 0} {
+        Fail $caller "no values to pick the largest of"
+    }
+    set index 0
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value} {
+            Fail $caller "value $index \"$value\" is not a number"
+        }
+        if {$index == 0 || $value > $largest} {
+            set largest $value
+            set at $index
+        }
+        incr index
+    }
+    return [list $largest $at]
+}
+
 # Files
 
 proc measure::Lines {caller path} {

@@ -42,19 +42,18 @@ proc measure::dac_error {codes itrim iref} {
         Fail $caller "IREF has [llength $iref] values, CODES has $count"
     }
 
-    set worst -1.0
+    set errors {}
+    set numbers {}
     foreach code $codes current [Numbers $caller ITRIM $itrim] reference $references {
         scan $code %d number
         if {$current < 0} {
             Fail $caller "ITRIM $current A at code $code is negative, pass magnitudes"
         }
-        set error [expr {abs($current / $reference / ((8.0 + $number) / 16.0) - 1.0) * 100.0}]
-        if {$error > $worst} {
-            set worst $error
-            set worst_code $number
-        }
+        lappend errors [expr {abs($current / $reference / ((8.0 + $number) / 16.0) - 1.0) * 100.0}]
+        lappend numbers $number
     }
-    return [dict create error $worst code $worst_code]
+    lassign [Largest $caller $errors] worst index
+    return [dict create error $worst code [lindex $numbers $index]]
 }
 
 # Ratio error
@@ -67,18 +66,15 @@ proc measure::ratio_error {values references {ratio 1.0}} {
         Fail $caller "no values"
     }
     set ratio [Positive $caller RATIO $ratio]
-    set worst -1.0
+    set errors {}
     set index 0
     foreach value [Numbers $caller VALUES $values] reference [Numbers $caller REFERENCES $references] {
         if {$reference <= 0 || $value < 0} {
             Fail $caller "element $index: $value against $reference, pass positive magnitudes"
         }
-        set error [expr {abs($value / $reference / $ratio - 1.0) * 100.0}]
-        if {$error > $worst} {
-            set worst $error
-            set at $index
-        }
+        lappend errors [expr {abs($value / $reference / $ratio - 1.0) * 100.0}]
         incr index
     }
+    lassign [Largest $caller $errors] worst at
     return [dict create error $worst index $at]
 }

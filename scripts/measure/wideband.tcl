@@ -38,16 +38,7 @@ proc measure::band_edges {data drop_db} {
     set drop [Positive $caller DROP_DB $drop_db]
 
     # Find the peak on |S21|^2, the first of equal ones
-    set peak_power -1.0
-    set index 0
-    foreach pair $s21 {
-        set power [MagnitudeSquared $pair]
-        if {$power > $peak_power} {
-            set peak_power $power
-            set peak $index
-        }
-        incr index
-    }
+    lassign [Largest $caller [lmap pair $s21 {MagnitudeSquared $pair}]] peak_power peak
     set peak_at [lindex $freqs $peak]
     set peak_db [PowerDb $caller S21 $peak_power $peak_at]
 

@@ -79,9 +79,7 @@ proc fit::Step {caller what script} {
 }
 
 proc fit::Dict {caller what value} {
-    if {[catch {dict size $value}]} {
-        Fail $caller "$what is not a dict"
-    }
+    measure::Reported fit $caller {measure::Dict $caller $what $value}
 }
 
 # Read the named parameters, each within the model's range

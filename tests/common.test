@@ -74,6 +74,19 @@ test complexes-3.8 {a NaN imaginary part is refused and named} -body {
     measure::Complexes test Y {{1 -2} {0.5 nan}}
 } -returnCodes error -result {measure::test: Y element 1 im is "nan", not a finite number}
 
+# Dicts
+test dict-3.9 {a dict passes, an empty one too} -body {
+    list [measure::Dict test DATA {freq {1e9 2e9} z0 50.0}] [measure::Dict test DATA {}]
+} -result {{} {}}
+
+test dict-3.10 {a key without its value is refused} -body {
+    measure::Dict test DATA {freq {1e9 2e9} z0}
+} -returnCodes error -result {measure::test: DATA is not a dict}
+
+test dict-3.11 {text that is not a list is refused} -body {
+    measure::Dict test TONES "f1 \{1.0"
+} -returnCodes error -result {measure::test: TONES is not a dict}
+
 # Rising scales
 test increasing-4.1 {a rising scale passes, from negative to positive} -body {
     measure::Increasing test X {-2.0 -1.0 0.0 3.5}

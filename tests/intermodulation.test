@@ -131,6 +131,10 @@ test side-3.4 {IIP3 from dictionary values, both orders of the products} -body {
         [format %.6f [measure::iip3_dbm {f1 0.1 f2 0.1 2f1-f2 1e-4 2f2-f1 1e-5} -45.0]]
 } -result {-15.000000 -15.000000}
 
+test side-3.5 {tones that are not a dict are refused} -body {
+    measure::im3_dbc {f1 0.1 f2 0.1 2f1-f2}
+} -returnCodes error -result {measure::im3_dbc: TONES is not a dict}
+
 # Stage shares
 # IM3 slope
 test slope-6.1 {a cubic's IM3 rises 3 dB a dB} -body {

@@ -384,6 +384,11 @@ Check model-8.6 {data without nf are refused} -body {
     fit::model [dict remove [Data $known $fixture] nf] $fixture
 } -returnCodes error -match glob -result {fit::model: DATA have no "nf"}
 
+Check model-8.14 {data and an s2p entry that are not dicts are refused} -body {
+    set data [Data $known $fixture]
+    list [catch {fit::model {freq} $fixture} odd] $odd [catch {fit::model [dict replace $data s2p {z0}] $fixture} entry] $entry
+} -result {1 {fit::model: DATA is not a dict} 1 {fit::model: DATA s2p is not a dict}}
+
 Check model-8.7 {s2p without s22 is refused} -body {
     set data [Data $known $fixture]
     dict set data s2p [dict remove [dict get $data s2p] s22]

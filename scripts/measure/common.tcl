@@ -84,6 +84,12 @@ proc measure::Increasing {caller what values {unit ""}} {
     }
 }
 
+proc measure::Dict {caller what value} {
+    if {[catch {dict size $value}]} {
+        Fail $caller "$what is not a dict"
+    }
+}
+
 proc measure::SameLength {caller args} {
     set first [lindex $args 0]
     set count [llength [lindex $args 1]]
@@ -205,9 +211,7 @@ proc measure::Interpolate {caller freqs freq value {exact 0}} {
 # S-parameter data
 
 proc measure::CheckData {caller data} {
-    if {[catch {dict size $data}]} {
-        Fail $caller "data is not a dict"
-    }
+    Dict $caller data $data
     foreach key {freq s11 s21 s12 s22 z0} {
         if {![dict exists $data $key]} {
             Fail $caller "data have no \"$key\""

@@ -58,9 +58,7 @@ proc measure::two_tone {times values f1 f2 tstart tstop} {
 
 # Fundamental and worse IM3 amplitude of a two_tone result
 proc measure::Intermodulation {caller tones} {
-    if {[catch {dict size $tones}]} {
-        Fail $caller "TONES is not a dict"
-    }
+    Dict $caller TONES $tones
     foreach key {f1 f2 2f1-f2 2f2-f1} {
         if {![dict exists $tones $key]} {
             Fail $caller "TONES have no \"$key\""

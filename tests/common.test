@@ -100,7 +100,19 @@ test increasing-4.3 {a repeat is refused, with the unit when one is given} -body
     measure::Increasing test FREQS {1e9 2e9 2e9} Hz
 } -returnCodes error -result {measure::test: FREQS element 2 (2e9 Hz) does not increase on 2e9 Hz}
 
-# Largest value
+# Extremes
+test minmax-7.1 {least and greatest are found in both orders, with their indices} -body {
+    list [measure::MinMax test {2.0 -4.0 7.5 1.0}] [measure::MinMax test {1.0 7.5 -4.0 2.0}]
+} -result {{-4.0 1 7.5 2} {-4.0 2 7.5 1}}
+
+test minmax-7.2 {of equal extremes the first is taken, and one value is both} -body {
+    list [measure::MinMax test {3.0 1.0 3.0 1.0}] [measure::MinMax test {-2.5}]
+} -result {{1.0 1 3.0 0} {-2.5 0 -2.5 0}}
+
+test minmax-7.3 {no values, and a garbled value, are refused} -body {
+    list [catch {measure::MinMax test {}} none] $none [catch {measure::MinMax test {1.0 2,0}} garbled] $garbled
+} -result {1 {measure::test: no values to pick from} 1 {measure::test: value 1 "2,0" is not a number}}
+
 test largest-6.1 {the largest is found in the middle, whichever side the smaller values lie} -body {
     list [measure::Largest test {1.0 3.0 2.0}] [measure::Largest test {2.0 3.0 1.0}]
 } -result {{3.0 1} {3.0 1}}
@@ -119,7 +131,7 @@ test largest-6.4 {of equal values the first is taken} -body {
 
 test largest-6.5 {no values are refused} -body {
     measure::Largest test {}
-} -returnCodes error -result {measure::test: no values to pick the largest of}
+} -returnCodes error -result {measure::test: no values to pick from}
 
 test largest-6.6 {a value that is not a number is refused, in both places} -body {
     list [catch {measure::Largest test {1.0 x}} late] $late [catch {measure::Largest test {x 1.0}} early] $early

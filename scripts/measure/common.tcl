@@ -101,25 +101,34 @@ proc measure::SameLength {caller args} {
     return $count
 }
 
-# Largest value
+# Extremes
 
-# Largest of VALUES and its index, the first of equal ones
-proc measure::Largest {caller values} {
+# Least and greatest of VALUES with their indices, the first of equal ones
+proc measure::MinMax {caller values} {
     if {[llength $values] == 0} {
-        Fail $caller "no values to pick the largest of"
+        Fail $caller "no values to pick from"
     }
     set index 0
     foreach value $values {
         if {![string is double -strict $value] || $value != $value} {
             Fail $caller "value $index \"$value\" is not a number"
         }
-        if {$index == 0 || $value > $largest} {
-            set largest $value
-            set at $index
+        if {$index == 0 || $value < $least} {
+            set least $value
+            set least_at $index
+        }
+        if {$index == 0 || $value > $greatest} {
+            set greatest $value
+            set greatest_at $index
         }
         incr index
     }
-    return [list $largest $at]
+    return [list $least $least_at $greatest $greatest_at]
+}
+
+# Greatest of VALUES and its index, the first of equal ones
+proc measure::Largest {caller values} {
+    lrange [MinMax $caller $values] 2 3
 }
 
 # Files

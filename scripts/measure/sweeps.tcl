@@ -14,23 +14,9 @@ proc measure::extremes {freqs values fmin fmax} {
     set fmax [Number $caller FMAX $fmax]
 
     set indices [BandIndices $caller $freqs $fmin $fmax]
-    set first [lindex $indices 0]
-    set low [lindex $values $first]
-    set high $low
-    set low_at [lindex $freqs $first]
-    set high_at $low_at
-    foreach index [lrange $indices 1 end] {
-        set value [lindex $values $index]
-        if {$value < $low} {
-            set low $value
-            set low_at [lindex $freqs $index]
-        }
-        if {$value > $high} {
-            set high $value
-            set high_at [lindex $freqs $index]
-        }
-    }
-    return [dict create min $low max $high fmin_at $low_at fmax_at $high_at]
+    lassign [MinMax $caller [lmap index $indices {lindex $values $index}]] low low_index high high_index
+    return [dict create min $low max $high \
+        fmin_at [lindex $freqs [lindex $indices $low_index]] fmax_at [lindex $freqs [lindex $indices $high_index]]]
 }
 
 # Value at a frequency

@@ -151,27 +151,13 @@ proc measure::band {data fmin fmax} {
     set indices [BandIndices $caller $freqs $fmin $fmax]
 
     # Pick the extremes on |S|^2, then convert
-    set s21 [dict get $data s21]
-    set s11 [dict get $data s11]
-    set s21_min Inf
-    set s21_max -Inf
-    set s11_max -Inf
-    foreach index $indices {
-        set power [MagnitudeSquared [lindex $s21 $index]]
-        if {$power < $s21_min} {
-            set s21_min $power
-            set s21_min_at [lindex $freqs $index]
-        }
-        if {$power > $s21_max} {
-            set s21_max $power
-            set s21_max_at [lindex $freqs $index]
-        }
-        set power [MagnitudeSquared [lindex $s11 $index]]
-        if {$power > $s11_max} {
-            set s11_max $power
-            set s11_max_at [lindex $freqs $index]
-        }
-    }
+    set s21 [lmap index $indices {MagnitudeSquared [lindex [dict get $data s21] $index]}]
+    set s11 [lmap index $indices {MagnitudeSquared [lindex [dict get $data s11] $index]}]
+    lassign [MinMax $caller $s21] s21_min s21_min_index s21_max s21_max_index
+    lassign [Largest $caller $s11] s11_max s11_max_index
+    set s21_min_at [lindex $freqs [lindex $indices $s21_min_index]]
+    set s21_max_at [lindex $freqs [lindex $indices $s21_max_index]]
+    set s11_max_at [lindex $freqs [lindex $indices $s11_max_index]]
 
     set s21_min_db [PowerDb $caller S21 $s21_min $s21_min_at]
     set s21_max_db [PowerDb $caller S21 $s21_max $s21_max_at]

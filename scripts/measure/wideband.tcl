@@ -76,7 +76,8 @@ proc measure::group_delay {data fmin fmax} {
     # Each phase step is wrapped into -pi to pi, which holds only while the phase
     # turns by less than half a turn from one point to the next.
     set turn [expr {2.0 * acos(-1.0)}]
-    set count 0
+    set delays {}
+    set middles {}
     foreach f_a [lrange $freqs 0 end-1] f_b [lrange $freqs 1 end] \
             phase_a [lrange $phases 0 end-1] phase_b [lrange $phases 1 end] {
         set middle [expr {0.5 * ($f_a + $f_b)}]
@@ -85,19 +86,12 @@ proc measure::group_delay {data fmin fmax} {
         }
         set step [expr {$phase_b - $phase_a}]
         set step [expr {$step - $turn * round($step / $turn)}]
-        set delay [expr {-$step / ($turn * ($f_b - $f_a))}]
-        if {$count == 0 || $delay < $least} {
-            set least $delay
-            set least_at $middle
-        }
-        if {$count == 0 || $delay > $most} {
-            set most $delay
-            set most_at $middle
-        }
-        incr count
+        lappend delays [expr {-$step / ($turn * ($f_b - $f_a))}]
+        lappend middles $middle
     }
-    if {$count < 2} {
-        Fail $caller "$count midpoint(s) from $fmin to $fmax Hz, at least 2 are needed"
+    if {[llength $delays] < 2} {
+        Fail $caller "[llength $delays] midpoint(s) from $fmin to $fmax Hz, at least 2 are needed"
     }
-    return [dict create min $least min_at $least_at max $most max_at $most_at]
+    lassign [MinMax $caller $delays] least least_index most most_index
+    return [dict create min $least min_at [lindex $middles $least_index] max $most max_at [lindex $middles $most_index]]
 }

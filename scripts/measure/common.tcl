@@ -182,7 +182,8 @@ proc measure::BandIndices {caller freqs fmin fmax} {
 # Value at F on the rising scale FREQS, linear between the points either side. VALUE is a
 # command prefix that returns the value at an index, so that only those points are read.
 # F within the edge tolerance outside the data is taken at the end. With EXACT set, F on a
-# data point reads that point alone and the one below is not read.
+# data point reads that point alone. Without it, the point is reached from the one below,
+# which can differ from the point's own value in the last digit.
 proc measure::Interpolate {caller freqs freq value {exact 0}} {
     variable edge_tolerance
     set least [expr {$exact ? 1 : 2}]

@@ -1,11 +1,8 @@
 # Initra model fit
 
-source [file join [file dirname [file normalize [info script]]] measure common.tcl]
+source [file join [file dirname [file normalize [info script]]] measure noise.tcl]
 
 namespace eval fit {
-    variable boltzmann 1.380649e-23
-    variable noise_temp 290.0
-
     # Model parameters in card order, with the ranges that initra_lna.va accepts
     variable ranges {
         g_in positive c_in nonnegative l_in positive a_0 positive
@@ -28,21 +25,12 @@ proc fit::Fail {caller message} {
 
 # Numbers
 
-# Check with the bench measurements' own parsers, then report under this namespace
-proc fit::Measured {caller script} {
-    if {[catch {uplevel 1 $script} result]} {
-        regsub {^measure::\S+: } $result {} result
-        Fail $caller $result
-    }
-    return $result
-}
-
 proc fit::Number {caller what text} {
-    Measured $caller {measure::Number $caller $what $text}
+    measure::Reported fit $caller {measure::Number $caller $what $text}
 }
 
 proc fit::Positive {caller what text} {
-    Measured $caller {measure::Positive $caller $what $text}
+    measure::Reported fit $caller {measure::Positive $caller $what $text}
 }
 
 # Check that VALUES is a list of at least MINIMUM items
@@ -57,47 +45,29 @@ proc fit::Items {caller what values minimum} {
 
 proc fit::Numbers {caller what values {minimum 1}} {
     Items $caller $what $values $minimum
-    Measured $caller {measure::Numbers $caller $what $values}
+    measure::Reported fit $caller {measure::Numbers $caller $what $values}
 }
 
 proc fit::Complex {caller what pair} {
-    if {[catch {llength $pair} count] || $count != 2} {
-        Fail $caller "$what \"$pair\" is not one complex value {re im}"
-    }
-    lassign $pair re im
-    return [list [Number $caller "$what real part" $re] [Number $caller "$what imaginary part" $im]]
+    measure::Reported fit $caller {measure::Complex $caller $what $pair}
 }
 
 proc fit::Complexes {caller what values {minimum 1}} {
     Items $caller $what $values $minimum
-    set result {}
-    set index 0
-    foreach pair $values {
-        lappend result [Complex $caller "$what element $index" $pair]
-        incr index
-    }
-    return $result
+    measure::Reported fit $caller {measure::Complexes $caller $what $values}
 }
 
 proc fit::Frequencies {caller values {minimum 1}} {
     set freqs [Numbers $caller FREQS $values $minimum]
-    set previous 0.0
-    set index 0
-    foreach freq $freqs {
-        if {$freq <= $previous} {
-            if {$index == 0} {
-                Fail $caller "FREQS element 0 is $freq Hz, must be positive"
-            }
-            Fail $caller "FREQS element $index ($freq Hz) does not increase on $previous Hz"
-        }
-        set previous $freq
-        incr index
+    if {[lindex $freqs 0] <= 0} {
+        Fail $caller "FREQS element 0 is [lindex $freqs 0] Hz, must be positive"
     }
+    measure::Reported fit $caller {measure::Increasing $caller FREQS $freqs Hz}
     return $freqs
 }
 
 proc fit::SameLength {caller args} {
-    Measured $caller {measure::SameLength $caller {*}$args}
+    measure::Reported fit $caller {measure::SameLength $caller {*}$args}
 }
 
 # Run one step of a larger fit, naming the data it was given
@@ -109,9 +79,7 @@ proc fit::Step {caller what script} {
 }
 
 proc fit::Dict {caller what value} {
-    if {[catch {dict size $value}]} {
-        Fail $caller "$what is not a dict"
-    }
+    measure::Reported fit $caller {measure::Dict $caller $what $value}
 }
 
 # Read the named parameters, each within the model's range
@@ -410,21 +378,17 @@ proc fit::s11 {params fixture freq} {
 }
 
 proc fit::noise_factor {params fixture freq} {
-    variable boltzmann
-    variable noise_temp
     set caller noise_factor
     lassign [Params $caller $params {e_n i_n}] e_n i_n
     lassign [Fixture $caller $fixture] z0 c_pad c_load
     lassign [input_admittance $params $fixture $freq] g b
     set source [expr {(1.0 + $z0 * $g) ** 2 + ($z0 * $b) ** 2}]
-    return [expr {1.0 + ($i_n ** 2 * $z0 ** 2 + $e_n ** 2 * $source) / (4.0 * $boltzmann * $noise_temp * $z0)}]
+    return [expr {1.0 + ($i_n ** 2 * $z0 ** 2 + $e_n ** 2 * $source) / [measure::SourceNoise $z0]}]
 }
 
 # Noise and cubic term
 
 proc fit::noise {freqs factors yin z0} {
-    variable boltzmann
-    variable noise_temp
     variable noise_floor
     set caller noise
     set freqs [Frequencies $caller $freqs 2]
@@ -434,7 +398,7 @@ proc fit::noise {freqs factors yin z0} {
     set z0 [Positive $caller Z0 $z0]
 
     # Weight Si and Sv at each point
-    set kt4 [expr {4.0 * $boltzmann * $noise_temp}]
+    set kt4 [measure::SourceNoise 1.0]
     set current [expr {$z0 / $kt4}]
     set rows {}
     set targets {}
@@ -618,15 +582,9 @@ proc fit::worst {freqs model_db transistor_db} {
     set transistor_db [Numbers $caller TRANSISTOR_DB $transistor_db]
     SameLength $caller FREQS $freqs MODEL_DB $model_db TRANSISTOR_DB $transistor_db
 
-    set error -1.0
-    foreach freq $freqs model $model_db transistor $transistor_db {
-        set difference [expr {abs($model - $transistor)}]
-        if {$difference > $error} {
-            set error $difference
-            set at $freq
-        }
-    }
-    return [dict create error_db $error at $at]
+    set differences [lmap model $model_db transistor $transistor_db {expr {abs($model - $transistor)}}]
+    lassign [measure::Reported fit $caller {measure::Largest $caller $differences}] error index
+    return [dict create error_db $error at [lindex $freqs $index]]
 }
 
 proc fit::model_card {params name} {

@@ -182,6 +182,11 @@ Check resonator-1.13 {falling frequencies are refused} -body {
     fit::resonator {3e9 5e9 4e9} {1.0 1.5 2.0}
 } -returnCodes error -match glob -result {fit::resonator: FREQS element 2 (4000000000.0 Hz) does not increase*}
 
+Check resonator-1.14 {a zero or negative first frequency is refused} -body {
+    list [catch {fit::resonator {0 4e9 5e9} {1.0 1.5 2.0}} zero] $zero \
+        [catch {fit::resonator {-3e9 4e9 5e9} {1.0 1.5 2.0}} negative] $negative
+} -result {1 {fit::resonator: FREQS element 0 is 0.0 Hz, must be positive} 1 {fit::resonator: FREQS element 0 is -3000000000.0 Hz, must be positive}}
+
 # Admittance
 Check admittance-2.1 {G 8.5 mS, C 290 fF, L 6.3 nH are recovered} -body {
     set fit [fit::admittance [Band] [Shunt [Band] 8.5e-3 290e-15 6.3e-9]]
@@ -202,7 +207,7 @@ Check admittance-2.4 {a negative conductance is refused} -body {
 
 Check admittance-2.5 {a real number where a complex one belongs is refused} -body {
     fit::admittance {3e9 4e9} {{0.01 0.002} 0.01}
-} -returnCodes error -match glob -result {fit::admittance: Y element 1 "0.01" is not one complex value*}
+} -returnCodes error -match glob -result {fit::admittance: Y element 1 is "0.01", not one complex value*}
 
 Check admittance-2.6 {one point is too few} -body {
     fit::admittance {4e9} {{0.01 0.002}}
@@ -378,6 +383,11 @@ Check model-8.5 {an input capacitance under c_pad is refused} -body {
 Check model-8.6 {data without nf are refused} -body {
     fit::model [dict remove [Data $known $fixture] nf] $fixture
 } -returnCodes error -match glob -result {fit::model: DATA have no "nf"}
+
+Check model-8.14 {data and an s2p entry that are not dicts are refused} -body {
+    set data [Data $known $fixture]
+    list [catch {fit::model {freq} $fixture} odd] $odd [catch {fit::model [dict replace $data s2p {z0}] $fixture} entry] $entry
+} -result {1 {fit::model: DATA is not a dict} 1 {fit::model: DATA s2p is not a dict}}
 
 Check model-8.7 {s2p without s22 is refused} -body {
     set data [Data $known $fixture]

@@ -10,6 +10,15 @@ proc measure::Fail {caller message} {
     return -code error -errorcode [list MEASURE $caller] "measure::$caller: $message"
 }
 
+# Run SCRIPT in the caller's frame, and report its error as one of NAMESPACE::CALLER
+proc measure::Reported {namespace caller script} {
+    if {[catch {uplevel 1 $script} result]} {
+        regsub {^measure::\S+: } $result {} result
+        return -code error -errorcode [list [string toupper $namespace] $caller] "${namespace}::$caller: $result"
+    }
+    return $result
+}
+
 # Numbers
 
 # Parse decimal text only, because expr would read "010" as octal and "0x10" as hex.
@@ -27,14 +36,31 @@ proc measure::Number {caller what text} {
     return $value
 }
 
-proc measure::Numbers {caller what values} {
+# Check each element of VALUES with the command prefix CHECK, naming it by its index
+proc measure::Elements {caller what values check} {
     set result {}
     set index 0
-    foreach text $values {
-        lappend result [Number $caller "$what element $index" $text]
+    foreach value $values {
+        lappend result [{*}$check $caller "$what element $index" $value]
         incr index
     }
     return $result
+}
+
+proc measure::Numbers {caller what values} {
+    Elements $caller $what $values Number
+}
+
+proc measure::Complex {caller what pair} {
+    if {[catch {llength $pair} count] || $count != 2} {
+        Fail $caller "$what is \"$pair\", not one complex value {re im}"
+    }
+    lassign $pair re im
+    return [list [Number $caller "$what re" $re] [Number $caller "$what im" $im]]
+}
+
+proc measure::Complexes {caller what values} {
+    Elements $caller $what $values Complex
 }
 
 proc measure::Positive {caller what text} {
@@ -45,15 +71,22 @@ proc measure::Positive {caller what text} {
     return $value
 }
 
-proc measure::Increasing {caller what values} {
+proc measure::Increasing {caller what values {unit ""}} {
+    set unit [expr {$unit eq "" ? "" : " $unit"}]
     set previous {}
     set index 0
     foreach value $values {
         if {$previous ne {} && $value <= $previous} {
-            Fail $caller "$what element $index ($value) does not increase on $previous"
+            Fail $caller "$what element $index ($value$unit) does not increase on $previous$unit"
         }
         set previous $value
         incr index
+    }
+}
+
+proc measure::Dict {caller what value} {
+    if {[catch {dict size $value}]} {
+        Fail $caller "$what is not a dict"
     }
 }
 
@@ -66,6 +99,48 @@ proc measure::SameLength {caller args} {
         }
     }
     return $count
+}
+
+# Extremes
+
+# Least and greatest of VALUES with their indices, the first of equal ones
+proc measure::MinMax {caller values} {
+    if {[llength $values] == 0} {
+        Fail $caller "no values to pick from"
+    }
+    set index 0
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value} {
+            Fail $caller "value $index \"$value\" is not a number"
+        }
+        if {$index == 0 || $value < $least} {
+            set least $value
+            set least_at $index
+        }
+        if {$index == 0 || $value > $greatest} {
+            set greatest $value
+            set greatest_at $index
+        }
+        incr index
+    }
+    return [list $least $least_at $greatest $greatest_at]
+}
+
+# Greatest of VALUES and its index, the first of equal ones
+proc measure::Largest {caller values} {
+    lrange [MinMax $caller $values] 2 3
+}
+
+# Files
+
+proc measure::Lines {caller path} {
+    if {![file isfile $path]} {
+        Fail $caller "$path: no such file"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
 }
 
 # Band selection
@@ -102,12 +177,51 @@ proc measure::BandIndices {caller freqs fmin fmax} {
     return $indices
 }
 
+# Interpolation
+
+# Value at F on the rising scale FREQS, linear between the points either side. VALUE is a
+# command prefix that returns the value at an index, so that only those points are read.
+# F within the edge tolerance outside the data is taken at the end. With EXACT set, F on a
+# data point reads that point alone. Without it, the point is reached from the one below,
+# which can differ from the point's own value in the last digit.
+proc measure::Interpolate {caller freqs freq value {exact 0}} {
+    variable edge_tolerance
+    set least [expr {$exact ? 1 : 2}]
+    if {[llength $freqs] < $least} {
+        Fail $caller "[llength $freqs] frequency point(s), at least $least are needed"
+    }
+
+    # Clamp F to the data
+    set first [lindex $freqs 0]
+    set last [lindex $freqs end]
+    if {$freq < $first - $edge_tolerance * abs($first) || $freq > $last + $edge_tolerance * abs($last)} {
+        Fail $caller "F $freq Hz is outside the data, $first to $last Hz"
+    }
+    set freq [expr {min(max($freq, $first), $last)}]
+
+    # Locate the first point at or above F
+    set upper [expr {$exact ? 0 : 1}]
+    set end [expr {[llength $freqs] - 1}]
+    while {$upper < $end && [lindex $freqs $upper] < $freq} {
+        incr upper
+    }
+    set f_upper [lindex $freqs $upper]
+    set v_upper [{*}$value $upper]
+    if {$exact && $f_upper == $freq} {
+        return $v_upper
+    }
+
+    # Interpolate from the point below
+    set lower [expr {$upper - 1}]
+    set f_lower [lindex $freqs $lower]
+    set v_lower [{*}$value $lower]
+    return [expr {$v_lower + ($v_upper - $v_lower) * ($freq - $f_lower) / ($f_upper - $f_lower)}]
+}
+
 # S-parameter data
 
 proc measure::CheckData {caller data} {
-    if {[catch {dict size $data}]} {
-        Fail $caller "data is not a dict"
-    }
+    Dict $caller data $data
     foreach key {freq s11 s21 s12 s22 z0} {
         if {![dict exists $data $key]} {
             Fail $caller "data have no \"$key\""
@@ -134,6 +248,11 @@ proc measure::PowerDb {caller what power freq} {
         Fail $caller "$what is zero at $freq Hz, its dB value is undefined"
     }
     return [expr {10.0 * log10($power)}]
+}
+
+# |S21| in dB at the point INDEX
+proc measure::S21Db {caller freqs s21 index} {
+    PowerDb $caller S21 [MagnitudeSquared [lindex $s21 $index]] [lindex $freqs $index]
 }
 
 # Sampled waveforms

@@ -9,9 +9,14 @@ namespace eval measure {
 
 # Noise figure
 
-proc measure::noise_figure {freqs inoise rs} {
+# Thermal noise density 4kTR in V^2/Hz of a source resistance at 290 K
+proc measure::SourceNoise {resistance} {
     variable boltzmann
     variable noise_temp
+    return [expr {4.0 * $boltzmann * $noise_temp * $resistance}]
+}
+
+proc measure::noise_figure {freqs inoise rs} {
     set caller noise_figure
     set count [SameLength $caller FREQS $freqs INOISE $inoise]
     if {$count == 0} {
@@ -19,7 +24,7 @@ proc measure::noise_figure {freqs inoise rs} {
     }
     Numbers $caller FREQS $freqs
     set rs [Positive $caller RS $rs]
-    set source [expr {4.0 * $boltzmann * $noise_temp * $rs}]
+    set source [SourceNoise $rs]
 
     set result {}
     foreach freq $freqs density [Numbers $caller INOISE $inoise] {
@@ -40,12 +45,7 @@ proc measure::noise_figure {freqs inoise rs} {
 # a line that is not "name = number", or a listing without frequency fails.
 proc measure::noise_groups {path groups} {
     set caller noise_groups
-    if {![file isfile $path]} {
-        Fail $caller "$path: no such file"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [Lines $caller $path]
 
     # Read every vector
     set vectors [dict create]
@@ -96,9 +96,7 @@ proc measure::noise_groups {path groups} {
 # instance that fits fails.
 proc measure::netlist_devices {path cell type size} {
     set caller netlist_devices
-    if {![file isfile $path]} {
-        Fail $caller "$path: no such file"
-    }
+    set lines [Lines $caller $path]
     set cell [string tolower $cell]
     set type [string tolower $type]
     dict for {key want} $size {
@@ -107,9 +105,6 @@ proc measure::netlist_devices {path cell type size} {
         }
         Positive $caller "size $key" $want
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
 
     # Join continuation lines and drop comments
     set cards {}

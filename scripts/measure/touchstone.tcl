@@ -6,13 +6,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc measure::touchstone {path} {
     set caller touchstone
-    if {![file isfile $path]} {
-        Fail $caller "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
+    set lines [Lines $caller $path]
+    if {[string trim [join $lines \n]] eq ""} {
         Fail $caller "$path: file is empty"
     }
 
@@ -25,7 +20,7 @@ proc measure::touchstone {path} {
     }
 
     set line_number 0
-    foreach line [split $text \n] {
+    foreach line $lines {
         incr line_number
         set where "$path:$line_number"
 
@@ -156,27 +151,13 @@ proc measure::band {data fmin fmax} {
     set indices [BandIndices $caller $freqs $fmin $fmax]
 
     # Pick the extremes on |S|^2, then convert
-    set s21 [dict get $data s21]
-    set s11 [dict get $data s11]
-    set s21_min Inf
-    set s21_max -Inf
-    set s11_max -Inf
-    foreach index $indices {
-        set power [MagnitudeSquared [lindex $s21 $index]]
-        if {$power < $s21_min} {
-            set s21_min $power
-            set s21_min_at [lindex $freqs $index]
-        }
-        if {$power > $s21_max} {
-            set s21_max $power
-            set s21_max_at [lindex $freqs $index]
-        }
-        set power [MagnitudeSquared [lindex $s11 $index]]
-        if {$power > $s11_max} {
-            set s11_max $power
-            set s11_max_at [lindex $freqs $index]
-        }
-    }
+    set s21 [lmap index $indices {MagnitudeSquared [lindex [dict get $data s21] $index]}]
+    set s11 [lmap index $indices {MagnitudeSquared [lindex [dict get $data s11] $index]}]
+    lassign [MinMax $caller $s21] s21_min s21_min_index s21_max s21_max_index
+    lassign [Largest $caller $s11] s11_max s11_max_index
+    set s21_min_at [lindex $freqs [lindex $indices $s21_min_index]]
+    set s21_max_at [lindex $freqs [lindex $indices $s21_max_index]]
+    set s11_max_at [lindex $freqs [lindex $indices $s11_max_index]]
 
     set s21_min_db [PowerDb $caller S21 $s21_min $s21_min_at]
     set s21_max_db [PowerDb $caller S21 $s21_max $s21_max_at]
@@ -193,31 +174,10 @@ proc measure::band {data fmin fmax} {
 # S21 at one frequency
 
 proc measure::s21_db_at {data freq} {
-    variable edge_tolerance
     set caller s21_db_at
     set freqs [CheckData $caller $data]
     set freq [Number $caller F $freq]
-    set s21 [dict get $data s21]
 
-    # Locate the neighbours, clamping within tolerance of either end
-    set first [lindex $freqs 0]
-    set last [lindex $freqs end]
-    if {$freq < $first - $edge_tolerance * abs($first) || $freq > $last + $edge_tolerance * abs($last)} {
-        Fail $caller "F $freq Hz is outside the data, $first to $last Hz"
-    }
-    set freq [expr {min(max($freq, $first), $last)}]
-    set upper 0
-    while {[lindex $freqs $upper] < $freq} {
-        incr upper
-    }
-    set f_upper [lindex $freqs $upper]
-    set db_upper [PowerDb $caller S21 [MagnitudeSquared [lindex $s21 $upper]] $f_upper]
-    if {$f_upper == $freq} {
-        return $db_upper
-    }
-
-    set lower [expr {$upper - 1}]
-    set f_lower [lindex $freqs $lower]
-    set db_lower [PowerDb $caller S21 [MagnitudeSquared [lindex $s21 $lower]] $f_lower]
-    return [expr {$db_lower + ($db_upper - $db_lower) * ($freq - $f_lower) / ($f_upper - $f_lower)}]
+    # Read a data point alone, so that a zero S21 beside it does not fail
+    return [Interpolate $caller $freqs $freq [list S21Db $caller $freqs [dict get $data s21]] 1]
 }

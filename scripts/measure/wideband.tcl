@@ -8,17 +8,7 @@ proc measure::Transfer {caller data} {
     if {[llength $freqs] < 2} {
         Fail $caller "[llength $freqs] frequency point(s), at least 2 are needed"
     }
-    set s21 {}
-    set index 0
-    foreach pair [dict get $data s21] {
-        if {[llength $pair] != 2} {
-            Fail $caller "S21 element $index is \"$pair\", not one complex value {re im}"
-        }
-        lassign $pair re im
-        lappend s21 [list [Number $caller "S21 element $index re" $re] [Number $caller "S21 element $index im" $im]]
-        incr index
-    }
-    return [list $freqs $s21]
+    return [list $freqs [Complexes $caller S21 [dict get $data s21]]]
 }
 
 # Band edges
@@ -26,10 +16,10 @@ proc measure::Transfer {caller data} {
 # Walk from the peak in DIRECTION to the first point at or below LEVEL dB, interpolated in dB
 proc measure::Edge {caller freqs s21 peak direction level drop} {
     set inner $peak
-    set inner_db [PowerDb $caller S21 [MagnitudeSquared [lindex $s21 $peak]] [lindex $freqs $peak]]
+    set inner_db [S21Db $caller $freqs $s21 $peak]
     for {set index [expr {$peak + $direction}]} {$index >= 0 && $index < [llength $freqs]} {incr index $direction} {
         set freq [lindex $freqs $index]
-        set db [PowerDb $caller S21 [MagnitudeSquared [lindex $s21 $index]] $freq]
+        set db [S21Db $caller $freqs $s21 $index]
         if {$db <= $level} {
             set inner_freq [lindex $freqs $inner]
             return [expr {$inner_freq + ($level - $inner_db) / ($db - $inner_db) * ($freq - $inner_freq)}]
@@ -48,16 +38,7 @@ proc measure::band_edges {data drop_db} {
     set drop [Positive $caller DROP_DB $drop_db]
 
     # Find the peak on |S21|^2, the first of equal ones
-    set peak_power -1.0
-    set index 0
-    foreach pair $s21 {
-        set power [MagnitudeSquared $pair]
-        if {$power > $peak_power} {
-            set peak_power $power
-            set peak $index
-        }
-        incr index
-    }
+    lassign [Largest $caller [lmap pair $s21 {MagnitudeSquared $pair}]] peak_power peak
     set peak_at [lindex $freqs $peak]
     set peak_db [PowerDb $caller S21 $peak_power $peak_at]
 
@@ -95,7 +76,8 @@ proc measure::group_delay {data fmin fmax} {
     # Each phase step is wrapped into -pi to pi, which holds only while the phase
     # turns by less than half a turn from one point to the next.
     set turn [expr {2.0 * acos(-1.0)}]
-    set count 0
+    set delays {}
+    set middles {}
     foreach f_a [lrange $freqs 0 end-1] f_b [lrange $freqs 1 end] \
             phase_a [lrange $phases 0 end-1] phase_b [lrange $phases 1 end] {
         set middle [expr {0.5 * ($f_a + $f_b)}]
@@ -104,19 +86,12 @@ proc measure::group_delay {data fmin fmax} {
         }
         set step [expr {$phase_b - $phase_a}]
         set step [expr {$step - $turn * round($step / $turn)}]
-        set delay [expr {-$step / ($turn * ($f_b - $f_a))}]
-        if {$count == 0 || $delay < $least} {
-            set least $delay
-            set least_at $middle
-        }
-        if {$count == 0 || $delay > $most} {
-            set most $delay
-            set most_at $middle
-        }
-        incr count
+        lappend delays [expr {-$step / ($turn * ($f_b - $f_a))}]
+        lappend middles $middle
     }
-    if {$count < 2} {
-        Fail $caller "$count midpoint(s) from $fmin to $fmax Hz, at least 2 are needed"
+    if {[llength $delays] < 2} {
+        Fail $caller "[llength $delays] midpoint(s) from $fmin to $fmax Hz, at least 2 are needed"
     }
-    return [dict create min $least min_at $least_at max $most max_at $most_at]
+    lassign [MinMax $caller $delays] least least_index most most_index
+    return [dict create min $least min_at [lindex $middles $least_index] max $most max_at [lindex $middles $most_index]]
 }

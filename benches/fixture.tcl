@@ -2,16 +2,25 @@
 
 namespace eval fixture {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable variant ""
     variable corner ""
     variable dir ""
     variable pad 100e-15
     variable mixer 150e-15
 }
 
-# Read the corner that signoff hands to a command bench
-proc fixture::setup {} {
+source [file join $fixture::root scripts variants.tcl]
+
+# Read the variant from the command line and the corner that signoff hands to a command bench
+proc fixture::setup {arguments} {
+    variable variant
     variable corner
     variable dir
+    if {[llength $arguments] != 1} {
+        error "usage: tclsh BENCH.tcl VARIANT, one of [join [variants::names] {, }]"
+    }
+    variants::get [lindex $arguments 0]
+    set variant [lindex $arguments 0]
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "fixture: $name is not set; run this bench through signoff"
@@ -19,7 +28,7 @@ proc fixture::setup {} {
     }
     set corner $::env(SIGNOFF_CORNER)
     set dir $::env(SIGNOFF_DIR)
-    puts "corner $corner, vdd $::env(SIGNOFF_VDD) V, [expr {$::env(SIGNOFF_TEMP)}] C, seed [fixture::seed]"
+    puts "variant $variant ([variants::get $variant top]), corner $corner, vdd $::env(SIGNOFF_VDD) V, [expr {$::env(SIGNOFF_TEMP)}] C, seed [fixture::seed]"
 }
 
 proc fixture::seed {} {
@@ -29,13 +38,19 @@ proc fixture::seed {} {
     return nominal
 }
 
-# Models, the listed blocks (the core extracted from its layout) and the top level
+# One field of the variant's row in scripts/variants.tcl
+proc fixture::setting {field} {
+    variable variant
+    return [variants::get $variant $field]
+}
+
+# Models, the listed blocks (drawn ones extracted from their layouts) and the top level
 proc fixture::includes {} {
     variable root
     return [join [list \
         ".include \"$::env(SIGNOFF_HEADER)\"" \
         ".include \"$::env(SIGNOFF_NETLIST)\"" \
-        ".include \"[file join $root circuit initra_lna.spice]\""] \n]
+        ".include \"[file join $root circuit [setting top].spice]\""] \n]
 }
 
 # Trim pins of one code, each driven through 1 kohm
@@ -63,7 +78,7 @@ proc fixture::dut {code {supply "dc {vdd}"} {reference "dc 50u"} {enable ""}} {
         set enable $supply
     }
     return [join [list \
-        "Xdut rf_inp rf_inn rf_outp rf_outn en trim3 trim2 trim1 trim0 iref vdd 0 initra_lna" \
+        "Xdut rf_inp rf_inn rf_outp rf_outn en trim3 trim2 trim1 trim0 iref vdd 0 [setting top]" \
         "Vdd vdd 0 $supply" \
         "Ven en_drive 0 $enable" \
         "Ren en_drive en 1k" \
@@ -246,12 +261,14 @@ proc fixture::figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
 }
 
-# Trim pick: a 16-code S-parameter run, then the trim procedure on its files
+# Trim pick: a 16-code S-parameter run over the variant's band, then the trim procedure
+# on its files
 # The codes are stepped with alter in one run, because the mismatch draw of a
 # sample holds across the run; the grid is coarse, the figures come later at the pick.
 proc fixture::trim_pick {} {
     variable root
     variable dir
+    variable variant
     # Load the procedure at the global level, so that its measurements land in ::measure
     uplevel #0 [list source [file join $root scripts trim.tcl]]
     set lines [list [dut 0] \
@@ -260,13 +277,29 @@ proc fixture::trim_pick {} {
         ".control" "let Rbase = 100"]
     for {set code 0} {$code < 16} {incr code} {
         lappend lines {*}[code_alters $code] \
-            "sp lin 18 3.1e9 4.8e9" [format "wrs2p code%02d.s2p" $code] "destroy all"
+            "sp [band_grid 18]" [format "wrs2p code%02d.s2p" $code] "destroy all"
     }
     lappend lines ".endc"
     simulate pick [join $lines \n]
-    set pick [trim::pick $dir]
+    set pick [trim::pick $variant $dir]
     puts "trim pick: code [dict get $pick code], worst S11 [format %.2f [dict get $pick s11_worst_db]] dB, range end [dict get $pick range_end]"
     return [dict get $pick code]
+}
+
+# A linear grid of POINTS over the variant's band, as sp, ac and noise take it
+#   on: a frequency that must be a point of the grid, found by adding points up to a
+#   second POINTS
+proc fixture::band_grid {points {on ""}} {
+    lassign [setting band] low high
+    if {$on ne ""} {
+        set least $points
+        while {abs(fmod(($on - $low) / ($high - $low) * ($points - 1) + 0.5, 1.0) - 0.5) > 1e-6} {
+            if {[incr points] > 2 * $least} {
+                error "fixture: no grid of $least to [expr {2 * $least}] points over the band holds $on Hz"
+            }
+        }
+    }
+    return "lin $points $low $high"
 }
 
 # Tones at FREQS, available from 100 ohm, into a circuit whose input is rf_inp, rf_inn

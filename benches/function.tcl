@@ -4,20 +4,20 @@ source [file join [file dirname [info script]] fixture.tcl]
 source [file join [file dirname [info script]] .. scripts measure columns.tcl]
 source [file join [file dirname [info script]] .. scripts measure transient.tcl]
 
-fixture::setup
+fixture::setup $argv
 set code [fixture::trim_pick]
 
 # Power-up and tone timing
 # The supply current settles within 1% by 480 ns at every corner, so the tone waits
-# 300 ns after the ramp. A 12.5 ps step reads the gain 0.12 dB below a 4 ps step at
-# tt, because the trapezoidal rule reads the tanks as at 4.03 GHz, and takes a third
-# of the time.
+# 300 ns after the ramp. Twenty steps a cycle (12.5 ps at 4 GHz) read the gain 0.12 dB
+# below a 4 ps step at tt, because the trapezoidal rule reads the tanks as at 4.03 GHz,
+# and take a third of the time.
 set ramp 200e-9
 set tone_start 500e-9
 set window_start 510e-9
 set stop 520e-9
-set step 12.5e-12
-set frequency 4e9
+set frequency [fixture::setting tone]
+set step [expr {1.0 / (20 * $frequency)}]
 
 # A -40 dBm available tone from the 100-ohm source: emf of 8.94 mV peak
 set emf [expr {2 * sqrt(2 * 100 * 1e-7)}]
@@ -66,10 +66,10 @@ fixture::figure power_mw $power
 fixture::figure idd_ma [measure::mean_power [dict get $rails scale] [dict get $rails idd] 1.0 0.0 0.0 $window_start $stop]
 fixture::figure code $code %d
 
-# M1 against its replica: 50 fingers against the copy of one replica finger
+# M1 against its replica: every M1 finger against the copy of one replica finger
 set m1_current [fixture::printed $log m1_id]
 fixture::figure m1_ma [expr {1e3 * $m1_current}]
-fixture::figure m1_replica_ratio [expr {$m1_current / (50 * [fixture::printed $log replica_id])}]
+fixture::figure m1_replica_ratio [expr {$m1_current / ([fixture::setting m1_fingers] * [fixture::printed $log replica_id])}]
 foreach name {m1 m2} {
     fixture::figure headroom_${name}_v [fixture::printed $log headroom_$name]
 }

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] fixture.tcl]
 source [file join [file dirname [info script]] .. scripts measure columns.tcl]
 source [file join [file dirname [info script]] .. scripts measure transient.tcl]
 
-fixture::setup
+fixture::setup $argv
 
 # Power-up transient at both ends of the trim range
 set ramp 200e-9

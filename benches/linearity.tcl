@@ -5,14 +5,16 @@ source [file join [file dirname [info script]] .. scripts measure columns.tcl]
 source [file join [file dirname [info script]] .. scripts measure intermodulation.tcl]
 source [file join [file dirname [info script]] .. scripts measure transient.tcl]
 
-fixture::setup
+fixture::setup $argv
 set code [fixture::trim_pick]
 
 # Tones and timing
-# The window holds whole periods of both tones and both IM3 products (199, 201, 197
-# and 203). A 1 ps step puts iip3_dbm within 0.02 dB of a 0.5 ps run.
-set f1 3.98e9
-set f2 4.02e9
+# Two tones 20 MHz either side of the variant's tone. The 50 ns window holds whole
+# periods of both tones and both IM3 products (199, 201, 197 and 203 at 4 GHz). A 1 ps
+# step puts iip3_dbm within 0.02 dB of a 0.5 ps run at 4 GHz.
+set tone [fixture::setting tone]
+set f1 [expr {$tone - 20e6}]
+set f2 [expr {$tone + 20e6}]
 set pin_dbm -45.0
 
 # Run both tones from the operating point

@@ -8,11 +8,12 @@ source [file join [file dirname [info script]] .. scripts measure noise.tcl]
 source [file join [file dirname [info script]] .. scripts measure sweeps.tcl]
 source [file join [file dirname [info script]] .. scripts model_fit.tcl]
 
-fixture::setup
+fixture::setup $argv
 set code [fixture::trim_pick]
 set loads [fixture::differential_loads]
-set points "lin 69 3.1e9 4.8e9"
-set f_ref 4e9
+set f_ref [fixture::setting tone]
+set points [fixture::band_grid 69 $f_ref]
+lassign [fixture::setting band] low high
 
 # Two-port, stage responses and noise over the band, for a circuit on rf_in and rf_out
 proc band_runs {prefix circuit stages heading} {
@@ -95,12 +96,13 @@ proc s21_phase_at {data reference freq} {
 set transistors [band_runs transistors [fixture::dut $code] 1 ""]
 
 # Two tones at the pick for the cubic term, at two powers 10 dB apart
-# Each 12.5 ns window holds whole periods of 4.00 and 4.08 GHz and of both products
-# (50, 51, 49 and 52). The first window starts 10 ns after the ramp, because at 5 ns
-# the start-up tail moved IIP3 by 0.4 dB at -45 dBm. IM3 must rise 3 dB a dB between
-# the powers, or the cubic term cannot stand for the transistors.
+# The tones are the variant's tone and 80 MHz above it. Each 12.5 ns window holds
+# whole periods of both and of both products (50, 51, 49 and 52 at 4 GHz). The first
+# window starts 10 ns after the ramp, because at 5 ns the start-up tail moved IIP3 by
+# 0.4 dB at -45 dBm. IM3 must rise 3 dB a dB between the powers, or the cubic term
+# cannot stand for the transistors.
 set powers {-42.0 -32.0}
-set measured [fixture::two_tone transistors_tones [fixture::dut $code] 4.00e9 4.08e9 [list \
+set measured [fixture::two_tone transistors_tones [fixture::dut $code] $f_ref [expr {$f_ref + 80e6}] [list \
     [list [lindex $powers 0] 15e-9 27.5e-9] \
     [list [lindex $powers 1] 37.5e-9 50e-9]] 1e-12 {out "v(rf_outp)-v(rf_outn)"}]
 set iip3 [lmap tones $measured pin_dbm $powers {measure::iip3_dbm [dict get $tones out] $pin_dbm}]
@@ -135,9 +137,9 @@ puts "fitted: $card"
 set circuit [join [list "Nlna rf_inp rf_inn rf_outp rf_outn initra_lna_fit" [fixture::loads]] \n]
 set model [band_runs model $circuit 0 $heading]
 
-# Two tones into the model, 10 MHz apart, over 100 ns of whole periods
+# Two tones into the model, the tone and 10 MHz above it, over 100 ns of whole periods
 set model_pin_dbm -40.0
-set model_tones [lindex [fixture::two_tone model_tones $circuit 4.00e9 4.01e9 [list [list $model_pin_dbm 10e-9 110e-9]] 1e-12 {
+set model_tones [lindex [fixture::two_tone model_tones $circuit $f_ref [expr {$f_ref + 10e6}] [list [list $model_pin_dbm 10e-9 110e-9]] 1e-12 {
     out "v(rf_outp)-v(rf_outn)"
 } $heading] 0]
 
@@ -161,9 +163,8 @@ foreach touchstone [list [dict get $model s2p] $s2p] {
 set worst [fit::worst [dict get $s2p freq] {*}$s21_db]
 fixture::figure s21_band_error_db [dict get $worst error_db]
 puts "worst S21 error at [format %.3f [expr {[dict get $worst at] / 1e9}]] GHz"
-foreach frequency {3.1 4.0 4.8} {
-    set label [string map {. g} $frequency]
-    set freq [expr {$frequency * 1e9}]
+foreach freq [list $low $f_ref $high] {
+    set label [variants::label $freq]
     foreach name {transistor model} result [list $transistors $model] {
         fixture::figure ${name}_s11_${label}_db [s11_db_at [dict get $result s2p] $freq]
         fixture::figure ${name}_nf_${label}_db [measure::value_at [dict get $result noise_freq] [dict get $result nf_db] $freq]

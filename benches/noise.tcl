@@ -5,11 +5,12 @@ source [file join [file dirname [info script]] .. scripts measure columns.tcl]
 source [file join [file dirname [info script]] .. scripts measure noise.tcl]
 source [file join [file dirname [info script]] .. scripts measure sweeps.tcl]
 
-fixture::setup
+fixture::setup $argv
 set code [fixture::trim_pick]
+lassign [fixture::setting band] low high
 
 set spectrum [file join $fixture::dir noise.txt]
-set terms [file join $fixture::dir terms.txt]
+set edges [list $low $high]
 set log [fixture::simulate noise [join [list \
     [fixture::dut $code] \
     [fixture::replica_copies] \
@@ -19,29 +20,32 @@ set log [fixture::simulate noise [join [list \
     "set wr_vecnames" \
     "op" \
     [fixture::headroom_lines] \
-    "noise v(rf_outp,rf_outn) Vsource lin 69 3.1e9 4.8e9 1" \
+    "noise v(rf_outp,rf_outn) Vsource [fixture::band_grid 69] 1" \
     "setplot noise1" \
     "wrdata [file tail $spectrum] inoise_spectrum" \
-    "noise v(rf_outp,rf_outn) Vsource lin 1 4.8e9 4.8e9 1" \
+    "noise v(rf_outp,rf_outn) Vsource lin 1 $low $low 1" \
     "setplot noise3" \
-    "print all > [file tail $terms]" \
+    "print all > terms_low.txt" \
+    "noise v(rf_outp,rf_outn) Vsource lin 1 $high $high 1" \
+    "setplot noise4" \
+    "print all > terms_high.txt" \
     ".endc"] \n]]
 
 # Figures
 set table [measure::wrdata $spectrum inoise]
 set figures [measure::noise_figure [dict get $table scale] [dict get $table inoise] 100]
-set band [measure::extremes [dict get $table scale] $figures 3.1e9 4.8e9]
+set band [measure::extremes [dict get $table scale] $figures $low $high]
 fixture::figure nf_max_db [dict get $band max]
 fixture::figure nf_min_db [dict get $band min]
 fixture::figure code $code %d
-foreach frequency {3.1 3.5 3.95 4.4 4.8} {
-    fixture::figure nf_[string map {. g} $frequency]_db [measure::value_at [dict get $table scale] $figures [expr {$frequency * 1e9}]]
+foreach frequency [fixture::setting listed] {
+    fixture::figure nf_[variants::label $frequency]_db [measure::value_at [dict get $table scale] $figures $frequency]
 }
 foreach name {m1 m2} {
     fixture::figure headroom_${name}_v [fixture::printed $log headroom_$name]
 }
 
-# Noise-factor terms at the top of the band, where the later stages count most
+# Noise-factor terms at both ends of the band; the later stages count most at the top
 # An extracted block is flat and its devices renumbered, so its terms are grouped by
 # device type: the core's only low-Vt nfets are M2, its nfets are M1 and the DAC (whose
 # noise does not reach the output at RF), its generic poly resistors are Rdeg, and its
@@ -52,7 +56,9 @@ set groups {
     "M2 pair" {onoise.m.xdut.xcore.*.msky130_fd_pr__nfet_01v8_lvt}
     "M2 degeneration" {onoise_r.xdut.xcore.*.rsky130_fd_pr__res_generic_po}
     "Rq1 and Rq2" {onoise_r.xdut.xcore.*.rbody onoise_r.xdut.xcore.*.rhead}
-    "inductor loss" {onoise_r.xdut.xl*.r1}
+    "Ls loss" {onoise_r.xdut.xls*.r1}
+    "L1 loss" {onoise_r.xdut.xl1*.r1}
+    "L2 loss" {onoise_r.xdut.xl2*.r1}
 }
 
 # Add the buffer's and bias network's groups
@@ -81,11 +87,13 @@ dict for {group spec} $sized {
 }
 
 # Print each group against the source
-set totals [measure::noise_groups $terms $groups]
-set source [dict get $totals source]
-puts "noise-factor terms at 4.8 GHz:"
-dict for {group total} $totals {
-    if {$group ne "source"} {
-        puts [format "  %-30s %.4f" $group [expr {$total / $source}]]
+foreach edge {low high} frequency [list $low $high] {
+    set totals [measure::noise_groups [file join $fixture::dir terms_$edge.txt] $groups]
+    set source [dict get $totals source]
+    puts "noise-factor terms at [format %g [expr {$frequency / 1e9}]] GHz:"
+    dict for {group total} $totals {
+        if {$group ne "source"} {
+            puts [format "  %-30s %.4f" $group [expr {$total / $source}]]
+        }
     }
 }

@@ -2,9 +2,10 @@
 
 source [file join [file dirname [info script]] fixture.tcl]
 
-fixture::setup
+fixture::setup $argv
+set top [fixture::setting stability]
 
-# Two-port from 10 MHz to 20 GHz at every code, one ngspice run
+# Two-port from 10 MHz to the variant's top at every code, one ngspice run
 set lines [list [fixture::dut 0] \
     "Vport1 rf_inp rf_inn dc 0 ac 1 portnum 1 z0 100" \
     "Vport2 rf_outp rf_outn dc 0 ac 0 portnum 2 z0 100" \
@@ -13,7 +14,7 @@ set files {}
 for {set code 0} {$code < 16} {incr code} {
     lappend lines {*}[fixture::code_alters $code]
     set file [file join $fixture::dir [format code%02d.s2p $code]]
-    lappend lines "sp dec 25 1e7 2e10" "wrs2p [file tail $file]" "destroy all"
+    lappend lines "sp dec 25 1e7 $top" "wrs2p [file tail $file]" "destroy all"
     lappend files $file
 }
 lappend lines ".endc"

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] fixture.tcl]
 source [file join [file dirname [info script]] .. scripts measure columns.tcl]
 source [file join [file dirname [info script]] .. scripts measure transient.tcl]
 
-fixture::setup
+fixture::setup $argv
 set code [fixture::trim_pick]
 
 # Standby and wake timing
@@ -20,8 +20,8 @@ set sleep 50e-9
 set wake 300e-9
 set stop 1360e-9
 set edge 100e-12
-set step 31.25e-12
-set frequency 4e9
+set frequency [fixture::setting tone]
+set step [expr {1.0 / (8 * $frequency)}]
 set window_cycles 4
 set band_db 1.0
 set tracking_db 0.2

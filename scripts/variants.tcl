@@ -4,7 +4,9 @@
 #   top: the amplifier's subcircuit, in circuit/TOP.spice; core: its drawn or drawable core
 #   band: the in-band span in Hz; tone: the single-tone frequency of the transient benches
 #   and of the model's rows; listed: frequencies at which the benches print S21 and NF
-#   wideband: the out-of-band sweep; stability: the top of the mu and mu' sweep
+#   wideband: the out-of-band sweep; stages: the sweep that finds each stage's peak
+#   stability: the top of the mu and mu' sweep; ism and wlan: the neighbours whose gain
+#   the datasheet gives
 #   m1_fingers: M1's finger count a side, each finger 1 x 0.15 um as the replica's
 namespace eval variants {
     variable table {
@@ -15,7 +17,10 @@ namespace eval variants {
             tone 4e9
             listed {3.1e9 3.5e9 3.95e9 4.4e9 4.8e9}
             wideband {1e9 12e9}
+            stages {1e9 8e9}
             stability 20e9
+            ism 2.4e9
+            wlan {5.15e9 5.85e9}
             m1_fingers 50
         }
         hb {
@@ -25,8 +30,11 @@ namespace eval variants {
             tone 7.2e9
             listed {6.24e9 6.74e9 7.24e9 7.74e9 8.24e9}
             wideband {1e9 16e9}
+            stages {1e9 16e9}
             stability 30e9
-            m1_fingers 50
+            ism 2.4e9
+            wlan {5.15e9 5.85e9}
+            m1_fingers 44
         }
     }
 }

@@ -1,14 +1,16 @@
 # Initra UWB LNA
 
 CONFIG := signoff/initra.toml
-BENCHES := sparam noise stability dac function headroom standby wake
+# The shared DAC's own bench runs with band group 1 only
+BENCHES := sparam noise stability function headroom standby wake $(if $(filter signoff/initra.toml,$(CONFIG)),dac)
+RUN := $(basename $(notdir $(CONFIG)))
 JOBS := $(shell nproc)
 CORNERS := tt ss_hot ss_cold ff_cold
 CIRCUITS := $(wildcard circuit/*.spice)
 # initra_core.spice includes its children itself
 CHILDREN := circuit/initra_cg_pair.spice circuit/initra_cs_pair.spice circuit/initra_trim_dac.spice
 
-.PHONY: all build typical headroom linearity crossings pairs layout layout-plot test check signoff plots datasheet-table model-sweeps clean
+.PHONY: all build typical headroom linearity crossings pairs hb-wires layout layout-plot test check signoff plots datasheet-table model-sweeps clean
 
 all: typical
 
@@ -26,20 +28,21 @@ build/model/initra_lna.osdi: model/initra_lna.va
 	openvaf model/initra_lna.va -o $@
 	@test -s $@
 
-# Every bench at the typical corner in one run over the machine's cores, figures printed
+# Every bench at the typical corner in one run over the machine's cores, figures printed;
+# CONFIG=signoff/initra_hb.toml runs Initra HB
 typical: build layout
-	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS)
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/typical/$(RUN)
 
 # Headroom at codes 0 and 15 at every corner; no row reads it, so signoff run leaves it out
-headroom:
+headroom: build layout
 	@for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) headroom --corner $$corner --out build/headroom/$$corner || exit 1; \
+		signoff sim $(CONFIG) headroom --corner $$corner --out build/headroom/$(RUN)/$$corner || exit 1; \
 	done
 
 # Two-tone linearity at the trim pick at every corner; no row reads it, so signoff run leaves it out
-linearity:
+linearity: build layout
 	@for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) linearity --corner $$corner --out build/linearity/$$corner || exit 1; \
+		signoff sim $(CONFIG) linearity --corner $$corner --out build/linearity/$(RUN)/$$corner || exit 1; \
 	done
 
 # Each block's benches at the crossings of the ranges, outside the sign-off; every
@@ -60,6 +63,11 @@ model-sweeps: build/model/initra_lna.osdi layout
 # Type out the pair netlists from their size table
 pairs:
 	tclsh scripts/write_pairs.tcl
+
+# Type out the HB core's wire loads from the extracted band-group-1 core
+hb-wires: layout
+	signoff extract signoff/initra_core.toml initra_core
+	tclsh scripts/wire_loads.tcl build/extracted/initra_core.spice circuit/initra_hb_wires.spice
 
 # Drawn blocks from the kit's device generators; each Magic log goes beside its GDS
 BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/initra_*.tcl))
@@ -84,11 +92,29 @@ check:
 	tclsh tests/all.tcl
 
 # The whole sign-off, every configuration in signoff/
+# The two amplifiers run side by side, because each leaves cores idle in its fault tail.
+# Their logs are printed when both end, after the drawn blocks' own configurations.
+AMPLIFIERS := signoff/initra.toml signoff/initra_hb.toml
 signoff:
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@mkdir -p build/logs
+	@status=0; \
+	for config in $(AMPLIFIERS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config, into build/logs/$$name.log"; \
+		( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	for config in $(filter-out $(AMPLIFIERS) %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || status=1; \
+	done; \
+	wait; \
+	for config in $(AMPLIFIERS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; \
+		cat build/logs/$$name.log; \
+		test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 # The project's tests run beside the sign-off, which leaves cores idle in its tails,
 # and their log is printed after it
@@ -102,6 +128,7 @@ test: build layout
 # Datasheet curves from every corner of the last sign-off (needs matplotlib and scikit-rf)
 plots:
 	python3 scripts/plot_curves.py
+	python3 scripts/plot_curves.py --variant hb
 
 # Datasheet table from the last sign-off of every configuration
 datasheet-table:

@@ -63,7 +63,7 @@ OTHER_FIGURES = [
     ("model", "transistor_s21_db", "S21 at 4.0 GHz at the model bench's pick", "dB", "transistors"),
     ("model", "s21_band_error_db", "Model S21 against the transistors, worst from 3.1 to 4.8 GHz", "dB", "model"),
 ]
-for label, frequency in (("3g1", "3.1"), ("4g0", "4.0"), ("4g8", "4.8")):
+for label, frequency in (("3g1", "3.1"), ("4g", "4.0"), ("4g8", "4.8")):
     OTHER_FIGURES += [
         ("model", f"transistor_s11_{label}_db", f"Transistor S11 at {frequency} GHz", "dB", "transistors"),
         ("model", f"model_s11_{label}_db", f"Model S11 at {frequency} GHz", "dB", "model"),
@@ -92,7 +92,11 @@ CONFIGURATIONS = {
     "initra_core": ("Drawn core alone", []),
     "initra_buffer": ("Drawn buffer alone", []),
     "initra_bias": ("Drawn bias network alone", []),
+    "initra_hb": ("Initra HB, channels 5 to 9", []),
 }
+
+# Configurations whose rows are also given corner by corner
+BY_CORNER = ("initra_hb",)
 
 
 class TableError(Exception):
@@ -235,6 +239,25 @@ def source(row, entries, wording):
     return wording
 
 
+# The worst value of a row at each corner, over its mismatch samples too: the least for a
+# row with only a lower limit, the greatest for one with only an upper limit, else the
+# value without mismatch
+def by_corner(row, entries, corners):
+    if "min" in row and "max" not in row:
+        pick = min
+    elif "max" in row and "min" not in row:
+        pick = max
+    else:
+        pick = None
+    result = []
+    for corner in corners:
+        values = [value for where, value, _ in entries if where.split(" ")[0] == corner]
+        if pick is None:
+            values = [value for where, value, _ in entries if where == corner]
+        result.append(number_text(pick(values) if pick else values[0]) if values else "")
+    return result
+
+
 # Gather one configuration's table
 def table_rows(name, limits_path, values_path, config_path):
     corners, rows = read_limits(limits_path)
@@ -261,6 +284,7 @@ def table_rows(name, limits_path, values_path, config_path):
             "source": source(row, entries, wording),
             "run": run,
             "count": len(entries),
+            "corners": by_corner(row, entries, corners),
         })
     return corners, result
 
@@ -392,6 +416,22 @@ def section(name, title, corners, rows, extracted, schematic):
     return lines + list_table(title, COLUMNS, WIDTHS, table)
 
 
+# Write each row's worst value at every corner
+def corner_section(name, corners, rows):
+    lines = heading("Every row at every corner", "~") + [
+        "Each cell is the row's worst value at that corner, over the mismatch samples where the",
+        "row has them: the least for a lower limit and the greatest for an upper limit. A blank",
+        "cell is a corner at which the row is not judged.",
+        "",
+    ]
+    columns = ["Row", "Limit"] + corners + ["Unit", "Source"]
+    widths = [30, 12] + [7] * len(corners) + [5, 9]
+    table = [[escape(row["about"]), row["limit"]] + row["corners"] + [escape(row["unit"]), row["source"]]
+             for row in rows]
+    return lines + list_table("Every row at every corner", columns, widths, table) + [
+        f"All from ``signoff run signoff/{name}.toml``.", ""]
+
+
 # Write the figures that no row reads
 def other_section(corners, rows):
     lines = heading("Other figures", "~") + [
@@ -466,6 +506,8 @@ def build(root, names, runs):
               f"{sum(row['count'] for row in rows)} values, not measured: {', '.join(missing) or 'none'}")
         title, figures = CONFIGURATIONS.get(name, (name, []))
         part = section(name, title, corners, rows, extracted, schematic)
+        if name in BY_CORNER:
+            part += corner_section(name, corners, rows)
         if figures:
             others = other_rows(name, spec, corners, figures, wording)
             parameters = parameter_rows(spec, corners)

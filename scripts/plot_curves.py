@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Initra datasheet curves"""
 import argparse
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -13,13 +14,20 @@ import numpy as np  # noqa: E402
 import skrf  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "initra.limits.toml"
-RUNS = ROOT / "build" / "signoff" / "initra" / "spec"
 OUT = ROOT / "doc" / "plots"
 
-BAND = (3.1e9, 4.8e9)
-WIDE = (1e9, 12e9)
-WLAN = (5.15e9, 5.85e9)
+# Each variant's configuration, the prefix of its PNG files and the source of its figures
+VARIANTS = {
+    "bg1": ("initra", "", "extracted blocks"),
+    "hb": ("initra_hb", "hb_", "HB core schematic"),
+}
+
+# Set from the variant table by use_variant
+PREFIX = ""
+BAND = (0.0, 0.0)
+WIDE = (0.0, 0.0)
+WLAN = (0.0, 0.0)
+SOURCE = ""
 BOLTZMANN = 1.380649e-23
 PORT_OHMS = 100.0
 TYPICAL = "tt"
@@ -34,6 +42,27 @@ SPAN = (3.95e9, 4.06e9)
 
 class InputError(Exception):
     pass
+
+
+# Read one variant's fields from scripts/variants.tcl, where the bands are written
+def read_variant(name):
+    script = f"source {{{ROOT / 'scripts' / 'variants.tcl'}}}\n" + "".join(
+        f"puts [variants::get {name} {field}]\n" for field in ("band", "wideband", "wlan"))
+    try:
+        result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise InputError(f"the variant table gave no row {name} ({error})") from error
+    rows = result.stdout.split("\n")[:3]
+    try:
+        return [tuple(float(value) for value in row.split()) for row in rows]
+    except ValueError as error:
+        raise InputError(f"the variant table's row {name} is not numbers: {rows}") from error
+
+
+def use_variant(name):
+    global PREFIX, BAND, WIDE, WLAN, SOURCE
+    BAND, WIDE, WLAN = read_variant(name)
+    _, PREFIX, SOURCE = VARIANTS[name]
 
 
 def shown(path):
@@ -68,7 +97,8 @@ def read_limits(path):
 
 
 # Read a Touchstone file over SPAN, the band unless told otherwise
-def read_touchstone(path, span=BAND):
+def read_touchstone(path, span=None):
+    span = span or BAND
     try:
         network = skrf.Network(str(path))
     except Exception as error:
@@ -153,7 +183,7 @@ def figure_axes():
 def save(figure, axis, out, name, title):
     axis.set_title(title, fontsize=9)
     figure.tight_layout()
-    path = out / name
+    path = out / (PREFIX + name)
     figure.savefig(path)
     plt.close(figure)
     print(f"wrote {shown(path)} ({path.stat().st_size} bytes)")
@@ -173,7 +203,7 @@ def draw_s_parameters(runs, corners, limits, out):
     axis.set_xlabel("Frequency (GHz)", fontsize=8)
     axis.set_ylabel("S21 solid, S11 dashed (dB)", fontsize=8)
     axis.legend(fontsize=7, ncol=len(corners), loc="center")
-    save(figure, axis, out, "s_parameters.png", "S-parameters at the trim pick, extracted blocks")
+    save(figure, axis, out, "s_parameters.png", f"S-parameters at the trim pick, {SOURCE}")
 
 
 def draw_wideband(runs, corners, limits, out):
@@ -219,7 +249,7 @@ def draw_noise_figure(runs, corners, limits, out):
     axis.set_xlabel("Frequency (GHz)", fontsize=8)
     axis.set_ylabel("Noise figure (dB)", fontsize=8)
     axis.legend(fontsize=7, ncol=len(corners), loc="lower center")
-    save(figure, axis, out, "noise_figure.png", "Noise figure at the trim pick, extracted blocks, source at 290 K")
+    save(figure, axis, out, "noise_figure.png", f"Noise figure at the trim pick, {SOURCE}, source at 290 K")
 
 
 def draw_model_agreement(runs, corners, limits, out):
@@ -304,14 +334,24 @@ FIGURES = (
 )
 
 
+# Initra HB has only its S-parameter and noise curves until its core is drawn
+HB_FIGURES = ("s_parameters.png", "noise_figure.png")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the datasheet curves from a sign-off run of signoff/initra.toml.")
-    parser.add_argument("--runs", type=Path, default=RUNS, help="the run's spec folder")
+    parser = argparse.ArgumentParser(description="Draw the datasheet curves from a sign-off run of one variant.")
+    parser.add_argument("--variant", choices=sorted(VARIANTS), default="bg1",
+                        help="bg1 (signoff/initra.toml) or hb (signoff/initra_hb.toml)")
+    parser.add_argument("--runs", type=Path, help="the run's spec folder, by default the variant's last sign-off")
     parser.add_argument("--out", type=Path, default=OUT, help="folder for the PNG files")
     args = parser.parse_args(argv)
+    config = VARIANTS[args.variant][0]
+    runs = args.runs or ROOT / "build" / "signoff" / config / "spec"
+    figures = [entry for entry in FIGURES if args.variant == "bg1" or entry[0] in HB_FIGURES]
 
     try:
-        corners, limits = read_limits(LIMITS)
+        use_variant(args.variant)
+        corners, limits = read_limits(ROOT / "signoff" / f"{config}.limits.toml")
     except InputError as error:
         print(f"plot_curves: {error}", file=sys.stderr)
         return 1
@@ -319,8 +359,8 @@ def main(argv=None):
 
     # Draw each figure whose inputs are all there
     missing = []
-    for name, draw, inputs in FIGURES:
-        paths = [args.runs / path for corner in corners for path in inputs(corner)]
+    for name, draw, inputs in figures:
+        paths = [runs / path for corner in corners for path in inputs(corner)]
         absent = [path for path in paths if not path.is_file()]
         if absent:
             missing.extend(absent)
@@ -328,7 +368,7 @@ def main(argv=None):
             continue
         print(f"{name}:")
         try:
-            draw(args.runs, corners, limits, args.out)
+            draw(runs, corners, limits, args.out)
         except InputError as error:
             print(f"plot_curves: {error}", file=sys.stderr)
             return 1

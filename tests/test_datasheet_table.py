@@ -53,6 +53,36 @@ class Figures(unittest.TestCase):
         """Samples at two corners give least and greatest over all six, and no typical value."""
         self.check(rows()["gain_mismatch"], "10.75", "", "12.75")
 
+    def test_by_corner_least(self):
+        """A lower-limit row gives its value at each corner in the limits file's order."""
+        self.assertEqual(rows()["gain"]["corners"], ["12.5", "11", "14.25"])
+
+    def test_by_corner_greatest(self):
+        """An upper-limit row listed from its greatest value to its least keeps each at its corner."""
+        self.assertEqual(rows()["ripple"]["corners"], ["1.5", "0.5", "2.75"])
+
+    def test_by_corner_samples(self):
+        """Mismatch samples give the least sample at each corner, and a corner with none is blank."""
+        self.assertEqual(rows()["gain_mismatch"]["corners"], ["12.25", "10.75", ""])
+
+    def test_by_corner_upper_limit_samples(self):
+        """An upper-limit row takes the greatest sample at a corner, in either order of samples."""
+        row = {"max": 3}
+        for entries in ([("tt sample 1", 2.0, "layout"), ("tt sample 2", 2.5, "layout")],
+                        [("tt sample 1", 2.5, "layout"), ("tt sample 2", 2.0, "layout")]):
+            self.assertEqual(datasheet_table.by_corner(row, entries, ["tt", "ss_hot"]), ["2.5", ""])
+
+    def test_by_corner_lower_limit_samples(self):
+        """A lower-limit row takes the least sample at a corner, in either order of samples."""
+        row = {"min": 10}
+        for entries in ([("ss_hot sample 1", 11.0, "layout"), ("ss_hot sample 2", 10.5, "layout")],
+                        [("ss_hot sample 1", 10.5, "layout"), ("ss_hot sample 2", 11.0, "layout")]):
+            self.assertEqual(datasheet_table.by_corner(row, entries, ["tt", "ss_hot"]), ["", "10.5"])
+
+    def test_by_corner_not_measured(self):
+        """A row with no values is blank at every corner."""
+        self.assertEqual(rows()["nf"]["corners"], ["", "", ""])
+
     def test_not_measured(self):
         """A row with no values is listed as not measured, not dropped."""
         row = rows()["nf"]

@@ -16,6 +16,9 @@ output. A 4-bit trim DAC sets the core current, because the input match follows
 the input transconductance, and a production procedure picks the code from the
 measured S11.
 
+Initra HB, the variant for the HRP UWB channels 5 to 9 (6.24 to 8.24 GHz), has
+the same pins and its own section below.
+
 Block diagram
 -------------
 
@@ -236,9 +239,13 @@ and run:
 
 ::
 
-    tclsh scripts/trim.tcl DIR
+    tclsh scripts/trim.tcl bg1 DIR
 
-For each code the procedure takes the worst S11 from 3.1 to 4.8 GHz, finds the
+The first argument is the variant: bg1 for Initra, hb for Initra HB. It has no
+default, and a call without it stops with its usage line, because an HB part
+judged over band group 1 would pick code 15 without an error. For each code the
+procedure takes the worst S11 over the variant's band (3.1 to 4.8 GHz for bg1),
+finds the
 least of these 16 values, and picks the lowest code whose worst S11 lies within
 0.1 dB of it. It prints ``code = N``, ``s11_worst_db = X`` and ``range_end``,
 which is 1 when the pick is code 0 or 15, because the trim range is then used
@@ -651,6 +658,63 @@ Output spectrum of the model at tt, two tones of -40 dBm at 4.00 and 4.01 GHz:
 
 ``make plots`` draws these from the last sign-off run (matplotlib and scikit-rf),
 and ``make layout-plot`` draws the layouts.
+
+Initra HB
+---------
+
+Initra HB is the variant for the HRP UWB channels 5 to 9 (6.24 to 8.24 GHz). It
+has the pins, the pin levels and the operating conditions of Initra, and you
+instantiate ``initra_hb_lna`` in place of ``initra_lna``. It shares the drawn
+buffer, the drawn bias network and the trim DAC, and has its own pairs and its own
+inductors (Ls 1.3 nH, L1 3.0 nH, L2 2.0 nH, Q of 8 at 7.2 GHz). Its core is not
+drawn yet, so its figures come from its schematic core with the wiring capacitance
+of the extracted band-group-1 core, and from the extracted buffer and bias
+network. The full section for the variant comes with its drawn core.
+
+It gives 11.1 to 15.9 dB of S21 (least across the band) with at most 2.84 dB of
+ripple and S11 under -16.3 dB over the corners, and draws 21.7 mW at tt. Its
+noise figure is 3.4 to 4.5 dB at tt, ss_cold and ff_cold, but 5.58 dB at ss_hot
+and 8.24 GHz, which misses the specification's 5.0 dB. That row stays open. Each
+row at each corner is in the table "Initra HB, channels 5 to 9" at the end of this
+datasheet, from ``signoff run signoff/initra_hb.toml``.
+
+Trim an HB part over its own band:
+
+::
+
+    tclsh scripts/trim.tcl hb DIR
+
+.. list-table:: Initra HB codes picked in the sign-off run
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Codes of the mismatch samples
+   * - tt
+     - 6
+     - 7 to 8
+   * - ss_hot
+     - 10
+     - 10 to 11
+   * - ss_cold
+     - 4
+     - 4 to 5
+   * - ff_cold
+     - 2
+     - 2 to 3
+
+S21 and S11 across the band at the trim pick, at every corner:
+
+.. image:: plots/hb_s_parameters.png
+
+Noise figure across the band, source noise at 290 K:
+
+.. image:: plots/hb_noise_figure.png
+
+The Verilog-A model is fitted to Initra HB at 7.2 GHz by the same bench, and its
+IIP3 there is -8.9 to -11.1 dBm over the corners (-11.13 dBm at ss_cold) against
+the specification's -12 dBm. The transistors' two-tone figures at 7.18 and 7.22
+GHz are in the README.
 
 Behavioural model
 -----------------

@@ -557,3 +557,209 @@ noted in release three.
 The whole of ``.ci/run`` on a clean clone with an empty HOME, with all four
 configurations and the tests, took 17.0 minutes on the 8 cores and 98 minutes of
 CPU, within the 150 core-minutes that the plan allows.
+
+Release six
+-----------
+
+The notes below were met while Initra HB was sized. Unless a note says otherwise,
+each figure comes from ``signoff sim signoff/initra_hb.toml BENCH --corner CORNER
+--samples 0`` on a copy of the project with the sizes that the note lists, the
+buffer and the bias network extracted and the HB core as its schematic.
+
+Inductors retuned alone
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's first cut kept the band-group-1 pairs, left out the tank MIM at d1 and
+took Ls 1.2 nH, L1 2.8 nH and L2 2.9 nH, each with Q of 8 at 7.2 GHz. It gave S21 of
+14.7 to 19.1 dB at tt with a ripple of 4.6 dB, and 4.9 to 5.3 dB at the other
+corners, and ff_cold picked code 0. The first tank peaked at 6.95 GHz and fell 4.8 dB
+by 8.24 GHz, while the second peaked at 8.2 GHz with a loaded Q near 2.5, too close
+and too flat to lift the top of the band. The d1 node holds about 190 fF (M1's
+drains, Cn, the wiring and M2's gate through Cb), so a loaded Q of 5 follows from the
+first tank's own loss. L2 now sets f_H above the band (2.0 nH, 9.3 to 9.9 GHz), the
+second tank's de-Q is halved (2.3 kohm across the pair) so that it gives a rising
+slope, L1 at 3.0 nH puts f_L at 6.5 to 6.75 GHz, and Rq1 of 1.9 kohm holds the first
+tank's peak at ff_cold and ss_cold. The ripple is then 2.24 to 2.84 dB at the four
+corners.
+
+Trim pick at code 0
+~~~~~~~~~~~~~~~~~~~
+
+With 50 M1 fingers the HB input matched at codes 0 (ff_cold), 3 (ss_cold), 4 (tt)
+and 8 (ss_hot). The HB inductors lose less at DC than the replica's scaled losses
+assume, so M1 runs above its band-group-1 ratio to the replica, and the boost at
+7.2 GHz needs less gm for the match. 40 fingers gave 7 at tt and 10 to 15 at ss_hot as
+the other sizes moved, which left ss_hot at the top of the range. 44 fingers with Cc of 24 um (B from 1.76 to
+1.88) give 2, 4, 6 and 10, and the mismatch samples stay within 2 to 11.
+
+A narrower M2 to lighten d1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+M2's gate, seen through Cb, is about half of the capacitance at d1, so 30 fingers in
+place of 50 were tried to widen the first tank. f_L jumped from 6.95 to 8.05 GHz. With
+L1 at 3.3 or 3.6 nH to bring it back, S21 at ss_hot fell by 4 dB, because M2's gm fell
+with its width, and NF at ss_hot rose to 5.76 and 6.03 dB. M2 keeps 50 fingers.
+
+Model bench grid without the tone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench compares the phase of S21 at the tone on the points of its band
+sweep. 69 points from 6.24 to 8.24 GHz miss 7.2 GHz, and the bench stopped with "no
+S21 point at 7.2e9 Hz in both runs". The fixture's band grid now adds points until
+the tone lies on it: 76 points (26.7 MHz) for HB, and still 69 for band group 1.
+
+Noise runs numbered by their points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise bench lists its noise-factor terms at both ends of the band, from two
+one-point noise runs after the band sweep. The band sweep leaves the plots noise1 and
+noise2, but each one-point run leaves one more plot, so the second listing is in
+noise4, not noise5. ngspice stopped with "no such plot named noise5".
+
+Initra HB noise figure at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+nf_max at ss_hot misses its limit of 5.0 dB. It stays on signoff/pending with its
+best figure, 5.58 dB at 8.24 GHz in the sign-off run, after three recorded attempts.
+Each attempt's figure is the noise bench's at ss_hot, at the trim pick.
+
+#. The plan's first cut (Inductors retuned alone): 5.67 dB at 8.24 GHz and 5.49 dB at
+   6.24 GHz, code 8. The terms at 8.24 GHz were M1 pair and DAC 1.26, M2 pair 0.77,
+   inductor loss 0.34, Rq1 and Rq2 0.14, the follower with its sinks and gate
+   resistors 0.12, and the rest 0.05.
+#. The plan's levers for d1 and the boost. d1 at its floor with 30 M2 fingers and L1
+   of 3.3 nH (f_L 7.5 to 8.05 GHz): 5.76 dB. B toward 2 with Cc of 24 um (1.88): 5.67
+   dB. Cc of 24 um with 40 M1 fingers and Ls of 1.35 nH: 5.61 dB. The first of these
+   also had Cc of 24 um and 40 M1 fingers. None reached 5.6 dB, because the M2 term
+   rose as fast as the d1 capacitance fell.
+#. M2's gm per unit of its gate load, by cutting its degeneration from 20 to 5 ohm,
+   with f_L placed for the ripple. With L1 at 2.8 nH (f_L 6.7 to 6.95 GHz) NF at ss_hot
+   fell to 5.18 dB, but the ripple was 3.7 to 4.3 dB at every corner. With L1 at 3.0 nH
+   and the ripple under 3 dB at every corner, it is 5.58 dB (the signed-off sizes).
+
+The listing of the sign-off run at ss_hot shows why the rest cannot close it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - 6.24 GHz
+     - 8.24 GHz
+   * - M1 pair and DAC
+     - 1.34
+     - 1.22
+   * - M2 pair
+     - 0.13
+     - 0.80
+   * - M2 degeneration
+     - 0.02
+     - 0.01
+   * - Rq1 and Rq2
+     - 0.14
+     - 0.15
+   * - Ls loss
+     - 0.17
+     - 0.10
+   * - L1 loss
+     - 0.37
+     - 0.20
+   * - L2 loss
+     - 0.01
+     - 0.02
+   * - Follower, its sinks and gate resistors
+     - 0.19
+     - 0.10
+   * - Bleed sinks and gate feeds
+     - 0.01
+     - 0.01
+   * - Noise factor less 1
+     - 2.37
+     - 2.62
+
+5.0 dB is a noise factor of 3.16, so every term after M1 must sum to less than 0.94
+at 8.24 GHz and 0.82 at 6.24 GHz. M1's term is its channel noise over the boost, with
+the device at 358 K against a source at 290 K. The boost is within 6% of its ideal 2,
+and M1 keeps the replica's finger shape. The first tank's loss at Q of 8 is 4 Rs over
+its parallel resistance, 0.2 to 0.37 across the band, and a larger L1 that would lower
+it needs less capacitance at d1 than M2 leaves. The M2 term at 8.24 GHz falls only as
+f_L rises, which takes the ripple past 3 dB. With the band-group-1 inductor loss (Q of
+14 at 7.2 GHz) the plan's run gave 0.5 dB less, so the inductors' Q is the lever left,
+and the plan takes Q of 8 as realistic for spirals of these values on this kit.
+
+Bench run times of Initra HB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CPU time of one run at tt, from ``/usr/bin/time`` on ``signoff sim
+signoff/initra_hb.toml BENCH --corner tt --samples 0``, with the four benches side by
+side on the 8-core design machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Band group 1 (release five)
+     - Initra HB
+     - Plan's limit for HB
+   * - function
+     - 162 s
+     - 268 s
+     - 300 s
+   * - wake
+     - 210 s
+     - 377 s
+     - 400 s
+   * - model
+     - 202 s
+     - 209 s
+     - 360 s
+   * - stability
+     - 176 s (alone)
+     - 228 s
+     - 200 s
+
+The transient benches step at a fixed share of the tone's period (20 points a cycle
+for function, 8 for wake), so at 7.2 GHz they take 1.8 times the steps. The model bench
+steps at 1 ps whatever the tone. Stability is 28 s over the plan's line: its sweep runs
+to 30 GHz and its common-mode step is the same, and it was not shortened, because the
+whole sign-off stays within its time (see the README).
+
+Band group 1 re-centred with L2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Extraction of the buffer and the bias network took S21 at ss_hot from 11.76 to 11.36
+dB and the ripple at ff_cold from 2.75 to 2.77 dB. L2 alone was run at 4.3 to 4.7 nH
+(``signoff sim signoff/initra.toml sparam`` and ``noise`` at ss_hot and ff_cold, and
+tt at 4.3, 4.5 and 4.7 nH). Both figures rise with L2: S21 at ss_hot by about 0.26 dB
+and the ripple at ff_cold by about 0.065 dB for each 0.1 nH. S21 at ss_hot is back at
+11.76 dB from about 4.66 nH, where the ripple at ff_cold is about 2.88 dB, and the
+ripple stays at or under 2.77 dB only up to 4.5 nH. No value restores both, so L2 stays
+at 4.5 nH and band group 1 is unchanged. Its other knobs for the ripple (Rq2, C1) are in
+the drawn core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L2
+     - S21 least, ss_hot
+     - Ripple, ff_cold
+     - NF, ss_hot
+   * - 4.3 nH
+     - 10.83 dB
+     - 2.65 dB
+     - 4.87 dB
+   * - 4.4 nH
+     - 11.10 dB
+     - 2.71 dB
+     - 4.85 dB
+   * - 4.5 nH
+     - 11.36 dB
+     - 2.77 dB
+     - 4.83 dB
+   * - 4.6 nH
+     - 11.62 dB
+     - 2.84 dB
+     - 4.81 dB
+   * - 4.7 nH
+     - 11.87 dB
+     - 2.90 dB
+     - 4.80 dB

@@ -14,7 +14,7 @@ and the release-three netlists and benches (DR-22 to DR-24), and a wideband run 
 the release-three circuit added DR-25. The plan for drawing the buffer and the
 bias network was read by one more reviewer, with the specification, the plan, the
 release-four netlists, benches and configurations and the sign-off tool's manual
-(DR-26 to DR-28), and DR-29 was found while that plan was written. Each row gives the failing case,
+(DR-26 to DR-28), and DR-29 was found while that plan was written. The plan for Initra HB was read by one more reviewer, with the specification, the plan, the earlier findings, the draft limits of the variant and the release-five project, by hand calculation (DR-30 to DR-34). Each row gives the failing case,
 its severity, the fix, and the run or test that covers it. Runs are named as you
 would start them from the project root, for example
 ``signoff sim signoff/initra.toml sparam --corner tt``. Figures are from the
@@ -378,3 +378,62 @@ schematic unless a row says otherwise.
        schematic, with ``build = "make layout"``.
      - The three faults caught at every corner by iip3 and off_current in
        ``signoff run signoff/initra.toml`` with the blocks drawn
+   * - DR-30
+     - With the first tank tuned low (L1 3.3 nH, f_L 6.4 GHz) its impedance at 8.24
+       GHz is 234 ohm against 300 ohm at 4.8 GHz in band group 1, every term after
+       d1 grows by 1.6, and the 1.2 nH input coil at Q of 8 loses more. F at ss_hot
+       comes to about 3.45 (5.4 dB) before any f/fT term.
+     - Misses a binding row at the worst corner
+     - F budgeted at 6.24 and 8.24 GHz at ss_hot term by term, no MIM at d1, f_L
+       placed for the noise figure as far as the ripple allows, and a miss after three
+       recorded attempts left pending with its best figure and listing.
+     - The noise bench at every corner with its term listing at 6.24 and 8.24 GHz,
+       ``stage1_top_db`` of the sparam bench, and the three attempts in
+       doc/design_notes.rst. nf_max at ss_hot is 5.58 dB in
+       ``signoff run signoff/initra_hb.toml`` and stays on signoff/pending
+   * - DR-31
+     - The band-group-1 L2 in the HB top level puts f_H at 6.85 GHz. The least
+       in-band gain falls by only 1.8 dB, so s21_min stays above 10 dB at three
+       corners, while the ripple rises to about 12.7 dB. The stage sweep stopped at
+       8 GHz, so an f_H above it printed as 8.0.
+     - Breaks CI (a planted fault that its row cannot catch at every corner), and a
+       misprinted stage figure
+     - The fault is aimed at s21_ripple. The HB stage sweep runs from 1 to 16 GHz,
+       and sparam prints each stage's peak and the first stage's gain at the top of
+       the band.
+     - tests/faults/hb_l2_copy_slip.patch caught at every corner in
+       ``signoff run signoff/initra_hb.toml`` (ripple 8.2 to 14.6 dB), and
+       ``f_h_ghz`` of 9.3 to 9.9 GHz printed by the HB sparam bench
+   * - DR-32
+     - An HB part trimmed with the band-group-1 band is judged where its input is far
+       off resonance. The worst S11 falls with every code, code 15 is picked with exit
+       status 0, and the part draws about 26.7 mW at tt.
+     - A production error that nothing reports
+     - The variant is a required first argument of the trim procedure (``tclsh
+       scripts/trim.tcl hb DIR``), read from scripts/variants.tcl with the benches. A
+       call without it stops with an error.
+     - tests/trim.test: HB curves, a band-group-1 set judged as HB (error), a call
+       without the variant and one with an unknown variant (errors)
+   * - DR-33
+     - With the model rows left for release seven, no HB release could be cut, and
+       the IIP3 at 7.2 GHz would stay unknown until the core is drawn, although band
+       group 1 keeps only 1.9 dB over -12 dBm at ss_cold and the shared follower's
+       share there is -6.1 dBm.
+     - The release cannot be cut, and a linearity risk stays hidden
+     - The model bench joins the HB configuration, fitted from HB runs at each
+       corner with two tones at 7.20 and 7.21 GHz, and the transistors' IIP3 is run
+       beside it.
+     - iip3 and model_agreement of initra_hb at every corner (iip3 -11.13 dBm at
+       ss_cold), and ``make linearity CONFIG=signoff/initra_hb.toml`` recorded in the
+       README
+   * - DR-34
+     - HB function and wake at 7.2 GHz take about 1.8 times band group 1's steps,
+       and the two amplifiers together take about 190 core-minutes against the 150
+       that one took, at least 20 minutes on 8 cores if run one after the other.
+     - Breaks the CPU budget and the 30 minute CI aim
+     - The CPU table gains HB lines (function 300 s, wake 400 s, model 360 s,
+       stability 200 s), the two amplifier configurations run side by side in
+       ``make signoff``, and HB function, wake and model were timed at tt before the
+       configuration landed.
+     - The bench times in doc/design_notes.rst (stability 228 s against 200 s is
+       over) and the clean-clone CI time in the README

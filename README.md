@@ -1,10 +1,10 @@
 # Initra
 
-Initra is a fully differential low-noise amplifier for UWB band group 1 (3.1 to 4.8 GHz) on SKY130 transistors. It sits behind the differential antenna port of an impulse-radio ranging receiver and drives a 100-ohm differential load in parallel with the mixer input.
+Initra is a family of two fully differential low-noise amplifiers on SKY130 transistors: Initra for UWB band group 1 (3.1 to 4.8 GHz) and Initra HB for the HRP UWB channels 5 to 9 (6.24 to 8.24 GHz). Both have the same pins in the same order and meet the same rows over their own bands, so a receiver deck swaps one subcircuit name. It sits behind the differential antenna port of an impulse-radio ranging receiver and drives a 100-ohm differential load in parallel with the mixer input.
 
 Each half is a common-gate input stage whose gate is driven from the opposite input through a coupling capacitor Cc. The cross-coupling boosts the input transconductance by about 1.8, so the match needs less current and the channel noise of the input device falls by the same factor. A common-source stage is stacked on the input stage and reuses its current, and a bleed sink under each common-source device adds current that the match does not want in the input device. The first stage resonates low in the band (f_L) and the second high (f_H), so the cascade is flat. A source follower drives the output. A 4-bit binary-weighted mirror DAC trims the core current, because the input match follows gm, and a production procedure picks the code from the measured S11.
 
-This is release five. Pin en puts the amplifier in standby between the listening windows of a duty-cycled receiver, where it draws nanoamps from vdd, and brings it back to its trimmed gain within 280 ns. Three blocks are drawn in Magic: the core (both pairs, their capacitors and the trim DAC), the output buffer and the bias network. The amplifier's rows are judged with all three extracted from their layouts, so only the six inductors and Rcm stay schematic, and the IP can be placed. A Verilog-A model of the amplifier, fitted at each corner to the extracted blocks, carries the IIP3 row. doc/datasheet.rst is the datasheet, written as a user guide.
+This is release six. Pin en puts the amplifier in standby between the listening windows of a duty-cycled receiver, where it draws nanoamps from vdd, and brings it back to its trimmed gain within 280 ns. Three blocks are drawn in Magic: the core (both pairs, their capacitors and the trim DAC), the output buffer and the bias network. The amplifier's rows are judged with all three extracted from their layouts, so only the six inductors and Rcm stay schematic, and the IP can be placed. A Verilog-A model of the amplifier, fitted at each corner to the extracted blocks, carries the IIP3 row. doc/datasheet.rst is the datasheet, written as a user guide. Initra HB shares the drawn buffer, the drawn bias network and the trim DAC unchanged, and has its own pairs and inductors. Its core is simulated as its schematic until it is drawn, and every row of the variant is met at every corner except the noise figure at ss_hot, which stays open at 5.58 dB against 5.0 dB (see Initra HB below).
 
 ## Block diagram
 
@@ -20,41 +20,47 @@ This is release five. Pin en puts the amplifier in standby between the listening
 
  drawn:     initra_core = [cg_pair] + [cs_pair] + [trim_dac];  initra_buffer = [buffer];  initra_bias = [bias]
  schematic: Ls, L1, L2 (lumped, Q of 8) and Rcm
+
+ Initra HB (initra_hb_lna):
+ shared, drawn:  [buffer], [bias], and [trim_dac] inside the HB core, all unchanged
+ its own:        [cg_pair] and [cs_pair] of the HB size table (schematic until drawn), Ls, L1, L2 (Q of 8 at 7.2 GHz)
 ```
 
 Each half carries one DC path, vdd to Rcm to L2 to M2 to L1 to M1 to Ls to vss, and the bleed sink draws a further 2 mA from s2 through M2 alone.
 
 ## Pins
 
-The subcircuit `initra_lna` in circuit/initra_lna.spice takes its ports in this order.
+The subcircuits `initra_lna` (circuit/initra_lna.spice) and `initra_hb_lna` (circuit/initra_hb_lna.spice) take their ports in this order, and each level holds for both over the corners.
 
 | Pin | Direction | Level | Description |
 |---|---|---|---|
-| rf_inp, rf_inn | input | about 0.02 V DC through Ls | Differential RF input, 100 ohm |
-| rf_outp, rf_outn | output | 0.37 to 0.78 V DC on, 1.06 to 1.49 V in standby, over the corners | Source-follower outputs into 100 ohm differential and the mixer input |
+| rf_inp, rf_inn | input | at most 0.02 V DC through Ls | Differential RF input, 100 ohm |
+| rf_outp, rf_outn | output | 0.37 to 0.79 V DC on, 1.06 to 1.49 V in standby, over the corners | Source-follower outputs into 100 ohm differential and the mixer input |
 | en | input | 1.8 V CMOS | High for on, low for standby |
 | trim3, trim2, trim1, trim0 | input | 1.8 V CMOS, static | Bias trim code, trim3 is the MSB, picked in production |
 | iref | input | 0.91 to 0.99 V, on and in standby | Reference current, 50 uA sourced into the pin |
 | vdd | supply | 1.62 to 1.98 V | Single supply |
 | vss | ground | 0 V | Ground and substrate |
 
-You instantiate it as
+The pins serve both amplifiers, and the levels above hold for both. You instantiate either as
 
 ```
 Xlna rf_inp rf_inn rf_outp rf_outn en trim3 trim2 trim1 trim0 iref vdd vss initra_lna
+Xlna rf_inp rf_inn rf_outp rf_outn en trim3 trim2 trim1 trim0 iref vdd vss initra_hb_lna
 ```
 
-after including the files of circuit/ and the kit's models. The inductors are lumped models with a series loss that gives Q of 8 at 4 GHz (circuit/initra_inductor.spice). The trim DAC takes its cascode bias from the reference itself, so the iref pin sinks its current at about 1 V whether en is high or low, and needs nothing from vdd. The benches still ramp the reference with the supply.
+after including the files of circuit/ and the kit's models. The inductors are lumped models with a series loss that gives Q of 8 at the frequency fq (circuit/initra_inductor.spice), 4 GHz in Initra and 7.2 GHz in Initra HB. The trim DAC takes its cascode bias from the reference itself, so the iref pin sinks its current at about 1 V whether en is high or low, and needs nothing from vdd. The benches still ramp the reference with the supply.
 
 ## Production trim
 
 The trim code sets the core current to iref·(8+code)/16 times a fixed ratio, from 0.5 to 1.44 times its value at code 8. You pick the code with the procedure in scripts/trim.tcl:
 
 ```
-tclsh scripts/trim.tcl DIR
+tclsh scripts/trim.tcl bg1 DIR
+tclsh scripts/trim.tcl hb DIR
 ```
 
-DIR holds code00.s2p to code15.s2p, one 2-port Touchstone file (RI, MA or DB, any frequency unit, 100-ohm reference) for each code. For each code the procedure takes the worst S11 from 3.1 to 4.8 GHz, finds the least of these 16 values, and picks the lowest code whose worst S11 lies within 0.1 dB of it. It prints `code = N`, `s11_worst_db = X` and `range_end`, which is 1 when the pick is code 0 or 15 because the trim range is then used up. A missing, garbled or short file, or a reference other than 100 ohm, stops it with a message that names the file and a non-zero exit status, and no code is picked. Every bench whose row is after trim writes the 16 files from one ngspice run, calls the same procedure and reports its figures at the pick.
+The first argument is the variant, bg1 for Initra and hb for Initra HB, and it has no default: a call without it stops with its usage line, because an HB part judged over band group 1 picks code 15 without an error. DIR holds code00.s2p to code15.s2p, one 2-port Touchstone file (RI, MA or DB, any frequency unit, 100-ohm reference) for each code. For each code the procedure takes the worst S11 over the variant's band (3.1 to 4.8 GHz or 6.24 to 8.24 GHz, from scripts/variants.tcl), finds the least of these 16 values, and picks the lowest code whose worst S11 lies within 0.1 dB of it. It prints `code = N`, `s11_worst_db = X` and `range_end`, which is 1 when the pick is code 0 or 15 because the trim range is then used up. A missing, garbled or short file, or a reference other than 100 ohm, stops it with a message that names the file and a non-zero exit status, and no code is picked. Every bench whose row is after trim writes the 16 files from one ngspice run, calls the same procedure and reports its figures at the pick.
 
 ## Results
 
@@ -82,7 +88,7 @@ All figures are from one whole run of `signoff run signoff/initra.toml --release
 | iip3 | at least -12 dBm | -8.97 dBm | -10.08 dBm, ss_cold | model | met |
 | model_agreement | at most 1 dB | 0.13 dB | 0.15 dB, ss_hot | model | met |
 
-The source column says where a figure comes from: "extracted blocks" is the transistors with the core, the buffer and the bias network extracted, "extracted" a drawn block alone, and "model" the Verilog-A model fitted at that corner to the extracted blocks at the trim pick. doc/datasheet.rst gives every figure with its least, typical and greatest value.
+signoff's notes and its table.md say "met on the schematic" for every row of a models configuration, also where the cells are listed with their layouts. The figures come from the extracted netlists of the listed layouts (cells.spice in each run folder), so this table names the source itself. The source column says where a figure comes from: "extracted blocks" is the transistors with the core, the buffer and the bias network extracted, "extracted" a drawn block alone, and "model" the Verilog-A model fitted at that corner to the extracted blocks at the trim pick. doc/datasheet.rst gives every figure with its least, typical and greatest value.
 
 Extraction of the buffer and the bias network took some of the margins that the schematic blocks gave. Against the release-four run, with only the core extracted, the least S21 at ss_hot fell from 11.76 to 11.36 dB (11.55 to 11.20 dB with mismatch), the transient gain at ss_hot from 12.36 to 11.93 dB, mu at ss_hot from 1.24 to 1.14, and NF at ss_hot rose from 4.80 to 4.83 dB. The ripple at ff_cold went from 2.75 to 2.77 dB. The schematic buffer carried 20 fF of estimated wiring at each follower gate, which the second tank counted on, and the drawn gate node carries less, so f_H rose by about 0.3 GHz (doc/design_notes.rst). Power fell from 22.65 to 22.49 mW, and IIP3 at ss_cold rose from -10.16 to -10.08 dBm.
 
@@ -185,13 +191,66 @@ At ss_hot the WLAN band sees as much gain as the least in band, so a receiver th
 
 The runs at the crossings of the ranges are in doc/crossings.rst.
 
+## Initra HB
+
+Initra HB covers the HRP UWB channels 5 (6.24 to 6.74 GHz) to 9 (7.74 to 8.24 GHz) with the same circuit as Initra. Its pairs come from a second column of the size table in scripts/write_pairs.tcl, and each value that differs from band group 1 carries its reason in circuit/initra_hb_cg_pair.spice and circuit/initra_hb_cs_pair.spice. M1 has 44 fingers of the same 1 by 0.15 um shape, so the shared replica still sets its current density, Cc is 1.15 pF (boost 1.88 at 7.2 GHz), d1 carries no tank MIM, and M2's degeneration is 5 ohm. The first tank peaks at 6.5 to 6.75 GHz and the second at 9.3 to 9.9 GHz, above the band, so that its rising slope flattens the first tank's fall (Ls 1.3 nH, L1 3.0 nH, L2 2.0 nH, each with Q of 8 at 7.2 GHz). The HB core (circuit/initra_hb_core.spice) is not drawn yet. Until it is, it carries the wiring capacitance of the extracted band-group-1 core net by net (circuit/initra_hb_wires.spice, typed out by scripts/wire_loads.tcl from `signoff extract signoff/initra_core.toml initra_core`), because it will be drawn in the same placement.
+
+All figures are from one whole run of `signoff run signoff/initra_hb.toml`, with the HB core as its schematic, the buffer and the bias network extracted from their layouts, and the inductors and Rcm as schematic, at each corner's trim pick. The rows are those of signoff/initra_hb.limits.toml, the same limits as band group 1 over 6.24 to 8.24 GHz, stability to 30 GHz and the tone at 7.2 GHz. The shared DAC's dac_ratio row is judged once, with band group 1.
+
+| Row | Limit | Typical | Worst, where | Source | Status |
+|---|---|---|---|---|---|
+| s21_min | at least 10 dB | 14.21 dB | 11.08 dB, ss_hot | HB core schematic, buffer and bias extracted | met |
+| s21_ripple | at most 3 dB | 2.24 dB | 2.84 dB, ss_cold | HB core schematic, buffer and bias extracted | met |
+| s11_max | at most -8 dB | -16.58 dB | -16.50 dB, ff_cold | HB core schematic, buffer and bias extracted | met |
+| s21_mismatch (5 samples a corner) | at least 10 dB | 14.21 dB (worst tt sample) | 10.99 dB, ss_hot | HB core schematic, buffer and bias extracted | met |
+| s11_mismatch (5 samples a corner) | at most -8 dB | -16.56 dB (worst tt sample) | -16.34 dB, ff_cold | HB core schematic, buffer and bias extracted | met |
+| s11_trimmed (stretch) | at most -10 dB | -16.58 dB | -16.50 dB, ff_cold | HB core schematic, buffer and bias extracted | met |
+| nf_max | at most 5.0 dB | 4.47 dB | 5.58 dB, ss_hot | HB core schematic, buffer and bias extracted | **open**, on signoff/pending |
+| nf_typical (stretch) | at most 4 dB | 4.47 dB | | HB core schematic, buffer and bias extracted | missed |
+| mu, 16 codes, 10 MHz to 30 GHz | above 1 | 1.13 | 1.08, ss_hot | HB core schematic, buffer and bias extracted | met |
+| mu_prime, 16 codes, 10 MHz to 30 GHz | above 1 | 1.18 | 1.14, ss_hot | HB core schematic, buffer and bias extracted | met |
+| cm_poles, 16 codes | 0 | 0 | 0 | HB core schematic, buffer and bias extracted | met |
+| function_tt | at least 10 dB | 16.07 dB | | HB core schematic, buffer and bias extracted | met |
+| function | at least 10 dB | 16.07 dB | 12.34 dB, ss_hot | HB core schematic, buffer and bias extracted | met |
+| power | at most 24 mW | 21.67 mW | | HB core schematic, buffer and bias extracted | met |
+| off_current | at most 1 uA | 0.016 uA | 0.020 uA, ss_hot | HB core schematic, buffer and bias extracted | met |
+| wake_time | at most 1000 ns | 269 ns | 368 ns, ss_cold | HB core schematic, buffer and bias extracted | met |
+| iip3 | at least -12 dBm | -9.78 dBm | -11.13 dBm, ss_cold | model | met |
+| model_agreement | at most 1 dB | 0.02 dB | 0.05 dB, ff_cold | model | met |
+
+The configuration ends with SIGNOFF OPEN, because nf_max at ss_hot stays on signoff/pending. It misses by 0.58 dB at 8.24 GHz and 0.28 dB at 6.24 GHz, and the three attempts that were made to close it, with the noise-factor terms that show why, are in doc/design_notes.rst ("Initra HB noise figure at ss_hot"). At the other three corners NF is at most 4.47 dB.
+
+The trim procedure picked codes 6 (tt), 10 (ss_hot), 4 (ss_cold) and 2 (ff_cold), and the mismatch samples 7 to 8, 10 to 11, 4 to 5 and 2 to 3, so no corner or sample reaches code 0 or 15. M1 runs at 0.971 of its replica's current density at tt. `make headroom CONFIG=signoff/initra_hb.toml` gives M1 at least 0.31 V above Vdsat (ss_hot, code 15) and M2 at least 0.84 V.
+
+At tt the sparam and noise benches give:
+
+| Frequency (GHz) | 6.24 | 6.74 | 7.24 | 7.74 | 8.24 |
+|---|---|---|---|---|---|
+| S21 (dB) | 14.21 | 16.23 | 16.35 | 15.84 | 15.33 |
+| NF (dB) | 4.43 | 4.13 | 4.10 | 4.23 | 4.47 |
+
+![Initra HB S21 and S11 at every corner](doc/plots/hb_s_parameters.png)
+
+![Initra HB noise figure at every corner](doc/plots/hb_noise_figure.png)
+
+The transistors' two-tone figures at 7.18 and 7.22 GHz, -45 dBm a tone, from `make linearity CONFIG=signoff/initra_hb.toml`, beside the model's iip3 row of the sign-off run (tones at 7.20 and 7.21 GHz):
+
+| Corner | Pick | Transistor IIP3 | CG share | CS share | Follower share | Model IIP3 |
+|---|---|---|---|---|---|---|
+| tt | 6 | -9.57 dBm | -2.42 dBm | -5.53 dBm | -5.73 dBm | -9.78 dBm |
+| ss_hot | 10 | -9.55 dBm | -2.06 dBm | -4.16 dBm | -6.82 dBm | -8.86 dBm |
+| ss_cold | 4 | -11.26 dBm | -4.28 dBm | -4.63 dBm | -8.92 dBm | -11.13 dBm |
+| ff_cold | 2 | -9.77 dBm | -2.69 dBm | -5.98 dBm | -5.65 dBm | -10.12 dBm |
+
+The shared follower's share at ss_cold is 2.8 dB lower than at 4 GHz, so ss_cold keeps 0.87 dB over the limit in the model. The HB crossings of the ranges have not been run.
+
 ## Sign-off and what is open
 
-The project's sign-off is `signoff`, a tool that the project needs and that is installed on the design machines (`signoff help`). It judges every row of the four limits files in signoff/ (initra, initra_core, initra_buffer and initra_bias), unchanged copies of the locked limits, on the benches of signoff/initra.toml (the amplifier, kind models) and of one configuration of kind analog for each drawn block: signoff/initra_core.toml, signoff/initra_buffer.toml and signoff/initra_bias.toml, each with DRC, LVS and extraction of its layout. Only a last line of SIGNOFF PASS is signed off.
+The project's sign-off is `signoff`, a tool that the project needs and that is installed on the design machines (`signoff help`). It judges every row of the five limits files in signoff/ (initra, initra_hb, initra_core, initra_buffer and initra_bias), unchanged copies of the locked limits, on the benches of signoff/initra.toml and signoff/initra_hb.toml (the two amplifiers, kind models) and of one configuration of kind analog for each drawn block: signoff/initra_core.toml, signoff/initra_buffer.toml and signoff/initra_bias.toml, each with DRC, LVS and extraction of its layout. Only a last line of SIGNOFF PASS is signed off.
 
-All four configurations end with SIGNOFF PASS under `signoff run --release` on a clean clone, and signoff/pending is empty. Every row of the specification is met at every corner.
+RELEASE_STATUS
 
-Seven planted faults are in place, and the sign-off run caught each at every corner. Each patch applies to a copy of the project, and the faults that touch a drawn block change its layout script and its schematic alike, with the layouts rebuilt by `make layout`.
+Eight planted faults are in place, and the sign-off run caught each at every corner. Each patch applies to a copy of the project, and the faults that touch a drawn block change its layout script and its schematic alike, with the layouts rebuilt by `make layout`.
 
 | Fault | Slip | Must break | Caught by |
 |---|---|---|---|
@@ -202,6 +261,7 @@ Seven planted faults are in place, and the sign-off run caught each at every cor
 | tests/faults/follower_sink_quarter.patch | Each follower sink drawn with 16 of its 60 fingers | iip3 | the model's IIP3 fell to -15.81 to -19.17 dBm over the corners |
 | tests/faults/divider_switch_tied_on.patch | The gate of the M2 gate divider's switch drawn to vdd | off_current | standby drew 14.0 to 22.7 uA |
 | tests/faults/vb3_clamp_missing.patch | The vb3 clamp left out while its feed is switched off | off_current | standby drew 4.5 to 6.4 uA |
+| tests/faults/hb_l2_copy_slip.patch | The band-group-1 L2 line (4.5 nH, Q of 8 at 4 GHz) copied into initra_hb_lna | s21_ripple of Initra HB | ripple of 8.2 to 14.6 dB over the corners |
 
 ## Setting up and running
 
@@ -209,21 +269,22 @@ The design machine needs the SKY130 kit under $PDK_ROOT, ngspice, Magic, OpenVAF
 
 | Command | What it does |
 |---|---|
-| `make typical` | The main job: the benches sparam, noise, stability, dac, function, headroom, standby and wake at the typical corner, in one `signoff sim` run over the machine's cores, with their figures and the rows they judge printed (5 minutes on the 8 cores of the design machine). The linearity and model benches take longer and run in `make linearity` and the sign-off |
-| `make test` | The tests: the netlist check and the layout, then the project's own tests (`tclsh tests/all.tcl`) beside `signoff run` on every configuration in signoff/, with the tests' log printed at the end |
+| `make typical` | The main job: the benches sparam, noise, stability, dac, function, headroom, standby and wake at the typical corner, in one `signoff sim` run over the machine's cores, with their figures and the rows they judge printed (5 minutes on the 8 cores of the design machine). `make typical CONFIG=signoff/initra_hb.toml` runs Initra HB, without the shared DAC's bench. The linearity and model benches take longer and run in `make linearity` and the sign-off |
+| `make test` | The tests: the netlist check and the layout, then the project's own tests (`tclsh tests/all.tcl`) beside `signoff run` on every configuration in signoff/, with the two amplifiers side by side, and the logs printed at the end |
 
 Other targets run what is too long for the sign-off, and you run them by hand:
 
 | Target | What it does |
 |---|---|
-| `make linearity` | The two-tone bench at every corner, one corner after another (its last run took 15 minutes, about 4 minutes a corner, with other runs beside it) |
+| `make linearity` | The two-tone bench at every corner, one corner after another (its last run took 15 minutes, about 4 minutes a corner, with other runs beside it); CONFIG=signoff/initra_hb.toml runs Initra HB, and so it does for `make headroom` |
 | `make model-sweeps` | IIP3 and 1 dB compression across the band, and the two-tone spectrum, from the model fitted at every corner (doc/model_sweeps.rst; its last run took 11 minutes with other runs beside it) |
 | `make datasheet-table` | Writes doc/datasheet_figures.rst from the last sign-off run |
 | `make headroom` | Power-up at codes 0 and 15 and a 10% step of iref at every corner |
 | `make crossings` | Each block's benches, the power-down's too, at the crossings of the ranges (doc/crossings.rst) |
-| `make pairs` | Types out the pair netlists from scripts/write_pairs.tcl |
+| `make pairs` | Types out the pair netlists of both amplifiers from the size table in scripts/write_pairs.tcl |
+| `make hb-wires` | Extracts the band-group-1 core and types out the HB core's wire loads from it (scripts/wire_loads.tcl) |
 | `make layout-plot` | Redraws the layout pictures doc/plots/initra_core_layout.png, initra_buffer_layout.png and initra_bias_layout.png |
-| `make plots` | Redraws the datasheet's curves from the last sign-off run (needs matplotlib and scikit-rf) |
+| `make plots` | Redraws the datasheet's curves from the last sign-off run of each amplifier (needs matplotlib and scikit-rf) |
 
 `.ci/run` installs scikit-rf from PyPI (and ngspice, Magic and Tcl from Debian where they are missing), prints signoff/pending, then runs `make test`. On a clean clone with an empty HOME it passed in 17 minutes on the 8 cores of the design machine, 98 minutes of CPU, with 513 tests passed and all four configurations signed off, so a machine with fewer cores takes longer in proportion.
 
@@ -231,10 +292,12 @@ Other targets run what is too long for the sign-off, and you run them by hand:
 
 Every bench drives the inputs from a 100-ohm differential source with 100 fF of pad a side, feeds iref from a 50 uA source with 1 Mohm and 1 pF beside it, drives en and the code pins through 1 kohm, and loads the outputs with 150 fF a side. en follows the supply unless the bench switches it. In the S-parameter runs the 100-ohm differential port is the only termination. Elsewhere a 100-ohm resistor loads the outputs.
 
+Each command bench takes the variant as its one argument (`tclsh benches/sparam.tcl hb`, as signoff/initra_hb.toml gives it) and reads the top cell, the band, the tone, the listed frequencies and the sweeps from scripts/variants.tcl, so one bench serves both amplifiers. The frequencies below are band group 1's; Initra HB's are 6.24 to 8.24 GHz, a tone at 7.2 GHz, a wideband and stage sweep from 1 to 16 GHz and stability to 30 GHz.
+
 | Bench | File | Figures |
 |---|---|---|
-| sparam | benches/sparam.tcl | Trim pick, S21 minimum and ripple, worst S11, S21 at 4 GHz and at five frequencies, realised boost, f_L, f_H, headroom, and from a 1 to 12 GHz sweep S21 at 2.4 GHz and from 5.15 to 5.85 GHz, the 3 dB band edges and the group delay's range in band |
-| noise | benches/noise.tcl | Trim pick, NF maximum and minimum, NF at five frequencies, headroom, and the noise-factor terms by group at 4.8 GHz in the log |
+| sparam | benches/sparam.tcl | Trim pick, S21 minimum and ripple, worst S11, S21 at 4 GHz and at five frequencies, realised boost, f_L and f_H with each stage's peak gain, the first stage's gain at the top of the band, headroom, and from a 1 to 12 GHz sweep S21 at 2.4 GHz and from 5.15 to 5.85 GHz, the 3 dB band edges and the group delay's range in band |
+| noise | benches/noise.tcl | Trim pick, NF maximum and minimum, NF at five frequencies, headroom, and the noise-factor terms by group at both ends of the band in the log |
 | stability | benches/stability.tcl | mu and mu' over 16 codes with scikit-rf, common-mode poles and step decay over 16 codes |
 | dac | benches/dac.sp, benches/dac_post.tcl | Worst-code ratio error of itrim and of ifix, lowest itrim pin voltage |
 | function | benches/function.tcl | Trim pick, transient gain at 4 GHz from power-up, power, supply current, M1 against its replica, headroom |
@@ -282,12 +345,15 @@ These follow from simulation, and each is in doc/design_notes.rst with its cause
 - The model bench reads the cubic term from two tones at 4.00 and 4.08 GHz at two powers 10 dB apart and requires IM3 to rise 3 dB a dB. Each tank is fitted to its own stage and a_0 to the mean of S21 in dB across the band.
 - The PMOS flips of the bias network sit under an hvt header that en opens, and their gates are pulled to vdd in standby. The plan's switches alone left the whole supply across the lvt copies, whose leakage reached 0.85 uA at ff and 85 C. The header is the one switch at a top end. It feeds the diodes and their copies alike, so its drop of at most 6.5 mV enters no ratio.
 - The wake bench starts from the operating point with en high, the settled on state, rather than from a power-up, because at the tone's step a power-up would take a quarter of the bench's time. The function bench still starts from power-up.
-- The function bench steps at 12.5 ps with KLU and reads its tone 300 ns after the ramp, which cuts its steps from 155k to 42k. Its gain reads 0.12 dB below a 4 ps step at tt and within 0.1 dB of S21 at 4 GHz.
+- The function bench steps at 20 points a cycle of its tone (12.5 ps at 4 GHz) with KLU and reads its tone 300 ns after the ramp, which cuts its steps from 155k to 42k. Its gain reads 0.12 dB below a 4 ps step at tt and within 0.1 dB of S21 at 4 GHz.
+- Initra HB places f_H above its band (9.3 to 9.9 GHz, L2 2.0 nH) and f_L at 6.5 to 6.75 GHz, where the plan put f_H near 8.5 GHz and f_L near 6.9 GHz. The plan's tuning gave 4.6 to 5.3 dB of ripple, and f_L near 6.9 GHz, which takes 0.4 dB off NF at ss_hot, left the ripple at 3.7 to 4.3 dB.
+- Initra HB's M2 carries 5 ohm of degeneration, not 20 ohm, because the first stage gives only 12 to 13 dB at 8.24 GHz and M2's noise counts more there. Its IIP3 stays above -11.3 dBm on the transistors.
+- The HB core's wire loads are the band-group-1 core's extracted wiring, coupling capacitors included, rather than one estimate a net, and its M1 has 44 fingers with Cc of 1.15 pF to centre the trim pick.
 
 ## Documents
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/design_notes.rst: the design failures met, with cause and fix.
 - doc/crossings.rst: the runs at the crossings of the ranges.
-- doc/datasheet.rst: the datasheet, with its generated tables in doc/datasheet_figures.rst.
+- doc/datasheet.rst: the datasheet of both amplifiers, with its generated tables in doc/datasheet_figures.rst.
 - doc/model_sweeps.rst: the model's IIP3, compression and two-tone spectrum across the band (generated by `make model-sweeps`).

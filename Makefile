@@ -7,8 +7,9 @@ RUN := $(basename $(notdir $(CONFIG)))
 JOBS := $(shell nproc)
 CORNERS := tt ss_hot ss_cold ff_cold
 CIRCUITS := $(wildcard circuit/*.spice)
-# initra_core.spice includes its children itself
-CHILDREN := circuit/initra_cg_pair.spice circuit/initra_cs_pair.spice circuit/initra_trim_dac.spice
+# initra_core.spice and initra_hb_core.spice include their children themselves
+CHILDREN := circuit/initra_cg_pair.spice circuit/initra_cs_pair.spice circuit/initra_trim_dac.spice \
+	circuit/initra_hb_cg_pair.spice circuit/initra_hb_cs_pair.spice circuit/initra_hb_wires.spice
 
 .PHONY: all build typical headroom linearity crossings pairs hb-wires layout layout-plot test check signoff plots datasheet-table model-sweeps clean
 

@@ -10,7 +10,6 @@ set code [fixture::trim_pick]
 lassign [fixture::setting band] low high
 
 set spectrum [file join $fixture::dir noise.txt]
-set edges [list $low $high]
 set log [fixture::simulate noise [join [list \
     [fixture::dut $code] \
     [fixture::replica_copies] \
@@ -45,7 +44,8 @@ foreach name {m1 m2} {
     fixture::figure headroom_${name}_v [fixture::printed $log headroom_$name]
 }
 
-# Noise-factor terms at both ends of the band; the later stages count most at the top
+# Noise-factor terms at both ends of the band, because the later stages count most at
+# the top and the input's loss at the bottom
 # An extracted block is flat and its devices renumbered, so its terms are grouped by
 # device type: the core's only low-Vt nfets are M2, its nfets are M1 and the DAC (whose
 # noise does not reach the output at RF), its generic poly resistors are Rdeg, and its

@@ -92,33 +92,15 @@ layout-plot: layout
 check:
 	tclsh tests/all.tcl
 
-# The whole sign-off, every configuration in signoff/
-# The two amplifiers run side by side on half the cores each, because each leaves cores
-# idle in its fault tail. With all the cores each, 16 simulations on 8 cores took 42
-# minutes, longer than the 16 and 12 minutes that the two take one after the other.
-# Their logs are printed when both end, after the drawn blocks' own configurations.
-AMPLIFIERS := signoff/initra.toml signoff/initra_hb.toml
-HALF := $(shell echo $$(( ($(JOBS) + 1) / 2 )))
+# The whole sign-off, every configuration in signoff/, one after another
+# The two amplifiers are not run side by side: with all the cores each, 16 simulations
+# on 8 cores took 42 minutes, and with half the cores each 45, against 16 and 12
+# minutes for the two alone.
 signoff:
-	@mkdir -p build/logs
-	@status=0; \
-	for config in $(AMPLIFIERS); do \
-		name=$$(basename $$config .toml); \
-		echo "== signoff run $$config, into build/logs/$$name.log"; \
-		( signoff run $$config -j $(HALF) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
-	done; \
-	for config in $(filter-out $(AMPLIFIERS) %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
-	done; \
-	wait; \
-	for config in $(AMPLIFIERS); do \
-		name=$$(basename $$config .toml); \
-		echo "== signoff run $$config"; \
-		cat build/logs/$$name.log; \
-		test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
-	done; \
-	exit $$status
+		signoff run $$config || exit 1; \
+	done
 
 # The project's tests run beside the sign-off, which leaves cores idle in its tails,
 # and their log is printed after it

@@ -723,6 +723,24 @@ steps at 1 ps whatever the tone. Stability is 28 s over the plan's line: its swe
 to 30 GHz and its common-mode step is the same, and it was not shortened, because the
 whole sign-off stays within its time (see the README).
 
+Two sign-off runs side by side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan runs the two amplifiers' ``signoff run`` side by side, because each leaves
+cores idle in its fault tail. On a clean clone with an empty HOME, ``.ci/run`` passed
+both times, but took 42.4 minutes with all 8 cores given to each run and 44.7 minutes
+with 4 each (247 minutes of CPU), against the 30 that the plan allows. With all the
+cores each, the spec stage of band group 1 took 2011 s and that of Initra HB 2175 s,
+where each run alone takes about 16 and 12 minutes in all: 16 simulations on 8 cores
+ran at well under half their speed. With 4 cores each, band group 1's fault tail ran
+its four model benches on 4 cores alone. ``make signoff`` now runs the configurations
+one after another. On a clean clone with an empty HOME, ``.ci/run`` then passed in
+34.3 minutes with 207 minutes of CPU and 597 tests passed, still 4.3 minutes over the
+plan's 30. Band group 1's run took about 18 minutes and Initra HB's about 13. The two
+amplifiers' benches need about 200 minutes of CPU, so 8 cores cannot finish them in 25
+minutes. The lever left is the HB transient benches, whose fixed step follows the tone
+through a power-up of 500 ns before the tone starts.
+
 Band group 1 re-centred with L2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -432,8 +432,9 @@ schematic unless a row says otherwise.
        that one took, at least 20 minutes on 8 cores if run one after the other.
      - Breaks the CPU budget and the 30 minute CI aim
      - The CPU table gains HB lines (function 300 s, wake 400 s, model 360 s,
-       stability 200 s), the two amplifier configurations run side by side in
-       ``make signoff``, and HB function, wake and model were timed at tt before the
-       configuration landed.
+       stability 200 s), and HB function, wake and model were timed at tt before
+       the configuration landed. The two amplifier configurations were run side by
+       side as planned and took longer than one after the other (doc/design_notes.rst),
+       so ``make signoff`` runs them in turn.
      - The bench times in doc/design_notes.rst (stability 228 s against 200 s is
        over) and the clean-clone CI time in the README

@@ -1,10 +1,10 @@
 # Initra
 
-Initra is a family of two fully differential low-noise amplifiers on SKY130 transistors: Initra for UWB band group 1 (3.1 to 4.8 GHz) and Initra HB for the HRP UWB channels 5 to 9 (6.24 to 8.24 GHz). Both have the same pins in the same order and meet the same rows over their own bands, so a receiver deck swaps one subcircuit name. It sits behind the differential antenna port of an impulse-radio ranging receiver and drives a 100-ohm differential load in parallel with the mixer input.
+Initra is a family of two fully differential low-noise amplifiers on SKY130 transistors: Initra for UWB band group 1 (3.1 to 4.8 GHz) and Initra HB for the HRP UWB channels 5 to 9 (6.24 to 8.24 GHz). Both have the same pins in the same order and are held to the same rows over their own bands, so a receiver deck swaps one subcircuit name. Each sits behind the differential antenna port of an impulse-radio ranging receiver and drives a 100-ohm differential load in parallel with the mixer input.
 
 Each half is a common-gate input stage whose gate is driven from the opposite input through a coupling capacitor Cc. The cross-coupling boosts the input transconductance by about 1.8, so the match needs less current and the channel noise of the input device falls by the same factor. A common-source stage is stacked on the input stage and reuses its current, and a bleed sink under each common-source device adds current that the match does not want in the input device. The first stage resonates low in the band (f_L) and the second high (f_H), so the cascade is flat. A source follower drives the output. A 4-bit binary-weighted mirror DAC trims the core current, because the input match follows gm, and a production procedure picks the code from the measured S11.
 
-This is release six. Pin en puts the amplifier in standby between the listening windows of a duty-cycled receiver, where it draws nanoamps from vdd, and brings it back to its trimmed gain within 280 ns. Three blocks are drawn in Magic: the core (both pairs, their capacitors and the trim DAC), the output buffer and the bias network. The amplifier's rows are judged with all three extracted from their layouts, so only the six inductors and Rcm stay schematic, and the IP can be placed. A Verilog-A model of the amplifier, fitted at each corner to the extracted blocks, carries the IIP3 row. doc/datasheet.rst is the datasheet, written as a user guide. Initra HB shares the drawn buffer, the drawn bias network and the trim DAC unchanged, and has its own pairs and inductors. Its core is simulated as its schematic until it is drawn, and every row of the variant is met at every corner except the noise figure at ss_hot, which stays open at 5.58 dB against 5.0 dB (see Initra HB below).
+This is release six. Pin en puts the amplifier in standby between the listening windows of a duty-cycled receiver, where it draws nanoamps from vdd, and brings it back to its trimmed gain within 280 ns (Initra HB within 370 ns). Three blocks are drawn in Magic: the core (both pairs, their capacitors and the trim DAC), the output buffer and the bias network. Initra's rows are judged with all three extracted from their layouts, so only the six inductors and Rcm stay schematic, and the IP can be placed. A Verilog-A model of the amplifier, fitted at each corner to the extracted blocks, carries the IIP3 row. doc/datasheet.rst is the datasheet, written as a user guide. Initra HB shares the drawn buffer, the drawn bias network and the trim DAC unchanged, and has its own pairs and inductors. Its core is simulated as its schematic until it is drawn, and every row of the variant is met at every corner except the noise figure at ss_hot, which stays open at 5.58 dB against 5.0 dB (see Initra HB below).
 
 ## Block diagram
 
@@ -248,7 +248,7 @@ The shared follower's share at ss_cold is 2.8 dB lower than at 4 GHz, so ss_cold
 
 The project's sign-off is `signoff`, a tool that the project needs and that is installed on the design machines (`signoff help`). It judges every row of the five limits files in signoff/ (initra, initra_hb, initra_core, initra_buffer and initra_bias), unchanged copies of the locked limits, on the benches of signoff/initra.toml and signoff/initra_hb.toml (the two amplifiers, kind models) and of one configuration of kind analog for each drawn block: signoff/initra_core.toml, signoff/initra_buffer.toml and signoff/initra_bias.toml, each with DRC, LVS and extraction of its layout. Only a last line of SIGNOFF PASS is signed off.
 
-RELEASE_STATUS
+signoff/initra.toml and the three block configurations end with SIGNOFF PASS under `signoff run --release` on a clean clone of the release-six code, with band group 1's figures identical to release five's, and their rows are met at every corner. signoff/initra_hb.toml ends with SIGNOFF OPEN under `signoff run`: nf_max at ss_hot (5.58 dB against 5.0 dB) is the one row on signoff/pending, and every other row of Initra HB is met at every corner. It was not run with `--release`, which fails on an open row until the lock marks that row out of reach.
 
 Eight planted faults are in place, and the sign-off run caught each at every corner. Each patch applies to a copy of the project, and the faults that touch a drawn block change its layout script and its schematic alike, with the layouts rebuilt by `make layout`.
 
@@ -270,7 +270,7 @@ The design machine needs the SKY130 kit under $PDK_ROOT, ngspice, Magic, OpenVAF
 | Command | What it does |
 |---|---|
 | `make typical` | The main job: the benches sparam, noise, stability, dac, function, headroom, standby and wake at the typical corner, in one `signoff sim` run over the machine's cores, with their figures and the rows they judge printed (5 minutes on the 8 cores of the design machine). `make typical CONFIG=signoff/initra_hb.toml` runs Initra HB, without the shared DAC's bench. The linearity and model benches take longer and run in `make linearity` and the sign-off |
-| `make test` | The tests: the netlist check and the layout, then the project's own tests (`tclsh tests/all.tcl`) beside `signoff run` on every configuration in signoff/, with the two amplifiers side by side, and the logs printed at the end |
+| `make test` | The tests: the netlist check and the layout, then the project's own tests (`tclsh tests/all.tcl`) beside `signoff run` on every configuration in signoff/, one after another, with the tests' log printed at the end |
 
 Other targets run what is too long for the sign-off, and you run them by hand:
 
@@ -286,7 +286,7 @@ Other targets run what is too long for the sign-off, and you run them by hand:
 | `make layout-plot` | Redraws the layout pictures doc/plots/initra_core_layout.png, initra_buffer_layout.png and initra_bias_layout.png |
 | `make plots` | Redraws the datasheet's curves from the last sign-off run of each amplifier (needs matplotlib and scikit-rf) |
 
-`.ci/run` installs scikit-rf from PyPI (and ngspice, Magic and Tcl from Debian where they are missing), prints signoff/pending, then runs `make test`. On a clean clone with an empty HOME it passed in 17 minutes on the 8 cores of the design machine, 98 minutes of CPU, with 513 tests passed and all four configurations signed off, so a machine with fewer cores takes longer in proportion.
+`.ci/run` installs scikit-rf from PyPI (and ngspice, Magic and Tcl from Debian where they are missing), prints signoff/pending, then runs `make test`. On a clean clone with an empty HOME it passed in 34.3 minutes on the 8 cores of the design machine, 207 minutes of CPU, with 597 tests passed, the four band-group-1 configurations signed off and Initra HB open on its one pending row. That is over the plan's aim of 30 minutes, and a machine with fewer cores takes longer in proportion (doc/design_notes.rst, "Two sign-off runs side by side").
 
 ## Benches
 

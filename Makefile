@@ -92,15 +92,30 @@ layout-plot: layout
 check:
 	tclsh tests/all.tcl
 
-# The whole sign-off, every configuration in signoff/, one after another
-# The two amplifiers are not run side by side: with all the cores each, 16 simulations
-# on 8 cores took 42 minutes, and with half the cores each 45, against 16 and 12
-# minutes for the two alone.
+# The whole sign-off, every configuration in signoff/
+# Initra HB starts once band group 1 has finished its spec stage, because band group
+# 1's fault stage runs a few long benches and leaves most cores idle. Started side by
+# side from the beginning, 16 simulations on 8 cores took 42 minutes, longer than the
+# 18 and 13 minutes of the two runs one after the other.
+AMPLIFIERS := signoff/initra.toml signoff/initra_hb.toml
 signoff:
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@mkdir -p build/logs
+	@for config in $(filter-out $(AMPLIFIERS) %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@echo "== signoff run signoff/initra.toml, into build/logs/initra.log"; \
+	signoff run signoff/initra.toml > build/logs/initra.log 2>&1 & first=$$!; \
+	while kill -0 $$first 2>/dev/null && ! grep -Eq '^(PASS|FAIL|OPEN) +spec' build/logs/initra.log; do \
+		sleep 10; \
+	done; \
+	status=0; \
+	echo "== signoff run signoff/initra_hb.toml"; \
+	signoff run signoff/initra_hb.toml || status=1; \
+	wait $$first || status=1; \
+	echo "== signoff run signoff/initra.toml"; \
+	cat build/logs/initra.log; \
+	exit $$status
 
 # The project's tests run beside the sign-off, which leaves cores idle in its tails,
 # and their log is printed after it

@@ -733,13 +733,13 @@ with 4 each (247 minutes of CPU), against the 30 that the plan allows. With all 
 cores each, the spec stage of band group 1 took 2011 s and that of Initra HB 2175 s,
 where each run alone takes about 16 and 12 minutes in all: 16 simulations on 8 cores
 ran at well under half their speed. With 4 cores each, band group 1's fault tail ran
-its four model benches on 4 cores alone. ``make signoff`` now runs the configurations
-one after another. On a clean clone with an empty HOME, ``.ci/run`` then passed in
-34.3 minutes with 207 minutes of CPU and 597 tests passed, still 4.3 minutes over the
-plan's 30. Band group 1's run took about 18 minutes and Initra HB's about 13. The two
-amplifiers' benches need about 200 minutes of CPU, so 8 cores cannot finish them in 25
-minutes. The lever left is the HB transient benches, whose fixed step follows the tone
-through a power-up of 500 ns before the tone starts.
+its four model benches on 4 cores alone. One after the other, ``.ci/run`` passed in
+34.3 minutes (207 minutes of CPU): band group 1's run took about 18 minutes, of which
+its fault stage took about 8 with most cores idle, and Initra HB's about 13.
+``make signoff`` now starts Initra HB when band group 1's spec stage has ended, so
+that HB fills the cores that the fault stage leaves idle. On a clean clone with an
+empty HOME, ``.ci/run`` then passed in 22.6 minutes with 163 minutes of CPU and 597
+tests passed, within the plan's 30 minutes.
 
 Band group 1 re-centred with L2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

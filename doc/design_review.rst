@@ -435,6 +435,6 @@ schematic unless a row says otherwise.
        stability 200 s), and HB function, wake and model were timed at tt before
        the configuration landed. The two amplifier configurations were run side by
        side as planned and took longer than one after the other (doc/design_notes.rst),
-       so ``make signoff`` runs them in turn.
+       so ``make signoff`` starts Initra HB when band group 1 reaches its fault stage.
      - The bench times in doc/design_notes.rst (stability 228 s against 200 s is
-       over) and the clean-clone CI time in the README
+       over) and the clean-clone CI time in the README (22.6 minutes on 8 cores)

@@ -270,7 +270,7 @@ The design machine needs the SKY130 kit under $PDK_ROOT, ngspice, Magic, OpenVAF
 | Command | What it does |
 |---|---|
 | `make typical` | The main job: the benches sparam, noise, stability, dac, function, headroom, standby and wake at the typical corner, in one `signoff sim` run over the machine's cores, with their figures and the rows they judge printed (5 minutes on the 8 cores of the design machine). `make typical CONFIG=signoff/initra_hb.toml` runs Initra HB, without the shared DAC's bench. The linearity and model benches take longer and run in `make linearity` and the sign-off |
-| `make test` | The tests: the netlist check and the layout, then the project's own tests (`tclsh tests/all.tcl`) beside `signoff run` on every configuration in signoff/, one after another, with the tests' log printed at the end |
+| `make test` | The tests: the netlist check and the layout, then the project's own tests (`tclsh tests/all.tcl`) beside `signoff run` on every configuration in signoff/, with Initra HB's run started when band group 1's reaches its fault stage, and the tests' log printed at the end |
 
 Other targets run what is too long for the sign-off, and you run them by hand:
 
@@ -286,7 +286,7 @@ Other targets run what is too long for the sign-off, and you run them by hand:
 | `make layout-plot` | Redraws the layout pictures doc/plots/initra_core_layout.png, initra_buffer_layout.png and initra_bias_layout.png |
 | `make plots` | Redraws the datasheet's curves from the last sign-off run of each amplifier (needs matplotlib and scikit-rf) |
 
-`.ci/run` installs scikit-rf from PyPI (and ngspice, Magic and Tcl from Debian where they are missing), prints signoff/pending, then runs `make test`. On a clean clone with an empty HOME it passed in 34.3 minutes on the 8 cores of the design machine, 207 minutes of CPU, with 597 tests passed, the four band-group-1 configurations signed off and Initra HB open on its one pending row. That is over the plan's aim of 30 minutes, and a machine with fewer cores takes longer in proportion (doc/design_notes.rst, "Two sign-off runs side by side").
+`.ci/run` installs scikit-rf from PyPI (and ngspice, Magic and Tcl from Debian where they are missing), prints signoff/pending, then runs `make test`. On a clean clone with an empty HOME it passed in 22.6 minutes on the 8 cores of the design machine, 163 minutes of CPU, with 597 tests passed, the four band-group-1 configurations signed off and Initra HB open on its one pending row. `make signoff` starts Initra HB's run once band group 1's has ended its spec stage, so that HB fills the cores that band group 1's fault stage leaves idle (doc/design_notes.rst, "Two sign-off runs side by side"). A machine with fewer cores takes longer in proportion.
 
 ## Benches
 

@@ -251,9 +251,11 @@ def by_corner(row, entries, corners):
         pick = None
     result = []
     for corner in corners:
-        values = [value for where, value, _ in entries if where.split(" ")[0] == corner]
-        if pick is None:
-            values = [value for where, value, _ in entries if where == corner]
+        values = []
+        for where, value, _ in entries:
+            at, sample = parse_where(where, corners)
+            if at == corner and (pick or sample is None):
+                values.append(value)
         result.append(number_text(pick(values) if pick else values[0]) if values else "")
     return result
 

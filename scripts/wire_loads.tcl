@@ -78,11 +78,11 @@ proc lump {ports capacitors} {
     return $totals
 }
 
-lassign $argv extracted output
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh scripts/wire_loads.tcl EXTRACTED OUTPUT"
     exit 2
 }
+lassign $argv extracted output
 lassign [read_core $extracted] ports capacitors
 set totals [lump $ports $capacitors]
 

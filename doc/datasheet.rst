@@ -55,7 +55,8 @@ this order.
      - Differential RF input, 100 ohm
    * - rf_outp, rf_outn
      - output
-     - 0.37 to 0.78 V DC on, 1.06 to 1.49 V in standby
+     - 0.37 to 0.78 V DC on, 1.06 to 1.49 V 250 ns into standby at the sign-off
+       corners, and higher as standby settles and at 85 C and 1.98 V
      - Source-follower outputs into 100 ohm differential and the mixer input
    * - en
      - input
@@ -251,6 +252,11 @@ least of these 16 values, and picks the lowest code whose worst S11 lies within
 which is 1 when the pick is code 0 or 15, because the trim range is then used
 up. A missing, garbled or short file, or a reference other than 100 ohm, stops it
 with a message that names the file, and no code is picked.
+
+The figures hold at the code picked at the temperature and supply where the part
+works. A code picked at 27 C and 1.8 V and held to 85 C and 1.62 V takes the noise
+figure of slow silicon above the specification's 5.0 dB, so run the procedure at
+the temperature and supply of use, and pick again when they change.
 
 .. list-table:: Codes picked in the sign-off run
    :header-rows: 1
@@ -467,8 +473,8 @@ Pin en switches the amplifier between on (en high) and standby (en low). A
 duty-cycled receiver holds en low between its listening windows and raises it
 a wake time before each window opens. en is a 1.8 V CMOS input into an
 inverter of the bias network, which also drives the standby switches, so the
-pin needs no buffer of its own. Keep the trim pins at the code picked in
-production through standby.
+pin needs no buffer of its own. Keep the trim pins through standby at the code
+picked at the temperature and supply of use.
 
 In standby every current source of the amplifier is off: the trim DAC's banks and
 its base and fixed sinks, the PMOS flips (under an hvt header that en opens), the
@@ -566,9 +572,10 @@ Use the figures this way:
   on state. The plot below shows the output's envelope through the wake at
   every corner.
 - Output level. In standby the follower sinks are off and the outputs rise to
-  1.06 to 1.49 V, against 0.37 to 0.78 V on. A DC-coupled mixer input sees that
-  step at each wake and each standby entry; couple it through capacitors where
-  the mixer cannot take it.
+  1.06 to 1.49 V 250 ns into standby at the sign-off corners, and higher as
+  standby settles and at 85 C and 1.98 V, against 0.37 to 0.78 V on. A
+  DC-coupled mixer input sees that step at each wake and each standby entry;
+  couple it through capacitors where the mixer cannot take it.
 - Reference. The iref pin sits at 0.91 to 0.99 V both on and in standby and
   never above vdd, so a reference source needs a compliance of 1.0 V at the pin
   at the sign-off corners.
@@ -674,9 +681,12 @@ network. The full section for the variant comes with its drawn core.
 It gives 11.1 to 15.9 dB of S21 (least across the band) with at most 2.84 dB of
 ripple and S11 under -16.3 dB over the corners, and draws 21.7 mW at tt. Its
 noise figure is 3.4 to 4.5 dB at tt, ss_cold and ff_cold, but 5.58 dB at ss_hot
-and 8.24 GHz, which misses the specification's 5.0 dB. That row stays open. Each
-row at each corner is in the table "Initra HB, channels 5 to 9" at the end of this
-datasheet, from ``signoff run signoff/initra_hb.toml``.
+and 8.24 GHz, which misses the specification's 5.0 dB. That row stays open. These
+figures are from the four sign-off corners. At 85 C and 1.62 V the noise figure
+also exceeds 5.0 dB on typical and fast silicon, and at -40 C and 1.98 V the
+ripple of slow silicon exceeds 3 dB. Each row at each corner is in the table
+"Initra HB, channels 5 to 9" at the end of this datasheet, from
+``signoff run signoff/initra_hb.toml``.
 
 Trim an HB part over its own band:
 

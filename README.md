@@ -4,7 +4,7 @@ Initra is a family of two fully differential low-noise amplifiers on SKY130 tran
 
 Each half is a common-gate input stage whose gate is driven from the opposite input through a coupling capacitor Cc. The cross-coupling boosts the input transconductance by about 1.8, so the match needs less current and the channel noise of the input device falls by the same factor. A common-source stage is stacked on the input stage and reuses its current, and a bleed sink under each common-source device adds current that the match does not want in the input device. The first stage resonates low in the band (f_L) and the second high (f_H), so the cascade is flat. A source follower drives the output. A 4-bit binary-weighted mirror DAC trims the core current, because the input match follows gm, and a production procedure picks the code from the measured S11.
 
-This is release six. Pin en puts the amplifier in standby between the listening windows of a duty-cycled receiver, where it draws nanoamps from vdd, and brings it back to its trimmed gain within 280 ns (Initra HB within 370 ns). Three blocks are drawn in Magic: the core (both pairs, their capacitors and the trim DAC), the output buffer and the bias network. Initra's rows are judged with all three extracted from their layouts, so only the six inductors and Rcm stay schematic, and the IP can be placed. A Verilog-A model of the amplifier, fitted at each corner to the extracted blocks, carries the IIP3 row. doc/datasheet.rst is the datasheet, written as a user guide. Initra HB shares the drawn buffer, the drawn bias network and the trim DAC unchanged, and has its own pairs and inductors. Its core is simulated as its schematic until it is drawn, and every row of the variant is met at every corner except the noise figure at ss_hot, which stays open at 5.58 dB against 5.0 dB (see Initra HB below).
+This is release six. Pin en puts the amplifier in standby between the listening windows of a duty-cycled receiver, where it draws nanoamps from vdd, and brings it back to its trimmed gain within 280 ns (Initra HB within 370 ns). Three blocks are drawn in Magic: the core (both pairs, their capacitors and the trim DAC), the output buffer and the bias network. Initra's rows are judged with all three extracted from their layouts, so only the six inductors and Rcm stay schematic, and the IP can be placed. A Verilog-A model of the amplifier, fitted at each corner to the extracted blocks, carries the IIP3 row. doc/datasheet.rst is the datasheet, written as a user guide. Initra HB shares the drawn buffer, the drawn bias network and the trim DAC unchanged, and has its own pairs and inductors. Its core is simulated as its schematic until it is drawn, and every row of the variant is met at the four sign-off corners except the noise figure at ss_hot, and noise figure and ripple miss at some crossings of the ranges (see Initra HB below). The noise figure at ss_hot stays open at 5.58 dB against 5.0 dB.
 
 ## Block diagram
 
@@ -35,9 +35,9 @@ The subcircuits `initra_lna` (circuit/initra_lna.spice) and `initra_hb_lna` (cir
 | Pin | Direction | Level | Description |
 |---|---|---|---|
 | rf_inp, rf_inn | input | at most 0.02 V DC through Ls | Differential RF input, 100 ohm |
-| rf_outp, rf_outn | output | 0.37 to 0.79 V DC on, 1.06 to 1.49 V in standby, over the corners | Source-follower outputs into 100 ohm differential and the mixer input |
+| rf_outp, rf_outn | output | 0.37 to 0.79 V DC on over the corners, 1.06 to 1.49 V 250 ns into standby at the sign-off corners, and higher as standby settles and at 85 C and 1.98 V | Source-follower outputs into 100 ohm differential and the mixer input |
 | en | input | 1.8 V CMOS | High for on, low for standby |
-| trim3, trim2, trim1, trim0 | input | 1.8 V CMOS, static | Bias trim code, trim3 is the MSB, picked in production |
+| trim3, trim2, trim1, trim0 | input | 1.8 V CMOS, static | Bias trim code, trim3 is the MSB, picked at the temperature and supply of use |
 | iref | input | 0.91 to 0.99 V, on and in standby | Reference current, 50 uA sourced into the pin |
 | vdd | supply | 1.62 to 1.98 V | Single supply |
 | vss | ground | 0 V | Ground and substrate |
@@ -61,6 +61,8 @@ tclsh scripts/trim.tcl hb DIR
 ```
 
 The first argument is the variant, bg1 for Initra and hb for Initra HB, and it has no default: a call without it stops with its usage line, because an HB part judged over band group 1 picks code 15 without an error. DIR holds code00.s2p to code15.s2p, one 2-port Touchstone file (RI, MA or DB, any frequency unit, 100-ohm reference) for each code. For each code the procedure takes the worst S11 over the variant's band (3.1 to 4.8 GHz or 6.24 to 8.24 GHz, from scripts/variants.tcl), finds the least of these 16 values, and picks the lowest code whose worst S11 lies within 0.1 dB of it. It prints `code = N`, `s11_worst_db = X` and `range_end`, which is 1 when the pick is code 0 or 15 because the trim range is then used up. A missing, garbled or short file, or a reference other than 100 ohm, stops it with a message that names the file and a non-zero exit status, and no code is picked. Every bench whose row is after trim writes the 16 files from one ngspice run, calls the same procedure and reports its figures at the pick.
+
+The figures hold at the code picked at the temperature and supply where the part works. A code picked at 27 C and 1.8 V and held to 85 C and 1.62 V takes the noise figure of slow silicon above the specification's 5.0 dB, so run the procedure at the temperature and supply of use, and pick again when they change.
 
 ## Results
 
@@ -165,7 +167,7 @@ Hold en low between listening windows and raise it at least 280 ns before a wind
 | iref pin, en high and in standby (V) | 0.927, 0.927 | 0.952, 0.952 | 0.994, 0.994 | 0.909, 0.909 |
 | Supply current with en high, and its peak at the wake (mA) | 12.46, 12.49 | 11.91, 11.93 | 10.93, 10.95 | 12.54, 12.54 |
 
-The wake time runs from en crossing half of vdd (a 100 ps edge through 1 kohm, after 250 ns of standby) to the last time that the output's amplitude at 4.0 GHz, a -40 dBm tone read in windows of four cycles, lies more than 1 dB from its value before standby. The wake bench steps at 8 points a cycle, so its gain reads 0.6 to 1.0 dB below the function bench's; the wake time compares the gain with its own value before standby, so that offset cancels. The supply current overshoots its settled value by at most 0.19% at the wake, M1's current by at most 1.02% and vg1 by at most 1.33%, and the iref pin does not move. In standby the follower sinks are off and the outputs rise by 0.7 to 0.9 V, so couple a mixer that cannot take that step through capacitors. The iref pin stays at 0.91 to 0.99 V in both states, never above vdd, so the reference source needs a compliance of 1.0 V at the pin. At the crossing ff_hot_low (ff, 85 C, 1.62 V) standby draws 0.22 uA (doc/crossings.rst). How fast the part enters standby is not measured: the benches read the current from 5 us after en falls.
+The wake time runs from en crossing half of vdd (a 100 ps edge through 1 kohm, after 250 ns of standby) to the last time that the output's amplitude at 4.0 GHz, a -40 dBm tone read in windows of four cycles, lies more than 1 dB from its value before standby. The wake bench steps at 8 points a cycle, so its gain reads 0.6 to 1.0 dB below the function bench's; the wake time compares the gain with its own value before standby, so that offset cancels. The supply current overshoots its settled value by at most 0.19% at the wake, M1's current by at most 1.02% and vg1 by at most 1.33%, and the iref pin does not move. In standby the follower sinks are off and the outputs rise by 0.7 to 0.9 V 250 ns into standby at the sign-off corners, and further as standby settles and at 85 C and 1.98 V, so couple a mixer that cannot take that step through capacitors. The iref pin stays at 0.91 to 0.99 V in both states, never above vdd, so the reference source needs a compliance of 1.0 V at the pin. At the crossing ff_hot_low (ff, 85 C, 1.62 V) standby draws 0.22 uA (doc/crossings.rst). How fast the part enters standby is not measured: the benches read the current from 5 us after en falls.
 
 ![Output envelope through a wake](doc/plots/wake_envelope.png)
 
@@ -242,7 +244,7 @@ The transistors' two-tone figures at 7.18 and 7.22 GHz, -45 dBm a tone, from `ma
 | ss_cold | 4 | -11.26 dBm | -4.28 dBm | -4.63 dBm | -8.92 dBm | -11.13 dBm |
 | ff_cold | 2 | -9.77 dBm | -2.69 dBm | -5.98 dBm | -5.65 dBm | -10.12 dBm |
 
-The shared follower's share at ss_cold is 2.8 dB lower than at 4 GHz, so ss_cold keeps 0.87 dB over the limit in the model. The HB crossings of the ranges have not been run.
+The shared follower's share at ss_cold is 2.8 dB lower than at 4 GHz, so ss_cold keeps 0.87 dB over the limit in the model. These figures are from the four sign-off corners. At 85 C and 1.62 V the noise figure also exceeds 5.0 dB on typical and fast silicon, and at -40 C and 1.98 V the ripple of slow silicon exceeds 3 dB.
 
 ## Sign-off and what is open
 

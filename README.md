@@ -244,7 +244,9 @@ The transistors' two-tone figures at 7.18 and 7.22 GHz, -45 dBm a tone, from `ma
 | ss_cold | 4 | -11.26 dBm | -4.28 dBm | -4.63 dBm | -8.92 dBm | -11.13 dBm |
 | ff_cold | 2 | -9.77 dBm | -2.69 dBm | -5.98 dBm | -5.65 dBm | -10.12 dBm |
 
-The shared follower's share at ss_cold is 2.8 dB lower than at 4 GHz, so ss_cold keeps 0.87 dB over the limit in the model. These figures are from the four sign-off corners. At 85 C and 1.62 V the noise figure also exceeds 5.0 dB on typical and fast silicon, and at -40 C and 1.98 V the ripple of slow silicon exceeds 3 dB.
+The shared follower's share at ss_cold is 2.8 dB lower than at 4 GHz, so ss_cold keeps 0.87 dB over the limit in the model.
+
+These figures are from the four sign-off corners. At 85 C and 1.62 V the noise figure also exceeds 5.0 dB on typical and fast silicon, and at -40 C and 1.98 V the ripple of slow silicon exceeds 3 dB.
 
 ## Sign-off and what is open
 
